@@ -1,0 +1,46 @@
+# catchstart-lc-vco build
+PDK_ROOT ?= /opt/pdk
+PDK ?= ihp-sg13g2
+export PDK_ROOT PDK
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+
+LEAVES := vco_bias cross_pair_n cross_pair_p tail_mirror varactor_pair bank_unit \
+          cml_buffer cml_latch
+CORE_LEAVES := cross_pair_n cross_pair_p tail_mirror varactor_pair bank_unit
+CELLS := vco_bias vco_core cml_buffer cml_latch
+
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+
+.PHONY: all netlists cells coil clean
+
+all: netlists cells
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 with no netlist where HOME has no .xschem
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+	@mkdir -p $(@D) $(HOME)/.xschem
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(@D)) $*.sch
+	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# one self-contained netlist per signoff cell
+cells: $(CELLS:%=build/cells/%.spice)
+
+build/cells/vco_core.spice: $(CORE_LEAVES:%=build/xschem/%.spice) spice/vco_core.spice
+	@mkdir -p $(@D)
+	cat $^ > $@
+
+build/cells/%.spice: build/xschem/%.spice
+	@mkdir -p $(@D)
+	cp $< $@
+
+coil: spice/coil.spice
+
+spice/coil.spice: model/coil.py
+	$(PYTHON) model/coil.py --spice $@
+
+clean:
+	rm -rf build
