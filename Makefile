@@ -13,7 +13,7 @@ CELLS := vco_bias vco_core cml_buffer cml_latch
 
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists cells coil clean
+.PHONY: all netlists cells coil coil-check test clean
 
 all: netlists cells
 
@@ -44,3 +44,12 @@ spice/coil.spice: model/coil.py
 
 clean:
 	rm -rf build
+
+# the committed coil model equals what its generator writes now
+coil-check:
+	@mkdir -p build
+	$(PYTHON) model/coil.py --spice build/coil.spice
+	cmp build/coil.spice spice/coil.spice
+
+test: all
+	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,28 @@
+catchstart-lc-vco kvco: band 000 from Vtune 0.2 to 1.0 V in 0.1 V steps
+.include spice/vco.spice
+.include spice/cml_divider.spice
+.include spice/coil.spice
+.include benches/fixture.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* running from the start, kicked near its final amplitude
+.param band0=0 band1=0 band2=0 en_start=0 kick_charge=0.7p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save xdut.tankp xdut.tankn
+foreach vt 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0
+  alterparam vtune_v = $vt
+  reset
+  tran 5p 17n 0 5p
+  let vtank = v(xdut.tankp) - v(xdut.tankn)
+  wrdata kvco_$vt.txt vtank
+  destroy all
+end
+
+* CPU time of this run, for the CI log
+shell sh $ROOT/benches/cpu_seconds.sh cpu_seconds.txt
+.endc
+.end

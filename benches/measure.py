@@ -1,0 +1,441 @@
+#!/usr/bin/env python3
+"""Figures of the VCO benches, from the tables that each deck writes with wrdata."""
+
+import glob
+import math
+import os
+import sys
+
+import numpy as np
+
+MIN_CROSSINGS = 20       # rising differential zero crossings a frequency point must show
+MIN_AMPLITUDE = 0.400    # V peak differential, or the point did not oscillate
+MIN_T90_FINAL = 0.500    # V peak differential, below which t90 means nothing
+SETTLE_NS = 5.0          # measurement window starts this long after the kick
+WHOLE_NS = 25.0          # the whole chain is measured over its last 25 ns
+OUTPUT_LEAST = 0.050     # V peak differential: a CML output that toggles at all
+FINAL_NS = 5.0           # the last stretch of a start-up run gives the final amplitude
+BOLTZMANN = 1.380649e-23
+
+
+class BenchError(Exception):
+    """A run that gives no trustworthy figure."""
+
+
+# tables
+
+def read_table(path):
+    """Columns of a wrdata table written with wr_vecnames and wr_singlescale."""
+    if not os.path.isfile(path):
+        raise BenchError(f"{path}: missing")
+    with open(path) as handle:
+        lines = [line for line in handle.read().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise BenchError(f"{path}: too few lines")
+    names = lines[0].split()
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise BenchError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise BenchError(f"{path}:{number}: not a number: {line.strip()}") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: non-finite values")
+    table = {name: data[:, index] for index, name in enumerate(names)}
+    time = data[:, 0]
+    if names[0] in ("time", "frequency") and np.any(np.diff(time) <= 0):
+        raise BenchError(f"{path}: {names[0]} does not increase")
+    return table
+
+
+def column(table, name, path="table"):
+    if name not in table:
+        raise BenchError(f"{path}: no column {name} (has {' '.join(table)})")
+    return table[name]
+
+
+# waveforms
+
+def crossings(time, signal, rising=True):
+    """Interpolated times where the signal crosses zero in one direction."""
+    sign = signal >= 0
+    if rising:
+        index = np.nonzero(~sign[:-1] & sign[1:])[0]
+    else:
+        index = np.nonzero(sign[:-1] & ~sign[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = signal[index], signal[index + 1]
+    return t0 - v0 * (t1 - t0) / (v1 - v0)
+
+
+def oscillation(time, signal, start, least=MIN_AMPLITUDE):
+    """Frequency (Hz) and peak amplitude (V) of a steady oscillation after `start`.
+
+    The amplitude is the median over whole periods of half the peak-to-peak value,
+    and must reach `least`.
+    """
+    keep = time >= start
+    time, signal = time[keep], signal[keep]
+    edges = crossings(time, signal)
+    if len(edges) < MIN_CROSSINGS:
+        raise BenchError(f"{len(edges)} rising crossings after {start * 1e9:.1f} ns, "
+                         f"need {MIN_CROSSINGS}")
+    frequency = (len(edges) - 1) / (edges[-1] - edges[0])
+    swings = []
+    for first, last in zip(edges[:-1], edges[1:]):
+        period = signal[(time >= first) & (time <= last)]
+        if len(period) >= 4:
+            swings.append((period.max() - period.min()) / 2)
+    if not swings:
+        raise BenchError("too few samples a period")
+    amplitude = float(np.median(swings))
+    if amplitude < least:
+        raise BenchError(f"amplitude {amplitude * 1e3:.0f} mV, need {least * 1e3:.0f} mV")
+    return frequency, amplitude
+
+
+def half_cycle_peaks(time, signal):
+    """Time and magnitude of the largest |signal| between neighbouring zero crossings."""
+    sign = signal >= 0
+    bounds = np.nonzero(sign[:-1] != sign[1:])[0] + 1
+    peaks = []
+    for first, last in zip(bounds[:-1], bounds[1:]):
+        segment = np.abs(signal[first:last])
+        where = first + int(np.argmax(segment))
+        peaks.append((time[where], signal[where]))
+    return np.array([p[0] for p in peaks]), np.abs(np.array([p[1] for p in peaks]))
+
+
+def t90(time, signal, enable):
+    """Time from `enable` until the envelope stays at or above 90% of its final value."""
+    when, peak = half_cycle_peaks(time, signal)
+    final_zone = when >= time[-1] - FINAL_NS * 1e-9
+    if np.count_nonzero(final_zone) < 10:
+        raise BenchError(f"{np.count_nonzero(final_zone)} half cycles in the last {FINAL_NS} ns")
+    final = float(np.median(peak[final_zone]))
+    if final < MIN_T90_FINAL:
+        raise BenchError(f"final amplitude {final * 1e3:.0f} mV, t90 needs {MIN_T90_FINAL * 1e3:.0f} mV")
+    after = when >= enable
+    when, peak = when[after], peak[after]
+    low = np.nonzero(peak < 0.9 * final)[0]
+    reach = when[0] if len(low) == 0 else when[min(low[-1] + 1, len(when) - 1)]
+    return reach - enable, final
+
+
+def settle_time(time, signal, start, fraction=0.9):
+    """Time from `start` until a rising signal first reaches `fraction` of its final mean."""
+    final = float(np.mean(signal[time >= time[-1] - FINAL_NS * 1e-9]))
+    if final <= 0:
+        raise BenchError(f"final value {final:g} is not positive")
+    after = (time >= start) & (signal >= fraction * final)
+    if not np.any(after):
+        raise BenchError("never reaches its final value")
+    return float(time[np.argmax(after)] - start)
+
+
+def whole_period_mean(time, value, edges):
+    """Mean of `value` over the whole periods between the first and last edge."""
+    if len(edges) < 2:
+        raise BenchError("no whole period")
+    grid = np.linspace(edges[0], edges[-1], 20 * (len(edges) - 1) * 10 + 1)
+    return float(np.trapezoid(np.interp(grid, time, value), grid) / (edges[-1] - edges[0]))
+
+
+# one point
+
+def point(path, start=None):
+    """Frequency and amplitude of the differential tank voltage in one table."""
+    table = read_table(path)
+    time = column(table, "time", path)
+    start = time[0] + SETTLE_NS * 1e-9 if start is None else start
+    try:
+        return oscillation(time, column(table, "vtank", path), start)
+    except BenchError as error:
+        raise BenchError(f"{path}: {error}") from None
+
+
+def bench_files(folder, pattern, count):
+    paths = sorted(glob.glob(os.path.join(folder, pattern)))
+    if len(paths) != count:
+        raise BenchError(f"{folder}: {len(paths)} files match {pattern}, expected {count}")
+    return paths
+
+
+# benches
+
+def bands(folder):
+    """Eight bands at the Vtune ends; files bands_CODE_VTUNE.txt, CODE as b2b1b0."""
+    frequency, amplitude, margin = {}, [], []
+    for path in bench_files(folder, "bands_*_*.txt", 16):
+        code, vtune = os.path.basename(path)[6:-4].split("_")
+        frequency[(int(code, 2), float(vtune))], amp = point(path)
+        amplitude.append(amp)
+        table = read_table(path)
+        window = table["time"] >= table["time"][0] + SETTLE_NS * 1e-9
+        headroom = column(table, "vds_tail", path) - column(table, "vdsat_tail", path)
+        margin.append(float(headroom[window].min()))
+    if sorted({v for _, v in frequency}) != [0.2, 1.0] or len({c for c, _ in frequency}) != 8:
+        raise BenchError(f"{folder}: band files are not codes 0 to 7 at 0.2 and 1.0 V")
+    return {
+        "f_min_ghz": min(frequency.values()) / 1e9,
+        "f_max_ghz": max(frequency.values()) / 1e9,
+        "overlap_mhz": overlap(frequency) / 1e6,
+        "amp_min_mv": min(amplitude) * 1e3,
+        "tail_margin_mv": min(margin) * 1e3,
+    }
+
+
+def overlap(frequency, low=2.35e9, high=2.65e9):
+    """Least overlap of neighbouring bands where their junction lies in [low, high].
+
+    Band code c+1 is lower than code c; its top (Vtune 0.2 V) must reach above the
+    bottom of code c (Vtune 1.0 V). A gap is negative.
+    """
+    worst = None
+    for code in range(7):
+        bottom = frequency[(code, 1.0)]
+        top_below = frequency[(code + 1, 0.2)]
+        if max(bottom, top_below) < low or min(bottom, top_below) > high:
+            continue
+        value = top_below - bottom
+        worst = value if worst is None else min(worst, value)
+    if worst is None:
+        raise BenchError("no band junction lies inside the tuning range")
+    return worst
+
+
+def kvco(folder):
+    """Band 000 from Vtune 0.2 to 1.0 V; files kvco_VTUNE.txt."""
+    curve = []
+    for path in bench_files(folder, "kvco_*.txt", 9):
+        vtune = float(os.path.basename(path)[5:-4])
+        curve.append((vtune, point(path)[0]))
+    curve.sort()
+    steps = [abs(f1 - f0) / (v1 - v0) for (v0, f0), (v1, f1) in zip(curve[:-1], curve[1:])]
+    return {"peak_mhz_per_v": max(steps) / 1e6}
+
+
+def startup(folder):
+    """Enable edge with a kick; files startup_CODE.txt and kick_CODE.txt; enable time in enable.txt."""
+    enable = read_scalar(os.path.join(folder, "enable.txt"), "t_enable")
+    worst_t90, worst_settle = None, None
+    for path in bench_files(folder, "startup_*.txt", 2):
+        table = read_table(path)
+        time = column(table, "time", path)
+        try:
+            rise, _ = t90(time, column(table, "vtank", path), enable)
+            settle = settle_time(time, column(table, "itail", path), enable)
+        except BenchError as error:
+            raise BenchError(f"{path}: {error}") from None
+        worst_t90 = rise if worst_t90 is None else max(worst_t90, rise)
+        worst_settle = settle if worst_settle is None else max(worst_settle, settle)
+    kick = 0.0
+    for path in bench_files(folder, "kick_*.txt", 2):
+        table = read_table(path)
+        ring = column(table, "vtank", path)
+        if len(crossings(column(table, "time", path), ring)) < 4:
+            raise BenchError(f"{path}: the kicked tank does not ring")
+        kick = max(kick, float(np.abs(ring).max()))
+    return {"t90_ns": worst_t90 * 1e9, "tail_settle_ns": worst_settle * 1e9,
+            "kick_mv": kick * 1e3}
+
+
+def buffer(folder):
+    """Buffer output at the two band ends; files buffer_CODE_VTUNE.txt with vclk."""
+    least = None
+    for path in bench_files(folder, "buffer_*.txt", 2):
+        point(path)
+        table = read_table(path)
+        time = column(table, "time", path)
+        try:
+            _, amp = oscillation(time, column(table, "vclk", path), time[0] + SETTLE_NS * 1e-9,
+                                 OUTPUT_LEAST)
+        except BenchError as error:
+            raise BenchError(f"{path}: buffer output: {error}") from None
+        least = amp if least is None else min(least, amp)
+    return {"vpk_mv": least * 1e3}
+
+
+def supply(folder):
+    """Current of the vdd pin over whole periods; file supply.txt with idd (positive into vdd)."""
+    path = os.path.join(folder, "supply.txt")
+    point(path)
+    table = read_table(path)
+    time = column(table, "time", path)
+    window = time >= time[0] + SETTLE_NS * 1e-9
+    edges = crossings(time[window], column(table, "vtank", path)[window])
+    current = whole_period_mean(time, column(table, "idd", path), edges)
+    if current <= 0:
+        raise BenchError(f"{path}: supply current {current:g} A is not positive")
+    return {"idd_ma": current * 1e3}
+
+
+def whole(folder):
+    """Whole chain from enable; files whole_CODE_VTUNE.txt with vtank and vdiv.
+
+    f_ghz comes from band 100 at 0.6 V; div_ratio is the ratio furthest from 2.
+    """
+    centre, ratio = None, None
+    for path in bench_files(folder, "whole_*.txt", 3):
+        table = read_table(path)
+        time = column(table, "time", path)
+        start = time[-1] - WHOLE_NS * 1e-9
+        try:
+            f_tank, _ = oscillation(time, column(table, "vtank", path), start)
+            f_div, _ = oscillation(time, column(table, "vdiv", path), start, OUTPUT_LEAST)
+        except BenchError as error:
+            raise BenchError(f"{path}: {error}") from None
+        value = f_tank / f_div
+        if ratio is None or abs(value - 2) > abs(ratio - 2):
+            ratio = value
+        if os.path.basename(path) == "whole_100_0.6.txt":
+            centre = f_tank
+    if centre is None:
+        raise BenchError(f"{folder}: no whole_100_0.6.txt")
+    return {"f_ghz": centre / 1e9, "div_ratio": ratio}
+
+
+def pushing(folder):
+    """Band 100 at 0.6 V at two supplies; files pushing_VDD.txt."""
+    curve = []
+    for path in bench_files(folder, "pushing_*.txt", 2):
+        curve.append((float(os.path.basename(path)[8:-4]), point(path)[0]))
+    (v0, f0), (v1, f1) = sorted(curve)
+    return {"mhz_per_v": abs(f1 - f0) / (v1 - v0) / 1e6}
+
+
+def factor(folder):
+    """Start-up factor from .ac; files factor_CODE_VTUNE_off.txt (tank alone) and _on.txt.
+
+    Each holds frequency and the real and imaginary differential impedance seen by a
+    1 A test current. The tank's resonance is where Im(Y_tank) crosses zero; the pairs'
+    conductance is Y_on - Y_off there.
+    """
+    least = None
+    for off_path in bench_files(folder, "factor_*_off.txt", 2):
+        on_path = off_path[:-7] + "on.txt"
+        off, on = read_table(off_path), read_table(on_path)
+        freq = column(off, "frequency", off_path)
+        if not np.array_equal(freq, column(on, "frequency", on_path)):
+            raise BenchError(f"{on_path}: frequencies differ from {off_path}")
+        y_tank = 1 / (column(off, "zre", off_path) + 1j * column(off, "zim", off_path))
+        y_all = 1 / (column(on, "zre", on_path) + 1j * column(on, "zim", on_path))
+        f0 = resonance(freq, y_tank.imag)
+        g_tank = np.interp(f0, freq, y_tank.real)
+        g_pairs = np.interp(f0, freq, (y_all - y_tank).real)
+        if g_tank <= 0:
+            raise BenchError(f"{off_path}: tank conductance {g_tank:g} S is not positive")
+        if g_pairs >= 0:
+            raise BenchError(f"{on_path}: the pairs give no negative conductance")
+        value = -g_pairs / g_tank
+        least = value if least is None else min(least, value)
+    return {"startup_factor": least}
+
+
+def resonance(freq, susceptance):
+    """Frequency where a rising susceptance crosses zero (one crossing expected)."""
+    edges = crossings(freq, susceptance)
+    if len(edges) != 1:
+        raise BenchError(f"{len(edges)} resonances in {freq[0]:.3g} to {freq[-1]:.3g} Hz")
+    return float(edges[0])
+
+
+def noise(folder):
+    """Leeson estimate at 1 MHz from .noise at the operating point (an estimate).
+
+    noise_tran.txt: the running oscillator (vtank), for f0 and the amplitude;
+    noise_tank.txt: frequency, zre, zim of the tank alone (tails off), for Rp and Q;
+    noise_in.txt: frequency, inoise, the input-referred current noise (A/rtHz) of tank,
+    pairs and bias resistors with the tails on. F is that noise over the tank's own 4kT/Rp.
+    The temperature comes from SIGNOFF_TEMP.
+    """
+    f0, amplitude = point(os.path.join(folder, "noise_tran.txt"))
+    tank = read_table(os.path.join(folder, "noise_tank.txt"))
+    freq = column(tank, "frequency")
+    z = column(tank, "zre") + 1j * column(tank, "zim")
+    y = 1 / z
+    f_res = resonance(freq, y.imag)
+    rp = 1 / float(np.interp(f_res, freq, y.real))
+    quality = loaded_q(freq, np.abs(z), f_res)
+    spectrum = read_table(os.path.join(folder, "noise_in.txt"))
+    current_noise = float(np.interp(f_res, column(spectrum, "frequency"),
+                                    column(spectrum, "inoise"))) ** 2
+    if "SIGNOFF_TEMP" not in os.environ:
+        raise BenchError("SIGNOFF_TEMP is not set")
+    temperature = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    excess = current_noise / (4 * BOLTZMANN * temperature / rp)
+    if excess < 1:
+        raise BenchError(f"noise factor {excess:.2f} below 1: the tank's own noise is missing")
+    power = amplitude ** 2 / (2 * rp)
+    offset = 1e6
+    leeson = 2 * excess * BOLTZMANN * temperature / power * (1 + (f0 / (2 * quality * offset)) ** 2)
+    return {"pn_1mhz_dbc": 10 * math.log10(leeson), "noise_factor": excess, "tank_q": quality}
+
+
+def loaded_q(freq, magnitude, f_res):
+    """Q from the -3 dB width of |Z| around the resonance."""
+    peak = float(np.interp(f_res, freq, magnitude))
+    above = magnitude >= peak / math.sqrt(2)
+    index = int(np.argmin(np.abs(freq - f_res)))
+    low, high = index, index
+    while low > 0 and above[low - 1]:
+        low -= 1
+    while high < len(freq) - 1 and above[high + 1]:
+        high += 1
+    if low == 0 or high == len(freq) - 1:
+        raise BenchError("the -3 dB band runs off the sweep")
+    return f_res / (freq[high] - freq[low])
+
+
+def read_scalar(path, name):
+    if not os.path.isfile(path):
+        raise BenchError(f"{path}: missing")
+    with open(path) as handle:
+        for line in handle:
+            fields = line.replace("=", " ").split()
+            if len(fields) == 2 and fields[0] == name:
+                try:
+                    return float(fields[1])
+                except ValueError:
+                    break
+    raise BenchError(f"{path}: no value for {name}")
+
+
+BENCHES = {
+    "bands": (bands, {"f_min_ghz": 99, "f_max_ghz": 0, "overlap_mhz": -9999,
+                      "amp_min_mv": 0, "tail_margin_mv": -9999}),
+    "kvco": (kvco, {"peak_mhz_per_v": 9999}),
+    "startup": (startup, {"t90_ns": 9999, "tail_settle_ns": 9999, "kick_mv": 0}),
+    "buffer": (buffer, {"vpk_mv": 0}),
+    "supply": (supply, {"idd_ma": 999}),
+    "whole": (whole, {"f_ghz": 0, "div_ratio": 0}),
+    "pushing": (pushing, {"mhz_per_v": 9999}),
+    "factor": (factor, {"startup_factor": 0}),
+    "noise": (noise, {"pn_1mhz_dbc": 0}),
+}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(f"usage: measure.py {{{'|'.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    reduce, failing = BENCHES[argv[1]]
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = reduce(folder)
+    except BenchError as error:
+        for name, value in failing.items():
+            print(f"{name} = {value}")
+        print(f"{argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

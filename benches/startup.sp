@@ -1,0 +1,50 @@
+catchstart-lc-vco startup: enable edge with a 1 mV differential kick, band 111 and 000 at Vtune 0.6 V
+.include spice/vco.spice
+.include spice/cml_divider.spice
+.include spice/coil.spice
+.include benches/fixture.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* tails off until t_enable; the kick comes with the enable edge, zero coil current before it
+.param vtune_v=0.6 t_enable=2n t_kick=2n en_start=1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+echo "t_enable = 2e-9" > enable.txt
+save xdut.tankp xdut.tankn @n.xdut.xcore.xtail.xswitch.nsg13_lv_nmos[ids]
+foreach point 111 000
+  if $point eq '111'
+    alterparam band0 = 1
+    alterparam band1 = 1
+    alterparam band2 = 1
+    alterparam kick_charge = 1.6f
+  else
+    alterparam band0 = 0
+    alterparam band1 = 0
+    alterparam band2 = 0
+    alterparam kick_charge = 1.1f
+  end
+
+  * the kick alone, tails held off
+  alterparam t_enable = 1u
+  reset
+  tran 5p 6n 0 5p
+  let vtank = v(xdut.tankp) - v(xdut.tankn)
+  wrdata kick_$point.txt vtank
+  destroy all
+
+  alterparam t_enable = 2n
+  reset
+  tran 8p 45n 0 8p
+  let vtank = v(xdut.tankp) - v(xdut.tankn)
+  let itail = @n.xdut.xcore.xtail.xswitch.nsg13_lv_nmos[ids]
+  wrdata startup_$point.txt vtank itail
+  destroy all
+end
+
+* CPU time of this run, for the CI log
+shell sh $ROOT/benches/cpu_seconds.sh cpu_seconds.txt
+.endc
+.end

@@ -1,0 +1,33 @@
+* vco_core: LC VCO core of catchstart-lc-vco
+
+.subckt vco_core vdd vss tankp tankn vtune band0 band1 band2 en nbias vbn vgb
+
+* pairs and tail
+xpairn tankp tankn tail vbn vss cross_pair_n
+xpairp vdd tankp tankn cross_pair_p
+xtail tail nbias en vss tail_mirror
+
+* varactor sections, C-V steps 0.25 V apart
+xvar0 tankp tankn vtune vss vdd vss varactor_pair
+xvar1 tankp tankn vtune vgb vdd vss varactor_pair
+
+* band bank, binary weighted
+xbank0 tankp tankn band0 vdd vss bank_unit
+xbank1 tankp tankn band1 vdd vss bank_unit
+xbank2 tankp tankn band1 vdd vss bank_unit
+xbank3 tankp tankn band2 vdd vss bank_unit
+xbank4 tankp tankn band2 vdd vss bank_unit
+xbank5 tankp tankn band2 vdd vss bank_unit
+xbank6 tankp tankn band2 vdd vss bank_unit
+
+* band trim across the tank
+xtrim tankp tankn cap_cmim w=16.6u l=16.6u m=1
+
+* vtune decoupling against the varactors' 2f charge
+xdecouple vtune vss cap_cmim w=40u l=40u m=1
+
+* tank route between blocks
+xroutep tankp vss cparasitic C=15f
+xrouten tankn vss cparasitic C=15f
+
+.ends vco_core

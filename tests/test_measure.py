@@ -1,0 +1,274 @@
+"""Known answers for the bench reducers in benches/measure.py."""
+
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+STEP = 5e-12
+
+
+def write_table(path, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in data:
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def sine(frequency, amplitude, stop=30e-9, phase=0.0):
+    time = np.arange(0, stop, STEP)
+    return time, amplitude * np.sin(2 * math.pi * frequency * time + phase)
+
+
+def tank_file(path, frequency, amplitude=0.6, **extra):
+    time, vtank = sine(frequency, amplitude)
+    columns = {"time": time, "vtank": vtank}
+    for name, value in extra.items():
+        columns[name] = value(time) if callable(value) else np.full_like(time, value)
+    write_table(path, columns)
+
+
+# waveforms
+
+def test_oscillation_known_sine():
+    time, signal = sine(2.5e9, 0.6)
+    frequency, amplitude = measure.oscillation(time, signal, 5e-9)
+    assert frequency == pytest.approx(2.5e9, rel=1e-4)
+    assert amplitude == pytest.approx(0.6, rel=5e-3)
+
+
+def test_oscillation_rejects_few_crossings():
+    time, signal = sine(2.5e9, 0.6, stop=12e-9)
+    with pytest.raises(measure.BenchError, match="crossings"):
+        measure.oscillation(time, signal, 5e-9)
+
+
+def test_oscillation_rejects_small_amplitude():
+    time, signal = sine(2.5e9, 0.3)
+    with pytest.raises(measure.BenchError, match="amplitude"):
+        measure.oscillation(time, signal, 5e-9)
+
+
+def test_dead_oscillator_fails():
+    time = np.arange(0, 30e-9, STEP)
+    with pytest.raises(measure.BenchError):
+        measure.oscillation(time, 1e-6 * np.ones_like(time), 5e-9)
+
+
+def test_crossing_direction():
+    time, signal = sine(1e9, 1.0, stop=3e-9, phase=0.3)
+    rising = measure.crossings(time, signal, rising=True)
+    falling = measure.crossings(time, signal, rising=False)
+    expected_rising = (2 * math.pi - 0.3) / (2 * math.pi * 1e9)
+    assert rising[0] == pytest.approx(expected_rising, abs=1e-13)
+    assert falling[0] == pytest.approx(expected_rising - 0.5e-9, abs=1e-13)
+
+
+def test_t90_logistic_envelope():
+    enable, tau, final, start = 2e-9, 0.8e-9, 0.7, 1e-3
+    time = np.arange(0, 40e-9, STEP)
+    grow = np.where(time > enable, time - enable, 0)
+    envelope = final / (1 + (final / start - 1) * np.exp(-grow / tau))
+    signal = envelope * np.sin(2 * math.pi * 2.5e9 * time)
+    expected = tau * math.log(9 * (final / start - 1))
+    rise, measured_final = measure.t90(time, signal, enable)
+    assert measured_final == pytest.approx(final, rel=1e-2)
+    assert rise == pytest.approx(expected, abs=0.25e-9)
+
+
+def test_t90_needs_500_mv():
+    time, signal = sine(2.5e9, 0.45, stop=40e-9)
+    with pytest.raises(measure.BenchError, match="final amplitude"):
+        measure.t90(time, signal, 1e-9)
+
+
+def test_settle_time_first_order():
+    time = np.arange(0, 40e-9, STEP)
+    tau, start = 1.5e-9, 3e-9
+    current = 2.2e-3 * (1 - np.exp(-np.clip(time - start, 0, None) / tau))
+    assert measure.settle_time(time, current, start) == pytest.approx(tau * math.log(10), abs=2e-11)
+
+
+def test_whole_period_mean():
+    time = np.arange(0, 20e-9, STEP)
+    current = 3e-3 + 1e-3 * np.sin(2 * math.pi * 5e9 * time)
+    edges = measure.crossings(time, np.sin(2 * math.pi * 2.5e9 * time - 0.1))
+    assert measure.whole_period_mean(time, current, edges) == pytest.approx(3e-3, rel=1e-3)
+
+
+# tables
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(measure.BenchError, match="missing"):
+        measure.read_table(str(tmp_path / "none.txt"))
+
+
+@pytest.mark.parametrize("name", ["garbled_table.txt", "ragged_table.txt", "backwards_time.txt"])
+def test_garbled_table_fails(name):
+    with pytest.raises(measure.BenchError):
+        measure.read_table(os.path.join(CASES, name))
+
+
+def test_main_prints_failing_values_and_exits_nonzero(tmp_path, capsys):
+    assert measure.main(["measure.py", "kvco", str(tmp_path)]) == 1
+    assert "peak_mhz_per_v = 9999" in capsys.readouterr().out
+
+
+# benches
+
+def band_folder(folder, amplitude_low_code=3, gap=False):
+    for code in range(8):
+        for vtune in (0.2, 1.0):
+            top = 2.83e9 - code * 0.075e9
+            frequency = top if vtune == 0.2 else top - (0.05e9 if gap and code == 4 else 0.13e9)
+            amplitude = 0.55 if (code, vtune) == (amplitude_low_code, 1.0) else 0.7
+            margin = 0.08 if code == 7 else 0.15
+            tank_file(os.path.join(folder, f"bands_{code:03b}_{vtune:.1f}.txt"), frequency, amplitude,
+                      vds_tail=margin + 0.2, vdsat_tail=0.2)
+
+
+@pytest.mark.parametrize("low_code", [1, 6])
+def test_bands_known_figures(tmp_path, low_code):
+    band_folder(str(tmp_path), amplitude_low_code=low_code)
+    figures = measure.bands(str(tmp_path))
+    assert figures["f_max_ghz"] == pytest.approx(2.83, rel=1e-4)
+    assert figures["f_min_ghz"] == pytest.approx(2.83 - 7 * 0.075 - 0.13, rel=1e-4)
+    assert figures["overlap_mhz"] == pytest.approx(130 - 75, abs=1)
+    assert figures["amp_min_mv"] == pytest.approx(550, rel=1e-2)
+    assert figures["tail_margin_mv"] == pytest.approx(80, abs=1)
+
+
+def test_bands_gap_is_negative(tmp_path):
+    band_folder(str(tmp_path), gap=True)
+    # code 4 bottom 2.83-0.3-0.05 = 2.48 GHz; code 5 top 2.455 GHz: a 25 MHz gap
+    assert measure.bands(str(tmp_path))["overlap_mhz"] == pytest.approx(-25, abs=1)
+
+
+def test_bands_missing_point_fails(tmp_path):
+    band_folder(str(tmp_path))
+    os.remove(tmp_path / "bands_011_0.2.txt")
+    with pytest.raises(measure.BenchError, match="15 files"):
+        measure.bands(str(tmp_path))
+
+
+@pytest.mark.parametrize("steep_first", [True, False])
+def test_kvco_peak_both_orders(tmp_path, steep_first):
+    slopes = [200e6] * 8
+    slopes[0 if steep_first else 7] = 320e6
+    frequency = 2.83e9
+    for index, vtune in enumerate(np.arange(0.2, 1.01, 0.1)):
+        tank_file(os.path.join(tmp_path, f"kvco_{vtune:.1f}.txt"), frequency)
+        if index < 8:
+            frequency -= slopes[index] * 0.1
+    assert measure.kvco(str(tmp_path))["peak_mhz_per_v"] == pytest.approx(320, rel=2e-3)
+
+
+def factor_files(folder, code, g_tank, g_pairs, f0=2.4e9, c=1.4e-12):
+    freq = np.linspace(1.8e9, 3.2e9, 301)
+    inductance = 1 / ((2 * math.pi * f0) ** 2 * c)
+    b = 2 * math.pi * freq * c - 1 / (2 * math.pi * freq * inductance)
+    for state, g in (("off", g_tank), ("on", g_tank + g_pairs)):
+        z = 1 / (g + 1j * b)
+        write_table(os.path.join(folder, f"factor_{code}_{state}.txt"),
+                    {"frequency": freq, "zre": z.real, "zim": z.imag})
+
+
+@pytest.mark.parametrize("order", [(3.5, 5.0), (5.0, 3.5)])
+def test_factor_least_both_orders(tmp_path, order):
+    factor_files(str(tmp_path), "111_1.0", 1 / 250, -order[0] / 250)
+    factor_files(str(tmp_path), "000_0.2", 1 / 470, -order[1] / 470)
+    assert measure.factor(str(tmp_path))["startup_factor"] == pytest.approx(3.5, rel=1e-3)
+
+
+def test_factor_without_negative_conductance_fails(tmp_path):
+    factor_files(str(tmp_path), "111_1.0", 1 / 250, 1 / 1000)
+    factor_files(str(tmp_path), "000_0.2", 1 / 470, -3 / 470)
+    with pytest.raises(measure.BenchError, match="no negative"):
+        measure.factor(str(tmp_path))
+
+
+def whole_file(path, f_tank, divide):
+    time, vtank = sine(f_tank, 0.6, stop=45e-9)
+    _, vdiv = sine(f_tank / divide, 0.3, stop=45e-9)
+    write_table(path, {"time": time, "vtank": vtank, "vdiv": vdiv})
+
+
+@pytest.mark.parametrize("bad", ["000_0.2", "111_1.0"])
+def test_whole_ratio_furthest_from_two(tmp_path, bad):
+    for name, f in (("100_0.6", 2.5e9), ("000_0.2", 2.8e9), ("111_1.0", 2.2e9)):
+        whole_file(os.path.join(tmp_path, f"whole_{name}.txt"), f, 2.4 if name == bad else 2.0)
+    figures = measure.whole(str(tmp_path))
+    assert figures["f_ghz"] == pytest.approx(2.5, rel=1e-3)
+    assert figures["div_ratio"] == pytest.approx(2.4, rel=2e-2)
+
+
+def test_supply_whole_periods(tmp_path):
+    tank_file(os.path.join(tmp_path, "supply.txt"), 2.5e9,
+              idd=lambda t: 3.4e-3 + 0.5e-3 * np.sin(2 * math.pi * 5e9 * t))
+    assert measure.supply(str(tmp_path))["idd_ma"] == pytest.approx(3.4, rel=1e-3)
+
+
+def test_pushing_slope(tmp_path):
+    tank_file(os.path.join(tmp_path, "pushing_1.14.txt"), 2.500e9)
+    tank_file(os.path.join(tmp_path, "pushing_1.26.txt"), 2.506e9)
+    assert measure.pushing(str(tmp_path))["mhz_per_v"] == pytest.approx(50, rel=2e-2)
+
+
+def test_startup_folder(tmp_path):
+    enable = 2e-9
+    time = np.arange(0, 40e-9, STEP)
+    grow = np.clip(time - enable, 0, None)
+    with open(tmp_path / "enable.txt", "w") as handle:
+        handle.write(f"t_enable = {enable}\n")
+    for code, tau in (("111", 1.0e-9), ("000", 0.6e-9)):
+        envelope = 0.7 / (1 + (0.7 / 1e-3 - 1) * np.exp(-grow / tau))
+        write_table(os.path.join(tmp_path, f"startup_{code}.txt"), {
+            "time": time, "vtank": envelope * np.sin(2 * math.pi * 2.5e9 * time),
+            "itail": 2.2e-3 * (1 - np.exp(-grow / 0.5e-9))})
+    for code, size in (("111", 0.8e-3), ("000", 1.0e-3)):
+        kick = size * np.exp(-time / 5e-9) * np.sin(2 * math.pi * 2.5e9 * time)
+        write_table(os.path.join(tmp_path, f"kick_{code}.txt"), {"time": time, "vtank": kick})
+    figures = measure.startup(str(tmp_path))
+    assert figures["t90_ns"] == pytest.approx(1.0 * math.log(9 * (700 - 1)), abs=0.25)
+    assert figures["tail_settle_ns"] == pytest.approx(0.5 * math.log(10), abs=0.02)
+    assert figures["kick_mv"] == pytest.approx(1.0, rel=2e-2)
+
+
+def test_noise_leeson_known_answer(tmp_path, monkeypatch):
+    rp, c, f0, excess, temp_c = 470.0, 1.35e-12, 2.5e9, 4.0, 27.0
+    kelvin = temp_c + 273.15
+    inductance = 1 / ((2 * math.pi * f0) ** 2 * c)
+    freq = np.linspace(2.0e9, 3.0e9, 2001)
+    z = 1 / (1 / rp + 1j * (2 * math.pi * freq * c - 1 / (2 * math.pi * freq * inductance)))
+    inoise = np.full_like(freq, math.sqrt(excess * 4 * measure.BOLTZMANN * kelvin / rp))
+    write_table(os.path.join(tmp_path, "noise_tank.txt"),
+                {"frequency": freq, "zre": z.real, "zim": z.imag})
+    write_table(os.path.join(tmp_path, "noise_in.txt"), {"frequency": freq, "inoise": inoise})
+    tank_file(os.path.join(tmp_path, "noise_tran.txt"), f0, 0.6)
+    monkeypatch.setenv("SIGNOFF_TEMP", str(temp_c))
+    quality = rp * math.sqrt(c / inductance)
+    power = 0.6 ** 2 / (2 * rp)
+    expected = 10 * math.log10(2 * excess * measure.BOLTZMANN * kelvin / power
+                               * (1 + (f0 / (2 * quality * 1e6)) ** 2))
+    figures = measure.noise(str(tmp_path))
+    assert figures["tank_q"] == pytest.approx(quality, rel=2e-2)
+    assert figures["pn_1mhz_dbc"] == pytest.approx(expected, abs=0.2)
+
+
+def test_noise_without_temperature_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    tank_file(os.path.join(tmp_path, "noise_tran.txt"), 2.5e9, 0.6)
+    freq = np.linspace(2.0e9, 3.0e9, 201)
+    z = 1 / (1 / 470 + 1j * (2 * math.pi * freq * 1.35e-12 - 1 / (2 * math.pi * freq * 3.0e-9)))
+    write_table(os.path.join(tmp_path, "noise_tank.txt"), {"frequency": freq, "zre": z.real, "zim": z.imag})
+    write_table(os.path.join(tmp_path, "noise_in.txt"), {"frequency": freq, "inoise": np.full_like(freq, 1e-11)})
+    with pytest.raises(measure.BenchError, match="SIGNOFF_TEMP"):
+        measure.noise(str(tmp_path))
