@@ -12,7 +12,7 @@ catchstart-lc-vco bands: the eight bands at the Vtune ends
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save xdut.tankp xdut.tankn xdut.xcore.tail xdut.xcore.xtail.source @n.xdut.xcore.xtail.xmirror.nsg13_lv_nmos[vdss]
+save xdut.tankp xdut.tankn xdut.xcore.tail xdut.xcore.xtail.source @n.xdut.xcore.xtail.xm1.nsg13_lv_nmos[vdss]
 foreach b2 0 1
   foreach b1 0 1
     foreach b0 0 1
@@ -25,8 +25,8 @@ foreach b2 0 1
         tran 5p 17n 0 5p
         let vtank = v(xdut.tankp) - v(xdut.tankn)
         let vds_tail = v(xdut.xcore.tail) - v(xdut.xcore.xtail.source)
-        let vdsat_tail = @n.xdut.xcore.xtail.xmirror.nsg13_lv_nmos[vdss]
-        wrdata bands_$b2$b1$b0_$vt.txt vtank vds_tail vdsat_tail
+        let vdsat_tail = @n.xdut.xcore.xtail.xm1.nsg13_lv_nmos[vdss]
+        wrdata bands_{$b2}{$b1}{$b0}_{$vt}.txt vtank vds_tail vdsat_tail
         destroy all
       end
     end

@@ -13,24 +13,23 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save xdut.tankp xdut.tankn xdut.clkp xdut.clkn
-foreach point 000_0.2 111_1.0
-  if $point eq '000_0.2'
-    alterparam band0 = 0
-    alterparam band1 = 0
-    alterparam band2 = 0
-    alterparam vtune_v = 0.2
-  else
-    alterparam band0 = 1
-    alterparam band1 = 1
-    alterparam band2 = 1
-    alterparam vtune_v = 1.0
-  end
+set bits = ( 0 1 )
+set vtunes = ( 0.2 1.0 )
+let index = 1
+repeat 2
+  set bit = $bits[$&index]
+  set vt = $vtunes[$&index]
+  alterparam band0 = $bit
+  alterparam band1 = $bit
+  alterparam band2 = $bit
+  alterparam vtune_v = $vt
   reset
   tran 5p 17n 0 5p
   let vtank = v(xdut.tankp) - v(xdut.tankn)
   let vclk = v(xdut.clkp) - v(xdut.clkn)
-  wrdata buffer_$point.txt vtank vclk
+  wrdata buffer_{$bit}{$bit}{$bit}_{$vt}.txt vtank vclk
   destroy all
+  let index = index + 1
 end
 
 * CPU time of this run, for the CI log

@@ -12,31 +12,35 @@ catchstart-lc-vco factor: tank conductance against the pairs' negative conductan
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-foreach point 111_1.0 000_0.2
-  if $point eq '111_1.0'
-    alterparam band0 = 1
-    alterparam band1 = 1
-    alterparam band2 = 1
-    alterparam vtune_v = 1.0
-  else
-    alterparam band0 = 0
-    alterparam band1 = 0
-    alterparam band2 = 0
-    alterparam vtune_v = 0.2
-  end
-  foreach state off on
-    if $state eq 'off'
-      alterparam en_start = 1
-    else
-      alterparam en_start = 0
-    end
-    reset
-    ac lin 721 1.6G 3.4G
-    let zre = real(v(xdut.tankp) - v(xdut.tankn))
-    let zim = imag(v(xdut.tankp) - v(xdut.tankn))
-    wrdata factor_$point_$state.txt zre zim
-    destroy all
-  end
+set bits = ( 1 0 )
+set vtunes = ( 1.0 0.2 )
+let index = 1
+repeat 2
+  set bit = $bits[$&index]
+  set vt = $vtunes[$&index]
+  alterparam band0 = $bit
+  alterparam band1 = $bit
+  alterparam band2 = $bit
+  alterparam vtune_v = $vt
+
+  * tank alone, tails off
+  alterparam en_start = 1
+  reset
+  ac lin 721 1.6G 3.4G
+  let zre = real(v(xdut.tankp) - v(xdut.tankn))
+  let zim = imag(v(xdut.tankp) - v(xdut.tankn))
+  wrdata factor_{$bit}{$bit}{$bit}_{$vt}_off.txt zre zim
+  destroy all
+
+  * tank and pairs at the balanced operating point
+  alterparam en_start = 0
+  reset
+  ac lin 721 1.6G 3.4G
+  let zre = real(v(xdut.tankp) - v(xdut.tankn))
+  let zim = imag(v(xdut.tankp) - v(xdut.tankn))
+  wrdata factor_{$bit}{$bit}{$bit}_{$vt}_on.txt zre zim
+  destroy all
+  let index = index + 1
 end
 
 * CPU time of this run, for the CI log

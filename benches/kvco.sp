@@ -18,7 +18,7 @@ foreach vt 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0
   reset
   tran 5p 17n 0 5p
   let vtank = v(xdut.tankp) - v(xdut.tankn)
-  wrdata kvco_$vt.txt vtank
+  wrdata kvco_{$vt}.txt vtank
   destroy all
 end
 

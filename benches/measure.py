@@ -300,7 +300,7 @@ def whole(folder):
 
 
 def pushing(folder):
-    """Band 100 at 0.6 V at two supplies; files pushing_VDD.txt."""
+    """Band 100 at 0.6 V at two supplies; files pushing_STEP.txt, STEP the change of vdd in V."""
     curve = []
     for path in bench_files(folder, "pushing_*.txt", 2):
         curve.append((float(os.path.basename(path)[8:-4]), point(path)[0]))

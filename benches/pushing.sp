@@ -1,4 +1,4 @@
-catchstart-lc-vco pushing: band 100 at Vtune 0.6 V, vdd 60 mV either side of the corner
+catchstart-lc-vco pushing: band 100 at Vtune 0.6 V, vdd 60 mV either side of the corner's supply
 .include spice/vco.spice
 .include spice/cml_divider.spice
 .include spice/coil.spice
@@ -12,14 +12,13 @@ catchstart-lc-vco pushing: band 100 at Vtune 0.6 V, vdd 60 mV either side of the
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save xdut.tankp xdut.tankn vdd
+save xdut.tankp xdut.tankn
 foreach step -0.06 0.06
   alterparam vdd_step = $step
   reset
   tran 5p 17n 0 5p
   let vtank = v(xdut.tankp) - v(xdut.tankn)
-  let supply = v(vdd)[0]
-  wrdata pushing_$&supply.txt vtank
+  wrdata pushing_{$step}.txt vtank
   destroy all
 end
 

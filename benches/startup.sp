@@ -13,35 +13,33 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 echo "t_enable = 2e-9" > enable.txt
-save xdut.tankp xdut.tankn @n.xdut.xcore.xtail.xswitch.nsg13_lv_nmos[ids]
-foreach point 111 000
-  if $point eq '111'
-    alterparam band0 = 1
-    alterparam band1 = 1
-    alterparam band2 = 1
-    alterparam kick_charge = 1.6f
-  else
-    alterparam band0 = 0
-    alterparam band1 = 0
-    alterparam band2 = 0
-    alterparam kick_charge = 1.1f
-  end
+save xdut.tankp xdut.tankn @n.xdut.xcore.xtail.xm2.nsg13_lv_nmos[ids]
+set bits = ( 1 0 )
+set charges = ( 1.6e-15 1.1e-15 )
+let index = 1
+repeat 2
+  set bit = $bits[$&index]
+  alterparam band0 = $bit
+  alterparam band1 = $bit
+  alterparam band2 = $bit
+  alterparam kick_charge = $charges[$&index]
 
   * the kick alone, tails held off
   alterparam t_enable = 1u
   reset
   tran 5p 6n 0 5p
   let vtank = v(xdut.tankp) - v(xdut.tankn)
-  wrdata kick_$point.txt vtank
+  wrdata kick_{$bit}{$bit}{$bit}.txt vtank
   destroy all
 
   alterparam t_enable = 2n
   reset
   tran 8p 45n 0 8p
   let vtank = v(xdut.tankp) - v(xdut.tankn)
-  let itail = @n.xdut.xcore.xtail.xswitch.nsg13_lv_nmos[ids]
-  wrdata startup_$point.txt vtank itail
+  let itail = @n.xdut.xcore.xtail.xm2.nsg13_lv_nmos[ids]
+  wrdata startup_{$bit}{$bit}{$bit}.txt vtank itail
   destroy all
+  let index = index + 1
 end
 
 * CPU time of this run, for the CI log

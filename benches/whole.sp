@@ -7,38 +7,32 @@ catchstart-lc-vco whole: core, coil, buffer and divider from enable, at the cent
 
 * enable edge with a 1 mV kick; the divider's latches start from a defined state
 .param t_enable=1n t_kick=1n en_start=1 kick_charge=1.4f
-.ic v(xdut.divp)={vdd} v(xdut.divn)={vdd-0.3}
+.ic v(divp)=1.05 v(divn)=0.75
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save xdut.tankp xdut.tankn xdut.divp xdut.divn
-foreach point 100_0.6 000_0.2 111_1.0
-  if $point eq '100_0.6'
-    alterparam band2 = 1
-    alterparam band1 = 0
-    alterparam band0 = 0
-    alterparam vtune_v = 0.6
-  end
-  if $point eq '000_0.2'
-    alterparam band2 = 0
-    alterparam band1 = 0
-    alterparam band0 = 0
-    alterparam vtune_v = 0.2
-  end
-  if $point eq '111_1.0'
-    alterparam band2 = 1
-    alterparam band1 = 1
-    alterparam band0 = 1
-    alterparam vtune_v = 1.0
-  end
+save xdut.tankp xdut.tankn divp divn
+set highs = ( 1 0 1 )
+set lows = ( 0 0 1 )
+set vtunes = ( 0.6 0.2 1.0 )
+let index = 1
+repeat 3
+  set high = $highs[$&index]
+  set low = $lows[$&index]
+  set vt = $vtunes[$&index]
+  alterparam band2 = $high
+  alterparam band1 = $low
+  alterparam band0 = $low
+  alterparam vtune_v = $vt
   reset
   tran 5p 50n 0 5p
   let vtank = v(xdut.tankp) - v(xdut.tankn)
-  let vdiv = v(xdut.divp) - v(xdut.divn)
-  wrdata whole_$point.txt vtank vdiv
+  let vdiv = v(divp) - v(divn)
+  wrdata whole_{$high}{$low}{$low}_{$vt}.txt vtank vdiv
   destroy all
+  let index = index + 1
 end
 
 * CPU time of this run, for the CI log

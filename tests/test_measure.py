@@ -217,8 +217,8 @@ def test_supply_whole_periods(tmp_path):
 
 
 def test_pushing_slope(tmp_path):
-    tank_file(os.path.join(tmp_path, "pushing_1.14.txt"), 2.500e9)
-    tank_file(os.path.join(tmp_path, "pushing_1.26.txt"), 2.506e9)
+    tank_file(os.path.join(tmp_path, "pushing_-0.06.txt"), 2.500e9)
+    tank_file(os.path.join(tmp_path, "pushing_0.06.txt"), 2.506e9)
     assert measure.pushing(str(tmp_path))["mhz_per_v"] == pytest.approx(50, rel=2e-2)
 
 

@@ -62,8 +62,8 @@ m=1
 }
 N 1260 -30 1260 -50 {lab=platep}
 C {lab_pin.sym} 1260 -50 3 0 {name=l9 sig_type=std_logic lab=platep}
-N 1260 30 1260 50 {lab=bitn}
-C {lab_pin.sym} 1260 50 1 0 {name=l10 sig_type=std_logic lab=bitn}
+N 1260 30 1260 50 {lab=platebias}
+C {lab_pin.sym} 1260 50 1 0 {name=l10 sig_type=std_logic lab=platebias}
 T {plate bias, far above tank Rp} 1350 40 0 0 0.25 0.25 {layer=4}
 C {sg13g2_pr/rppd.sym} 1680 0 0 0 {name=R2
 w=0.5u
@@ -76,8 +76,8 @@ m=1
 }
 N 1680 -30 1680 -50 {lab=platen}
 C {lab_pin.sym} 1680 -50 3 0 {name=l11 sig_type=std_logic lab=platen}
-N 1680 30 1680 50 {lab=bitn}
-C {lab_pin.sym} 1680 50 1 0 {name=l12 sig_type=std_logic lab=bitn}
+N 1680 30 1680 50 {lab=platebias}
+C {lab_pin.sym} 1680 50 1 0 {name=l12 sig_type=std_logic lab=platebias}
 T {plate bias, far above tank Rp} 1770 40 0 0 0.25 0.25 {layer=4}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=M2
 l=0.13u
@@ -113,43 +113,94 @@ C {lab_pin.sym} 440 310 1 0 {name=l19 sig_type=std_logic lab=vss}
 N 440 260 480 260 {lab=vss}
 C {lab_pin.sym} 480 260 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {local inverter} 510 300 0 0 0.25 0.25 {layer=4}
-C {sg13g2_pr/cap_cpara.sym} 840 260 0 0 {name=C3
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 260 0 0 {name=M4
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 860 230 860 210 {lab=vdd}
+C {lab_pin.sym} 860 210 3 0 {name=l21 sig_type=std_logic lab=vdd}
+N 820 260 790 260 {lab=bitn}
+C {lab_pin.sym} 790 260 0 0 {name=l22 sig_type=std_logic lab=bitn}
+N 860 290 860 310 {lab=platebias}
+C {lab_pin.sym} 860 310 1 0 {name=l23 sig_type=std_logic lab=platebias}
+N 860 260 900 260 {lab=vss}
+C {lab_pin.sym} 900 260 0 1 {name=l24 sig_type=std_logic lab=vss}
+T {off level VDD - Vth: gate oxide under 1.65 V} 930 300 0 0 0.25 0.25 {layer=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 260 0 0 {name=M5
+l=10u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 1280 230 1280 210 {lab=platebias}
+C {lab_pin.sym} 1280 210 3 0 {name=l25 sig_type=std_logic lab=platebias}
+N 1240 260 1210 260 {lab=bitn}
+C {lab_pin.sym} 1210 260 0 0 {name=l26 sig_type=std_logic lab=bitn}
+N 1280 290 1280 310 {lab=vss}
+C {lab_pin.sym} 1280 310 1 0 {name=l27 sig_type=std_logic lab=vss}
+N 1280 260 1320 260 {lab=vss}
+C {lab_pin.sym} 1320 260 0 1 {name=l28 sig_type=std_logic lab=vss}
+T {bleed, fixes the off level} 1350 300 0 0 0.25 0.25 {layer=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 260 0 0 {name=M6
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 1700 230 1700 210 {lab=platebias}
+C {lab_pin.sym} 1700 210 3 0 {name=l29 sig_type=std_logic lab=platebias}
+N 1660 260 1630 260 {lab=bit}
+C {lab_pin.sym} 1630 260 0 0 {name=l30 sig_type=std_logic lab=bit}
+N 1700 290 1700 310 {lab=vss}
+C {lab_pin.sym} 1700 310 1 0 {name=l31 sig_type=std_logic lab=vss}
+N 1700 260 1740 260 {lab=vss}
+C {lab_pin.sym} 1740 260 0 1 {name=l32 sig_type=std_logic lab=vss}
+T {plates to vss when on} 1770 300 0 0 0.25 0.25 {layer=4}
+C {sg13g2_pr/cap_cpara.sym} 0 520 0 0 {name=C3
 model=cparasitic
 C=4f
 spiceprefix=X
 }
-N 840 230 840 210 {lab=platep}
-C {lab_pin.sym} 840 210 3 0 {name=l21 sig_type=std_logic lab=platep}
-N 840 290 840 310 {lab=vss}
-C {lab_pin.sym} 840 310 1 0 {name=l22 sig_type=std_logic lab=vss}
-T {plate wire} 930 300 0 0 0.25 0.25 {layer=4}
-C {sg13g2_pr/cap_cpara.sym} 1260 260 0 0 {name=C4
-model=cparasitic
-C=4f
-spiceprefix=X
-}
-N 1260 230 1260 210 {lab=platen}
-C {lab_pin.sym} 1260 210 3 0 {name=l23 sig_type=std_logic lab=platen}
-N 1260 290 1260 310 {lab=vss}
-C {lab_pin.sym} 1260 310 1 0 {name=l24 sig_type=std_logic lab=vss}
-T {plate wire} 1350 300 0 0 0.25 0.25 {layer=4}
-C {sg13g2_pr/cap_cpara.sym} 1680 260 0 0 {name=C5
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-N 1680 230 1680 210 {lab=tankp}
-C {lab_pin.sym} 1680 210 3 0 {name=l25 sig_type=std_logic lab=tankp}
-N 1680 290 1680 310 {lab=vss}
-C {lab_pin.sym} 1680 310 1 0 {name=l26 sig_type=std_logic lab=vss}
-T {tank route} 1770 300 0 0 0.25 0.25 {layer=4}
-C {sg13g2_pr/cap_cpara.sym} 0 520 0 0 {name=C6
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-N 0 490 0 470 {lab=tankn}
-C {lab_pin.sym} 0 470 3 0 {name=l27 sig_type=std_logic lab=tankn}
+N 0 490 0 470 {lab=platep}
+C {lab_pin.sym} 0 470 3 0 {name=l33 sig_type=std_logic lab=platep}
 N 0 550 0 570 {lab=vss}
-C {lab_pin.sym} 0 570 1 0 {name=l28 sig_type=std_logic lab=vss}
-T {tank route} 90 560 0 0 0.25 0.25 {layer=4}
+C {lab_pin.sym} 0 570 1 0 {name=l34 sig_type=std_logic lab=vss}
+T {plate wire} 90 560 0 0 0.25 0.25 {layer=4}
+C {sg13g2_pr/cap_cpara.sym} 420 520 0 0 {name=C4
+model=cparasitic
+C=4f
+spiceprefix=X
+}
+N 420 490 420 470 {lab=platen}
+C {lab_pin.sym} 420 470 3 0 {name=l35 sig_type=std_logic lab=platen}
+N 420 550 420 570 {lab=vss}
+C {lab_pin.sym} 420 570 1 0 {name=l36 sig_type=std_logic lab=vss}
+T {plate wire} 510 560 0 0 0.25 0.25 {layer=4}
+C {sg13g2_pr/cap_cpara.sym} 840 520 0 0 {name=C5
+model=cparasitic
+C=5f
+spiceprefix=X
+}
+N 840 490 840 470 {lab=tankp}
+C {lab_pin.sym} 840 470 3 0 {name=l37 sig_type=std_logic lab=tankp}
+N 840 550 840 570 {lab=vss}
+C {lab_pin.sym} 840 570 1 0 {name=l38 sig_type=std_logic lab=vss}
+T {tank route} 930 560 0 0 0.25 0.25 {layer=4}
+C {sg13g2_pr/cap_cpara.sym} 1260 520 0 0 {name=C6
+model=cparasitic
+C=5f
+spiceprefix=X
+}
+N 1260 490 1260 470 {lab=tankn}
+C {lab_pin.sym} 1260 470 3 0 {name=l39 sig_type=std_logic lab=tankn}
+N 1260 550 1260 570 {lab=vss}
+C {lab_pin.sym} 1260 570 1 0 {name=l40 sig_type=std_logic lab=vss}
+T {tank route} 1350 560 0 0 0.25 0.25 {layer=4}

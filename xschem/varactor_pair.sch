@@ -71,7 +71,7 @@ C {lab_pin.sym} 1260 50 1 0 {name=l12 sig_type=std_logic lab=gaten}
 T {span against gate swing} 1350 40 0 0 0.25 0.25 {layer=4}
 C {sg13g2_pr/rppd.sym} 1680 0 0 0 {name=R1
 w=0.5u
-l=190u
+l=5.4u
 model=rppd
 body=vss
 spiceprefix=X
@@ -82,10 +82,10 @@ N 1680 -30 1680 -50 {lab=gatep}
 C {lab_pin.sym} 1680 -50 3 0 {name=l13 sig_type=std_logic lab=gatep}
 N 1680 30 1680 50 {lab=vgate}
 C {lab_pin.sym} 1680 50 1 0 {name=l14 sig_type=std_logic lab=vgate}
-T {gate bias, tau under 5 ns} 1770 40 0 0 0.25 0.25 {layer=4}
+T {2.9k: tau under 5 ns} 1770 40 0 0 0.25 0.25 {layer=4}
 C {sg13g2_pr/rppd.sym} 0 260 0 0 {name=R2
 w=0.5u
-l=190u
+l=5.4u
 model=rppd
 body=vss
 spiceprefix=X
@@ -96,7 +96,7 @@ N 0 230 0 210 {lab=gaten}
 C {lab_pin.sym} 0 210 3 0 {name=l15 sig_type=std_logic lab=gaten}
 N 0 290 0 310 {lab=vgate}
 C {lab_pin.sym} 0 310 1 0 {name=l16 sig_type=std_logic lab=vgate}
-T {gate bias, tau under 5 ns} 90 300 0 0 0.25 0.25 {layer=4}
+T {2.9k: tau under 5 ns} 90 300 0 0 0.25 0.25 {layer=4}
 C {sg13g2_pr/cap_cpara.sym} 420 260 0 0 {name=C3
 model=cparasitic
 C=5f
