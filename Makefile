@@ -13,11 +13,15 @@ CELLS := vco_bias vco_core cml_buffer cml_latch
 
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists cells coil coil-check test clean
+.PHONY: all netlists schematics cells coil coil-check test clean
 
 all: netlists cells
 
 netlists: $(NETLISTS)
+
+# leaf schematics and symbols from their device tables
+schematics:
+	$(PYTHON) xschem/leaves.py
 
 # xschem exits 1 with no netlist where HOME has no .xschem
 build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)

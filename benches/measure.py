@@ -391,6 +391,29 @@ def loaded_q(freq, magnitude, f_res):
     return f_res / (freq[high] - freq[low])
 
 
+def stress(folder):
+    """Largest voltage between any two terminals of the listed devices; files stress_CODE.txt.
+
+    Each device has columns NAME_vgs, NAME_vds and NAME_vsb; the other pairs follow from
+    them (gd = gs - ds, gb = gs + sb, db = ds + sb).
+    """
+    worst, where = None, None
+    for path in bench_files(folder, "stress_*.txt", 2):
+        table = read_table(path)
+        names = sorted({key[:-4] for key in table if key.endswith(("_vgs", "_vds", "_vsb"))})
+        if not names:
+            raise BenchError(f"{path}: no device columns")
+        for name in names:
+            gs, ds, sb = (column(table, f"{name}_{part}", path) for part in ("vgs", "vds", "vsb"))
+            pairs = {"gs": gs, "gd": gs - ds, "gb": gs + sb, "ds": ds, "db": ds + sb, "sb": sb}
+            for pair, value in pairs.items():
+                peak = float(np.abs(value).max())
+                if worst is None or peak > worst:
+                    worst, where = peak, f"{os.path.basename(path)} {name} {pair}"
+    print(f"stress: worst at {where}", file=sys.stderr)
+    return {"max_terminal_v": worst}
+
+
 def read_scalar(path, name):
     if not os.path.isfile(path):
         raise BenchError(f"{path}: missing")
@@ -416,6 +439,7 @@ BENCHES = {
     "pushing": (pushing, {"mhz_per_v": 9999}),
     "factor": (factor, {"startup_factor": 0}),
     "noise": (noise, {"pn_1mhz_dbc": 0}),
+    "stress": (stress, {"max_terminal_v": 99}),
 }
 
 

@@ -272,3 +272,29 @@ def test_noise_without_temperature_fails(tmp_path, monkeypatch):
     write_table(os.path.join(tmp_path, "noise_in.txt"), {"frequency": freq, "inoise": np.full_like(freq, 1e-11)})
     with pytest.raises(measure.BenchError, match="SIGNOFF_TEMP"):
         measure.noise(str(tmp_path))
+
+
+@pytest.mark.parametrize("hot", ["var0p", "pairnn"])
+def test_stress_worst_pair_both_orders(tmp_path, hot):
+    time = np.arange(0, 10e-9, STEP)
+    for code in ("000", "111"):
+        columns = {"time": time}
+        for name in ("var0p", "pairnn"):
+            gs = 0.5 + 0.2 * np.sin(2 * math.pi * 2.5e9 * time)
+            ds = np.full_like(time, 0.3)
+            sb = np.full_like(time, 0.1 if name != hot or code != "111" else -0.9)
+            columns.update({f"{name}_vgs": gs, f"{name}_vds": ds, f"{name}_vsb": sb})
+        write_table(os.path.join(tmp_path, f"stress_{code}.txt"), columns)
+    # the hot device's source to bulk reaches 0.9 V in band 111; the other device's gate to
+    # bulk stays at 0.8 V
+    assert measure.stress(str(tmp_path))["max_terminal_v"] == pytest.approx(0.9, abs=1e-6)
+
+
+def test_stress_gate_to_drain(tmp_path):
+    time = np.arange(0, 10e-9, STEP)
+    gs = -0.4 + 0.9 * np.sin(2 * math.pi * 2.5e9 * time)
+    for code in ("000", "111"):
+        write_table(os.path.join(tmp_path, f"stress_{code}.txt"), {
+            "time": time, "dev_vgs": gs, "dev_vds": np.full_like(time, 0.6), "dev_vsb": np.zeros_like(time)})
+    # gate to drain reaches -1.3 - 0.6 = -1.9 V
+    assert measure.stress(str(tmp_path))["max_terminal_v"] == pytest.approx(1.9, abs=2e-3)

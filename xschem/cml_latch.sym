@@ -7,7 +7,10 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -100 -20 100 160 {}
+L 4 -100 -20 100 -20 {}
+L 4 -100 160 100 160 {}
+L 4 -100 -20 -100 160 {}
+L 4 100 -20 100 160 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=vdd dir=inout}
 L 4 -120 0 -100 0 {}
 T {vdd} -95 -6 0 0 0.2 0.2 {}

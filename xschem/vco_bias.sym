@@ -1,4 +1,4 @@
-v {xschem version=3.4.8RC file_version=1.3}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
@@ -7,27 +7,27 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -80 -20 80 -20 {}
-L 4 -80 120 80 120 {}
-L 4 -80 -20 -80 120 {}
-L 4 80 -20 80 120 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=vdd dir=inout}
-L 4 -100 0 -80 0 {}
-T {vdd} -75 -6 0 0 0.2 0.2 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=vss dir=inout}
-L 4 -100 20 -80 20 {}
-T {vss} -75 14 0 0 0.2 0.2 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=ibias dir=in}
-L 4 -100 40 -80 40 {}
-T {ibias} -75 34 0 0 0.2 0.2 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=nbias dir=out}
-L 4 -100 60 -80 60 {}
-T {nbias} -75 54 0 0 0.2 0.2 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=vbn dir=out}
-L 4 -100 80 -80 80 {}
-T {vbn} -75 74 0 0 0.2 0.2 {}
-B 5 -102.5 97.5 -97.5 102.5 {name=vgb dir=out}
-L 4 -100 100 -80 100 {}
-T {vgb} -75 94 0 0 0.2 0.2 {}
-T {@symname} -60 130 0 0 0.25 0.25 {}
-T {@name} 85 -30 0 0 0.2 0.2 {}
+L 4 -100 -20 100 -20 {}
+L 4 -100 60 100 60 {}
+L 4 -100 -20 -100 60 {}
+L 4 100 -20 100 60 {}
+B 5 -122.5 -2.5 -117.5 2.5 {name=vdd dir=inout}
+L 4 -120 0 -100 0 {}
+T {vdd} -95 -6 0 0 0.2 0.2 {}
+B 5 -122.5 17.5 -117.5 22.5 {name=vss dir=inout}
+L 4 -120 20 -100 20 {}
+T {vss} -95 14 0 0 0.2 0.2 {}
+B 5 -122.5 37.5 -117.5 42.5 {name=ibias dir=in}
+L 4 -120 40 -100 40 {}
+T {ibias} -95 34 0 0 0.2 0.2 {}
+B 5 117.5 -2.5 122.5 2.5 {name=nbias dir=out}
+L 4 100 0 120 0 {}
+T {nbias} 95 -6 0 1 0.2 0.2 {}
+B 5 117.5 17.5 122.5 22.5 {name=vbn dir=out}
+L 4 100 20 120 20 {}
+T {vbn} 95 14 0 1 0.2 0.2 {}
+B 5 117.5 37.5 122.5 42.5 {name=vgb dir=out}
+L 4 100 40 120 40 {}
+T {vgb} 95 34 0 1 0.2 0.2 {}
+T {@symname} -40 65 0 0 0.2 0.2 {}
+T {@name} -40 -40 0 0 0.2 0.2 {}
