@@ -13,7 +13,7 @@ CELLS := vco_bias vco_core cml_buffer cml_latch
 
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists schematics cells coil coil-check test clean
+.PHONY: all netlists schematics cells coil coil-check test whole clean
 
 all: netlists cells
 
@@ -57,3 +57,7 @@ coil-check:
 
 test: all
 	$(PYTHON) -m pytest -q tests
+
+# the whole chain at typical: tank frequency and divide ratio
+whole: all
+	signoff sim signoff/vco.toml whole --corner tt

@@ -12,7 +12,6 @@ catchstart-lc-vco bands: the eight bands at the Vtune ends
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save xdut.tankp xdut.tankn xdut.xcore.tail xdut.xcore.xtail.source @n.xdut.xcore.xtail.xm1.nsg13_lv_nmos[vdss]
 foreach b2 0 1
   foreach b1 0 1
     foreach b0 0 1
@@ -22,6 +21,7 @@ foreach b2 0 1
         alterparam band2 = $b2
         alterparam vtune_v = $vt
         reset
+        save xdut.tankp xdut.tankn xdut.xcore.tail xdut.xcore.xtail.source @n.xdut.xcore.xtail.xm1.nsg13_lv_nmos[vdss]
         tran 5p 17n 0 5p
         let vtank = v(xdut.tankp) - v(xdut.tankn)
         let vds_tail = v(xdut.xcore.tail) - v(xdut.xcore.xtail.source)

@@ -12,7 +12,6 @@ catchstart-lc-vco buffer: buffer output into the divider at both ends of the ran
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save xdut.tankp xdut.tankn xdut.clkp xdut.clkn
 set bits = ( 0 1 )
 set vtunes = ( 0.2 1.0 )
 let index = 1
@@ -24,6 +23,7 @@ repeat 2
   alterparam band2 = $bit
   alterparam vtune_v = $vt
   reset
+  save xdut.tankp xdut.tankn xdut.clkp xdut.clkn
   tran 5p 17n 0 5p
   let vtank = v(xdut.tankp) - v(xdut.tankn)
   let vclk = v(xdut.clkp) - v(xdut.clkn)

@@ -12,10 +12,10 @@ catchstart-lc-vco kvco: band 000 from Vtune 0.2 to 1.0 V in 0.1 V steps
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save xdut.tankp xdut.tankn
 foreach vt 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0
   alterparam vtune_v = $vt
   reset
+  save xdut.tankp xdut.tankn
   tran 5p 17n 0 5p
   let vtank = v(xdut.tankp) - v(xdut.tankn)
   wrdata kvco_{$vt}.txt vtank

@@ -19,7 +19,14 @@ BOLTZMANN = 1.380649e-23
 
 
 class BenchError(Exception):
-    """A run that gives no trustworthy figure."""
+    """A run that gives no trustworthy figure: missing or garbled output."""
+
+
+class DesignMiss(BenchError):
+    """The circuit ran but did not oscillate or toggle as the figure needs.
+
+    Its failing value is the figure, so the row fails rather than going unmeasured.
+    """
 
 
 # tables
@@ -58,6 +65,14 @@ def column(table, name, path="table"):
     return table[name]
 
 
+def varying(table, name, path="table"):
+    """A column that must move during a transient; a constant one was never saved as a vector."""
+    values = column(table, name, path)
+    if np.ptp(values) <= 1e-12:
+        raise BenchError(f"{path}: {name} is constant, so it was not saved through the run")
+    return values
+
+
 # waveforms
 
 def crossings(time, signal, rising=True):
@@ -82,7 +97,7 @@ def oscillation(time, signal, start, least=MIN_AMPLITUDE):
     time, signal = time[keep], signal[keep]
     edges = crossings(time, signal)
     if len(edges) < MIN_CROSSINGS:
-        raise BenchError(f"{len(edges)} rising crossings after {start * 1e9:.1f} ns, "
+        raise DesignMiss(f"{len(edges)} rising crossings after {start * 1e9:.1f} ns, "
                          f"need {MIN_CROSSINGS}")
     frequency = (len(edges) - 1) / (edges[-1] - edges[0])
     swings = []
@@ -94,7 +109,7 @@ def oscillation(time, signal, start, least=MIN_AMPLITUDE):
         raise BenchError("too few samples a period")
     amplitude = float(np.median(swings))
     if amplitude < least:
-        raise BenchError(f"amplitude {amplitude * 1e3:.0f} mV, need {least * 1e3:.0f} mV")
+        raise DesignMiss(f"amplitude {amplitude * 1e3:.0f} mV, need {least * 1e3:.0f} mV")
     return frequency, amplitude
 
 
@@ -115,10 +130,10 @@ def t90(time, signal, enable):
     when, peak = half_cycle_peaks(time, signal)
     final_zone = when >= time[-1] - FINAL_NS * 1e-9
     if np.count_nonzero(final_zone) < 10:
-        raise BenchError(f"{np.count_nonzero(final_zone)} half cycles in the last {FINAL_NS} ns")
+        raise DesignMiss(f"{np.count_nonzero(final_zone)} half cycles in the last {FINAL_NS} ns")
     final = float(np.median(peak[final_zone]))
     if final < MIN_T90_FINAL:
-        raise BenchError(f"final amplitude {final * 1e3:.0f} mV, t90 needs {MIN_T90_FINAL * 1e3:.0f} mV")
+        raise DesignMiss(f"final amplitude {final * 1e3:.0f} mV, t90 needs {MIN_T90_FINAL * 1e3:.0f} mV")
     after = when >= enable
     when, peak = when[after], peak[after]
     low = np.nonzero(peak < 0.9 * final)[0]
@@ -133,7 +148,7 @@ def settle_time(time, signal, start, fraction=0.9):
         raise BenchError(f"final value {final:g} is not positive")
     after = (time >= start) & (signal >= fraction * final)
     if not np.any(after):
-        raise BenchError("never reaches its final value")
+        raise DesignMiss("never reaches its final value")
     return float(time[np.argmax(after)] - start)
 
 
@@ -155,7 +170,7 @@ def point(path, start=None):
     try:
         return oscillation(time, column(table, "vtank", path), start)
     except BenchError as error:
-        raise BenchError(f"{path}: {error}") from None
+        raise type(error)(f"{path}: {error}") from None
 
 
 def bench_files(folder, pattern, count):
@@ -176,7 +191,7 @@ def bands(folder):
         amplitude.append(amp)
         table = read_table(path)
         window = table["time"] >= table["time"][0] + SETTLE_NS * 1e-9
-        headroom = column(table, "vds_tail", path) - column(table, "vdsat_tail", path)
+        headroom = varying(table, "vds_tail", path) - varying(table, "vdsat_tail", path)
         margin.append(float(headroom[window].min()))
     if sorted({v for _, v in frequency}) != [0.2, 1.0] or len({c for c, _ in frequency}) != 8:
         raise BenchError(f"{folder}: band files are not codes 0 to 7 at 0.2 and 1.0 V")
@@ -228,9 +243,9 @@ def startup(folder):
         time = column(table, "time", path)
         try:
             rise, _ = t90(time, column(table, "vtank", path), enable)
-            settle = settle_time(time, column(table, "itail", path), enable)
+            settle = settle_time(time, varying(table, "itail", path), enable)
         except BenchError as error:
-            raise BenchError(f"{path}: {error}") from None
+            raise type(error)(f"{path}: {error}") from None
         worst_t90 = rise if worst_t90 is None else max(worst_t90, rise)
         worst_settle = settle if worst_settle is None else max(worst_settle, settle)
     kick = 0.0
@@ -238,7 +253,7 @@ def startup(folder):
         table = read_table(path)
         ring = column(table, "vtank", path)
         if len(crossings(column(table, "time", path), ring)) < 4:
-            raise BenchError(f"{path}: the kicked tank does not ring")
+            raise DesignMiss(f"{path}: the kicked tank does not ring")
         kick = max(kick, float(np.abs(ring).max()))
     return {"t90_ns": worst_t90 * 1e9, "tail_settle_ns": worst_settle * 1e9,
             "kick_mv": kick * 1e3}
@@ -255,7 +270,7 @@ def buffer(folder):
             _, amp = oscillation(time, column(table, "vclk", path), time[0] + SETTLE_NS * 1e-9,
                                  OUTPUT_LEAST)
         except BenchError as error:
-            raise BenchError(f"{path}: buffer output: {error}") from None
+            raise type(error)(f"{path}: buffer output: {error}") from None
         least = amp if least is None else min(least, amp)
     return {"vpk_mv": least * 1e3}
 
@@ -288,7 +303,7 @@ def whole(folder):
             f_tank, _ = oscillation(time, column(table, "vtank", path), start)
             f_div, _ = oscillation(time, column(table, "vdiv", path), start, OUTPUT_LEAST)
         except BenchError as error:
-            raise BenchError(f"{path}: {error}") from None
+            raise type(error)(f"{path}: {error}") from None
         value = f_tank / f_div
         if ratio is None or abs(value - 2) > abs(ratio - 2):
             ratio = value
@@ -330,7 +345,7 @@ def factor(folder):
         if g_tank <= 0:
             raise BenchError(f"{off_path}: tank conductance {g_tank:g} S is not positive")
         if g_pairs >= 0:
-            raise BenchError(f"{on_path}: the pairs give no negative conductance")
+            raise DesignMiss(f"{on_path}: the pairs give no negative conductance")
         value = -g_pairs / g_tank
         least = value if least is None else min(least, value)
     return {"startup_factor": least}
@@ -404,7 +419,9 @@ def stress(folder):
         if not names:
             raise BenchError(f"{path}: no device columns")
         for name in names:
-            gs, ds, sb = (column(table, f"{name}_{part}", path) for part in ("vgs", "vds", "vsb"))
+            # a varactor's drain, source and bulk share one net, so only its gate must move
+            gs = varying(table, f"{name}_vgs", path)
+            ds, sb = (column(table, f"{name}_{part}", path) for part in ("vds", "vsb"))
             pairs = {"gs": gs, "gd": gs - ds, "gb": gs + sb, "ds": ds, "db": ds + sb, "sb": sb}
             for pair, value in pairs.items():
                 peak = float(np.abs(value).max())
@@ -452,10 +469,11 @@ def main(argv):
     try:
         figures = reduce(folder)
     except BenchError as error:
+        # a design miss is a measured failure; anything else leaves the run unmeasured
         for name, value in failing.items():
             print(f"{name} = {value}")
         print(f"{argv[1]}: {error}", file=sys.stderr)
-        return 1
+        return 0 if isinstance(error, DesignMiss) else 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -12,10 +12,10 @@ catchstart-lc-vco pushing: band 100 at Vtune 0.6 V, vdd 60 mV either side of the
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save xdut.tankp xdut.tankn
 foreach step -0.06 0.06
   alterparam vdd_step = $step
   reset
+  save xdut.tankp xdut.tankn
   tran 5p 17n 0 5p
   let vtank = v(xdut.tankp) - v(xdut.tankn)
   wrdata pushing_{$step}.txt vtank

@@ -13,7 +13,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 echo "t_enable = 2e-9" > enable.txt
-save xdut.tankp xdut.tankn @n.xdut.xcore.xtail.xm2.nsg13_lv_nmos[ids]
 set bits = ( 1 0 )
 set charges = ( 1.6e-15 1.1e-15 )
 let index = 1
@@ -27,6 +26,7 @@ repeat 2
   * the kick alone, tails held off
   alterparam t_enable = 1u
   reset
+  save xdut.tankp xdut.tankn @n.xdut.xcore.xtail.xm2.nsg13_lv_nmos[ids]
   tran 5p 6n 0 5p
   let vtank = v(xdut.tankp) - v(xdut.tankn)
   wrdata kick_{$bit}{$bit}{$bit}.txt vtank
@@ -34,6 +34,7 @@ repeat 2
 
   alterparam t_enable = 2n
   reset
+  save xdut.tankp xdut.tankn @n.xdut.xcore.xtail.xm2.nsg13_lv_nmos[ids]
   tran 8p 45n 0 8p
   let vtank = v(xdut.tankp) - v(xdut.tankn)
   let itail = @n.xdut.xcore.xtail.xm2.nsg13_lv_nmos[ids]

@@ -20,22 +20,21 @@ set devices = ( xm1 xm2 xm1 xm2 xm1 xm2 xm1 xm2 xm1 xm1 xm1 xm1 xm1 xm1 xm1 )
 set models = ( pmos pmos pmos pmos nmos nmos pmos pmos nmos nmos nmos nmos nmos nmos nmos )
 set inputs = ( xmp xmn )
 
-let index = 1
-repeat 15
-  set path = xdut.xcore.$cells[$&index].$devices[$&index]
-  set model = $models[$&index]
-  save @n.{$path}.nsg13_lv_{$model}[vgs] @n.{$path}.nsg13_lv_{$model}[vds] @n.{$path}.nsg13_lv_{$model}[vsb]
-  let index = index + 1
-end
-foreach device $inputs
-  save @n.xdut.xbuf.{$device}.nsg13_lv_nmos[vgs] @n.xdut.xbuf.{$device}.nsg13_lv_nmos[vds] @n.xdut.xbuf.{$device}.nsg13_lv_nmos[vsb]
-end
-
 foreach bit 0 1
   alterparam band0 = $bit
   alterparam band1 = $bit
   alterparam band2 = $bit
   reset
+  let index = 1
+  repeat 15
+    set path = xdut.xcore.$cells[$&index].$devices[$&index]
+    set model = $models[$&index]
+    save @n.{$path}.nsg13_lv_{$model}[vgs] @n.{$path}.nsg13_lv_{$model}[vds] @n.{$path}.nsg13_lv_{$model}[vsb]
+    let index = index + 1
+  end
+  foreach device $inputs
+    save @n.xdut.xbuf.{$device}.nsg13_lv_nmos[vgs] @n.xdut.xbuf.{$device}.nsg13_lv_nmos[vds] @n.xdut.xbuf.{$device}.nsg13_lv_nmos[vsb]
+  end
   tran 5p 30n 0 5p
   set columns = ( )
   let index = 1

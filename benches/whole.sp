@@ -13,7 +13,6 @@ catchstart-lc-vco whole: core, coil, buffer and divider from enable, at the cent
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save xdut.tankp xdut.tankn divp divn
 set highs = ( 1 0 1 )
 set lows = ( 0 0 1 )
 set vtunes = ( 0.6 0.2 1.0 )
@@ -27,6 +26,7 @@ repeat 3
   alterparam band0 = $low
   alterparam vtune_v = $vt
   reset
+  save xdut.tankp xdut.tankn divp divn
   tran 5p 50n 0 5p
   let vtank = v(xdut.tankp) - v(xdut.tankn)
   let vdiv = v(divp) - v(divn)

@@ -21,7 +21,7 @@ xbank5 tankp tankn band2 vdd vss bank_unit
 xbank6 tankp tankn band2 vdd vss bank_unit
 
 * band trim: band 000 at 2.83 GHz, Vtune 0.2 V
-xtrim tankp tankn cap_cmim w=16.6u l=16.6u m=1
+xtrim tankp tankn cap_cmim w=7.2u l=7.2u m=1
 
 * vtune decoupling, 2.4 pF against the varactors' 2f charge
 xdecouple vtune vss cap_cmim w=40u l=40u m=1

@@ -117,9 +117,20 @@ def test_garbled_table_fails(name):
         measure.read_table(os.path.join(CASES, name))
 
 
-def test_main_prints_failing_values_and_exits_nonzero(tmp_path, capsys):
+def test_main_missing_output_exits_nonzero(tmp_path, capsys):
     assert measure.main(["measure.py", "kvco", str(tmp_path)]) == 1
     assert "peak_mhz_per_v = 9999" in capsys.readouterr().out
+
+
+def test_main_dead_oscillator_prints_failing_value(tmp_path, capsys):
+    time = np.arange(0, 17e-9, STEP)
+    for vtune in np.arange(0.2, 1.01, 0.1):
+        write_table(os.path.join(tmp_path, f"kvco_{vtune:.1f}.txt"),
+                    {"time": time, "vtank": 1e-4 * np.sin(2 * math.pi * 2.5e9 * time)})
+    assert measure.main(["measure.py", "kvco", str(tmp_path)]) == 0
+    captured = capsys.readouterr()
+    assert "peak_mhz_per_v = 9999" in captured.out
+    assert "amplitude" in captured.err
 
 
 # benches
@@ -131,8 +142,10 @@ def band_folder(folder, amplitude_low_code=3, gap=False):
             frequency = top if vtune == 0.2 else top - (0.05e9 if gap and code == 4 else 0.13e9)
             amplitude = 0.55 if (code, vtune) == (amplitude_low_code, 1.0) else 0.7
             margin = 0.08 if code == 7 else 0.15
+            ripple = lambda t: 0.01 * (1 + np.sin(2 * math.pi * 5e9 * t))
             tank_file(os.path.join(folder, f"bands_{code:03b}_{vtune:.1f}.txt"), frequency, amplitude,
-                      vds_tail=margin + 0.2, vdsat_tail=0.2)
+                      vds_tail=lambda t, m=margin: m + 0.2 + ripple(t),
+                      vdsat_tail=lambda t: 0.2 + ripple(t))
 
 
 @pytest.mark.parametrize("low_code", [1, 6])
@@ -281,13 +294,14 @@ def test_stress_worst_pair_both_orders(tmp_path, hot):
         columns = {"time": time}
         for name in ("var0p", "pairnn"):
             gs = 0.5 + 0.2 * np.sin(2 * math.pi * 2.5e9 * time)
-            ds = np.full_like(time, 0.3)
-            sb = np.full_like(time, 0.1 if name != hot or code != "111" else -0.9)
+            wobble = 1e-3 * np.sin(2 * math.pi * 1e9 * time)
+            ds = 0.3 + wobble
+            sb = (0.1 if name != hot or code != "111" else -0.9) + wobble
             columns.update({f"{name}_vgs": gs, f"{name}_vds": ds, f"{name}_vsb": sb})
         write_table(os.path.join(tmp_path, f"stress_{code}.txt"), columns)
     # the hot device's source to bulk reaches 0.9 V in band 111; the other device's gate to
     # bulk stays at 0.8 V
-    assert measure.stress(str(tmp_path))["max_terminal_v"] == pytest.approx(0.9, abs=1e-6)
+    assert measure.stress(str(tmp_path))["max_terminal_v"] == pytest.approx(0.9, abs=2e-3)
 
 
 def test_stress_gate_to_drain(tmp_path):
@@ -295,6 +309,18 @@ def test_stress_gate_to_drain(tmp_path):
     gs = -0.4 + 0.9 * np.sin(2 * math.pi * 2.5e9 * time)
     for code in ("000", "111"):
         write_table(os.path.join(tmp_path, f"stress_{code}.txt"), {
-            "time": time, "dev_vgs": gs, "dev_vds": np.full_like(time, 0.6), "dev_vsb": np.zeros_like(time)})
+            "time": time, "dev_vgs": gs, "dev_vds": 0.6 + 1e-4 * np.sin(2 * math.pi * 1e9 * time),
+            "dev_vsb": 1e-4 * np.sin(2 * math.pi * 1e9 * time)})
     # gate to drain reaches -1.3 - 0.6 = -1.9 V
     assert measure.stress(str(tmp_path))["max_terminal_v"] == pytest.approx(1.9, abs=2e-3)
+
+
+def test_constant_device_column_fails(tmp_path):
+    # a device parameter that was not saved reads back as its operating-point value
+    time = np.arange(0, 10e-9, STEP)
+    for code in ("000", "111"):
+        write_table(os.path.join(tmp_path, f"stress_{code}.txt"), {
+            "time": time, "dev_vgs": np.full_like(time, 0.6),
+            "dev_vds": 0.6 + 0.1 * np.sin(2 * math.pi * 1e9 * time), "dev_vsb": np.zeros_like(time)})
+    with pytest.raises(measure.BenchError, match="constant"):
+        measure.stress(str(tmp_path))

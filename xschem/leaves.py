@@ -9,13 +9,13 @@ PAIR_LENGTH = "0.13u"   # cross pairs and their bias replica
 
 SIZES = {
     "tail_mirror": dict(
-        mirror=("220u", "0.5u", 44), switch=("88u", "0.13u", 44),
+        mirror=("300u", "0.5u", 60), switch=("120u", "0.13u", 60),
     ),
     "cross_pair_p": dict(
-        pair=("88u", PAIR_LENGTH, 44),
+        pair=("176u", PAIR_LENGTH, 88),
     ),
     "cross_pair_n": dict(
-        pair=("88u", PAIR_LENGTH, 44), coupling=("16.8u", "16.8u"), gate_bias=("0.5u", "15u"),
+        pair=("176u", PAIR_LENGTH, 88), coupling=("23.8u", "23.8u"), gate_bias=("0.5u", "9u"),
     ),
     "varactor_pair": dict(
         varactor=("128u", "0.3u", 32), coupling=("28.3u", "28.3u"), gate_bias=("0.5u", "5.4u"),
@@ -28,16 +28,16 @@ SIZES = {
     "vco_bias": dict(
         unit=("5u", "0.5u", 1), switch=("2u", "0.13u", 1),
         diode_resistor=("0.5u", "2u"), nbias_bypass=("40u", "40u"),
-        pmos_mirror=("10u", "0.5u", 2), replica=("4u", PAIR_LENGTH, 2),
-        replica_resistor=("0.5u", "11u"), vbn_bypass=("25u", "25u"),
+        pmos_mirror=("10u", "0.5u", 2), replica=("6u", PAIR_LENGTH, 3),
+        replica_resistor=("0.5u", "11u"), vbn_bypass=("45u", "45u"),
         ladder_top=("0.5u", "183u"), ladder_bottom=("0.5u", "48u"), vgb_bypass=("25u", "25u"),
     ),
     "cml_buffer": dict(
-        coupling=("9e-6", "9e-6"), gate_bias=("0.5e-6", "38u"), load=("1u", "49u"),
+        coupling=("9u", "9u"), gate_bias=("0.5u", "38u"), load=("1u", "49u"),
         pair=("20u", "0.13u", 8), tail=("120u", "0.5u", 24), switch=("48u", "0.13u", 24),
         replica_unit=("5u", "0.5u", 1), replica_switch=("2u", "0.13u", 1),
         diode=("8u", "0.3u", 2), mirror=("4u", "0.3u", 1), replica=("0.84u", "0.13u", 1),
-        source_resistor=("0.5e-6", "19u"), bypass=("20e-6", "20e-6"),
+        source_resistor=("0.5u", "19u"), bypass=("45u", "45u"),
     ),
     "cml_latch": dict(
         load=("1u", "100u"), sense=("20u", "0.13u", 4), hold=("20u", "0.13u", 4),
@@ -54,11 +54,11 @@ def cells(sizes=SIZES):
 
     s = sizes["tail_mirror"]
     out.append(dict(
-        name="tail_mirror", title="Core tail: 44 mirror units with an enable switch",
+        name="tail_mirror", title="Core tail: 60 mirror units with an enable switch",
         ports=[("tail", "inout"), ("nbias", "in"), ("en", "in"), ("vss", "inout")],
         devices=[
-            ("nmos", "M1", "tail nbias source vss", s["mirror"], "44 units of 50 uA; L 0.5u against DIBL"),
-            ("nmos", "M2", "source en vss vss", s["switch"], "enable switch, 44 units, under 25 mV"),
+            ("nmos", "M1", "tail nbias source vss", s["mirror"], "60 units of 50 uA: factor 3 at ss_hot"),
+            ("nmos", "M2", "source en vss vss", s["switch"], "enable switch, 60 units, under 25 mV"),
             ("wire", "C1", "tail vss", "5f", "tail wire load"),
         ]))
 
@@ -81,8 +81,8 @@ def cells(sizes=SIZES):
             ("nmos", "M2", "tankn gaten tail vss", s["pair"], "gm for factor 3 at ss_hot"),
             ("mim", "C1", "tankn gatep", s["coupling"], "5x gate capacitance"),
             ("mim", "C2", "tankp gaten", s["coupling"], "5x gate capacitance"),
-            ("rppd", "R1", "gatep vbn", s["gate_bias"], "tau under 5 ns, tank load under 5%"),
-            ("rppd", "R2", "gaten vbn", s["gate_bias"], "tau under 5 ns, tank load under 5%"),
+            ("rppd", "R1", "gatep vbn", s["gate_bias"], "4.7k: tau 5 ns, tank load 2%"),
+            ("rppd", "R2", "gaten vbn", s["gate_bias"], "4.7k: tau 5 ns, tank load 2%"),
             ("wire", "C3", "gatep vss", "6f", "gate wire and MIM bottom plate"),
             ("wire", "C4", "gaten vss", "6f", "gate wire and MIM bottom plate"),
             ("wire", "C5", "tankp vss", "10f", "tank route to pair"),
@@ -137,7 +137,8 @@ def cells(sizes=SIZES):
         ports=[("vdd", "inout"), ("vss", "inout"), ("ibias", "in"), ("nbias", "out"),
                ("vbn", "out"), ("vgb", "out")],
         devices=[
-            ("nmos", "M1", "ibias nbias refsource vss", s["unit"], "shared mirror unit, 50 uA"),
+            ("nmos", "MC", "ibias vbn refdrain vss", s["replica"], "holds the unit at the tail's Vds"),
+            ("nmos", "M1", "refdrain nbias refsource vss", s["unit"], "shared mirror unit, 50 uA"),
             ("nmos", "M2", "refsource vdd vss vss", s["switch"], "copies the tail switch drop"),
             ("rppd", "R1", "ibias nbias", s["diode_resistor"], "1k only: diode restores nbias fast"),
             ("mim", "C1", "nbias vss", s["nbias_bypass"], "2.4 pF against tail charge at enable"),
@@ -145,11 +146,11 @@ def cells(sizes=SIZES):
             ("nmos", "M4", "source3 vdd vss vss", s["switch"], "switch copy"),
             ("pmos", "M5", "pgate pgate vdd vdd", s["pmos_mirror"], "PMOS mirror diode"),
             ("pmos", "M6", "vbn pgate vdd vdd", s["pmos_mirror"], "50 uA into the replica"),
-            ("nmos", "M7", "vbn vbn replicatail vss", s["replica"], "pair device over 22, same density"),
+            ("nmos", "M7", "vbn vbn replicatail vss", s["replica"], "pair device over 30, same density"),
             ("rppd", "R2", "replicatail replicasource", s["replica_resistor"],
              "tail Vdsat + 100 mV at 50 uA"),
             ("nmos", "M8", "replicasource vdd vss vss", s["switch"], "replica of the tail switch"),
-            ("mim", "C2", "vbn vss", s["vbn_bypass"], "vbn bypass, 0.94 pF"),
+            ("mim", "C2", "vbn vss", s["vbn_bypass"], "3 pF: vbn holds through the enable step"),
             ("rppd", "R3", "vdd vgb", s["ladder_top"], "ladder, 10 uA"),
             ("rppd", "R4", "vgb vss", s["ladder_bottom"], "ladder, 0.25 V at 1.2 V"),
             ("mim", "C3", "vgb vss", s["vgb_bypass"], "vgb bypass, 0.94 pF"),
@@ -183,12 +184,12 @@ def cells(sizes=SIZES):
             ("nmos", "MS", "ts en vss vss", s["switch"], "enable, 24 unit switches"),
             # gate bias replica
             ("nmos", "MRU", "pd nbias rs vss", s["replica_unit"], "one unit, 50 uA"),
-            ("nmos", "MRS", "rs en vss vss", s["replica_switch"], "unit enable switch"),
+            ("nmos", "MRS", "rs vdd vss vss", s["replica_switch"], "always on: vb stays with en low"),
             ("pmos", "MPD", "pd pd vdd vdd", s["diode"], "wide: low drop at 1.08 V"),
             ("pmos", "MPO", "vb pd vdd vdd", s["mirror"], "half: 25 uA replica"),
             ("nmos", "MRN", "vb vb vr vss", s["replica"], "pair replica, 1/24 width"),
             ("rppd", "RS", "vr vss", s["source_resistor"], "9.6k: tail Vds 0.24 V"),
-            ("mim", "CB", "vb vss", s["bypass"], "0.6 pF: vb holds at 2f"),
+            ("mim", "CB", "vb vss", s["bypass"], "3 pF: vb holds through the enable step"),
         ]))
 
     s = sizes["cml_latch"]
