@@ -67,9 +67,9 @@ the row says otherwise.
    * - DR-8
      - About 320 transients at 30 s each overrun the CI time aim.
      - serious
-     - Frequency points start from a differential charge kick worth about the final amplitude
-       and are measured after 5 ns; a point takes 6 to 10 s. The kick replaces the planned
-       ``.ic``, which across the coil would set a DC coil current instead.
+     - Frequency points start from a differential charge kick of 0.8 pC (about 0.6 V across
+       the tank) and are measured after 5 ns; a point takes 6 to 10 s. The kick replaces the
+       planned ``.ic``, which across the coil would set a DC coil current instead.
      - ``.ci/run`` prints its wall time and each bench's CPU time; the README records them.
    * - DR-9
      - The enable edge and the running swing pull AC-coupled gates below ground; with the

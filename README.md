@@ -35,23 +35,23 @@ estimated with cap_cpara), with the coil model of `spice/coil.spice`. "Worst" is
 value over the corners that the row runs at; start-up covers 20 fixed-seed mismatch samples at
 each slow corner. No layout exists yet, so nothing here is extracted.
 
-| Row | Limit | Worst | Where | Bench |
-|---|---|---|---|---|
-| band_low: lowest band frequency | at most 2.35 GHz | 2.248 GHz | ff_cold | `bands` |
-| band_high: highest band frequency | at least 2.65 GHz | 2.827 GHz | ff_cold | `bands` |
-| band_overlap: least overlap of neighbouring bands | at least 0 MHz | 53 MHz | ff_cold | `bands` |
-| kvco: peak slope in band 000, 0.1 V steps | at most 350 MHz/V | 341 MHz/V | ss_hot | `kvco` |
-| startup_factor: Rp over the pairs' negative resistance | at least 3 | 3.61 | ss_hot | `factor` |
-| startup: enable to 90% amplitude from a 1 mV kick | at most 40 ns | 16.1 ns | ss_hot, sample 12 | `startup` |
-| amplitude: least differential tank amplitude, peak | at least 500 mV | 875 mV | ss_hot | `bands` |
-| buffer_swing: least peak differential buffer output | at least 300 mV | 504 mV | ss_hot | `buffer` |
-| supply_current: core, bias and buffer | at most 6 mA | 4.30 mA | tt | `supply` |
-| main_typical: whole chain, band 100 at Vtune 0.6 V | 2.35 to 2.65 GHz | 2.456 GHz | tt | `whole` |
-| main_divides: tank over divider frequency | 1.99 to 2.01 | 1.9996 | ss_hot | `whole` |
-| model_agreement: model against transistors | at most 1 % | not built | | |
-| phase_noise (stretch): Leeson estimate at 1 MHz | at most -110 dBc/Hz | -117.3 dBc/Hz (estimate) | ss_hot | `noise` |
-| pushing (stretch) | at most 100 MHz/V | 4.2 MHz/V | tt | `pushing` |
-| gate_stress (own row): largest terminal voltage | at most 1.65 V | 1.61 V | ff_cold | `stress` |
+| Row | Limit | Worst | Where | Bench | Netlist |
+|---|---|---|---|---|---|
+| band_low: lowest band frequency | at most 2.35 GHz | 2.248 GHz | ff_cold | `bands` | schematic |
+| band_high: highest band frequency | at least 2.65 GHz | 2.827 GHz | ff_cold | `bands` | schematic |
+| band_overlap: least overlap of neighbouring bands | at least 0 MHz | 53 MHz | ff_cold | `bands` | schematic |
+| kvco: peak slope in band 000, 0.1 V steps | at most 350 MHz/V | 341 MHz/V | ss_hot | `kvco` | schematic |
+| startup_factor: Rp over the pairs' negative resistance | at least 3 | 3.61 | ss_hot | `factor` | schematic |
+| startup: enable to 90% amplitude from a 1 mV kick | at most 40 ns | 16.1 ns | ss_hot, sample 12 | `startup` | schematic |
+| amplitude: least differential tank amplitude, peak | at least 500 mV | 875 mV | ss_hot | `bands` | schematic |
+| buffer_swing: least peak differential buffer output | at least 300 mV | 504 mV | ss_hot | `buffer` | schematic |
+| supply_current: core, bias and buffer | at most 6 mA | 4.30 mA | tt | `supply` | schematic |
+| main_typical: whole chain, band 100 at Vtune 0.6 V | 2.35 to 2.65 GHz | 2.456 GHz | tt | `whole` | schematic |
+| main_divides: tank over divider frequency | 1.99 to 2.01 | 1.9996 | ss_hot | `whole` | schematic |
+| model_agreement: model against transistors | at most 1 % | not built | | | |
+| phase_noise (stretch): Leeson estimate at 1 MHz | at most -110 dBc/Hz | -117.3 dBc/Hz (estimate) | ss_hot | `noise` | schematic |
+| pushing (stretch) | at most 100 MHz/V | 4.2 MHz/V | tt | `pushing` | schematic |
+| gate_stress (own row): largest terminal voltage | at most 1.65 V | 1.61 V | ff_cold | `stress` | schematic |
 
 The phase noise is an estimate: ngspice has no periodic noise analysis, so `noise` takes the
 input-referred current noise of tank, pairs and rppd bias resistors from `.noise` at the
