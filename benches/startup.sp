@@ -14,7 +14,7 @@ set wr_singlescale
 set wr_vecnames
 echo "t_enable = 2e-9" > enable.txt
 set bits = ( 1 0 )
-set charges = ( 1.6e-15 1.1e-15 )
+set charges = ( 2.1e-15 1.25e-15 )
 let index = 1
 repeat 2
   set bit = $bits[$&index]

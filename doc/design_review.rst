@@ -57,7 +57,7 @@ the row says otherwise.
        1 mV.
      - serious
      - A differential current pulse at the enable edge, with zero coil current before it.
-     - ``startup`` prints ``kick_mv`` (0.80 to 0.87 mV).
+     - ``startup`` prints ``kick_mv`` (0.99 mV at ss_hot, 1.08 mV at ss_cold).
    * - DR-7
      - The planned diameters gave 2.84 nH, not 3 nH.
      - serious

@@ -42,7 +42,7 @@ each slow corner. No layout exists yet, so nothing here is extracted.
 | band_overlap: least overlap of neighbouring bands | at least 0 MHz | 53 MHz | ff_cold | `bands` | schematic |
 | kvco: peak slope in band 000, 0.1 V steps | at most 350 MHz/V | 341 MHz/V | ss_hot | `kvco` | schematic |
 | startup_factor: Rp over the pairs' negative resistance | at least 3 | 3.61 | ss_hot | `factor` | schematic |
-| startup: enable to 90% amplitude from a 1 mV kick | at most 40 ns | 16.1 ns | ss_hot, sample 12 | `startup` | schematic |
+| startup: enable to 90% amplitude from a 1 mV kick | at most 40 ns | 16.1 ns | ss_hot, sample 19 | `startup` | schematic |
 | amplitude: least differential tank amplitude, peak | at least 500 mV | 875 mV | ss_hot | `bands` | schematic |
 | buffer_swing: least peak differential buffer output | at least 300 mV | 504 mV | ss_hot | `buffer` | schematic |
 | supply_current: core, bias and buffer | at most 6 mA | 4.30 mA | tt | `supply` | schematic |
