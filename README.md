@@ -30,7 +30,7 @@ from a replica, which leaves the tail its headroom at 1.08 V while both pairs st
 
 ## Results
 
-All figures come from one `signoff run signoff/vco.toml` on the schematic netlists (wire loads
+All figures come from the `signoff run signoff/vco.toml` of one `.ci/run`, on the schematic netlists (wire loads
 estimated with cap_cpara), with the coil model of `spice/coil.spice`. "Worst" is the worst
 value over the corners that the row runs at; start-up covers 20 fixed-seed mismatch samples at
 each slow corner. No layout exists yet, so nothing here is extracted.
@@ -83,10 +83,10 @@ SIGNOFF OPEN: everything that fails is listed in `signoff/pending`, mostly the p
 not built yet (the model, the drawn core and its extraction, the layout fault, the datasheet).
 The rows written for the extracted core are held on the schematic until the core is drawn.
 
-A whole run takes about 8 minutes of wall time on 8 cores. The ngspice CPU time of each bench,
-summed over corners and samples, was 1559 s for `startup`, 563 s for `bands`, 376 s for
-`kvco`, 272 s for `whole`, 105 s for `stress`, 39 s for `noise`, 16 s for `pushing`, 15 s for
-`buffer`, 8 s for `factor` and 7 s for `supply`. `.ci/run` prints these times for its own run.
+In the CI run that made the table above, `.ci/run` took 427 s of wall time on 8 cores. The
+ngspice CPU time of each bench, summed over corners and samples, was 1382 s for `startup`,
+551 s for `bands`, 351 s for `kvco`, 240 s for `whole`, 87 s for `stress`, 32 s for `noise`,
+14 s for `pushing`, 12 s for `buffer`, 9 s for `factor` and 7 s for `supply`. `.ci/run` prints these times for its own run.
 
 ## Design notes
 
