@@ -86,7 +86,8 @@ The rows written for the extracted core are held on the schematic until the core
 In the CI run that made the table above, `.ci/run` took 427 s of wall time on 8 cores. The
 ngspice CPU time of each bench, summed over corners and samples, was 1382 s for `startup`,
 551 s for `bands`, 351 s for `kvco`, 240 s for `whole`, 87 s for `stress`, 32 s for `noise`,
-14 s for `pushing`, 12 s for `buffer`, 9 s for `factor` and 7 s for `supply`. `.ci/run` prints these times for its own run.
+14 s for `pushing`, 12 s for `buffer`, 9 s for `factor` and 7 s for `supply`. `.ci/run`
+prints these times for its own run.
 
 ## Design notes
 

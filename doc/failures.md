@@ -16,7 +16,7 @@ Fix: the reference unit now sits under a replica pair device whose gate is `vbn`
 equals the tail's and the mirror copies exactly. The tail was raised to 60 units (3.0 mA), both
 pairs to 176 um, and the NMOS coupling capacitor to 23.8 um square to keep its ratio. The fixed
 trim capacitor was cut from 16.6 to 7.2 um square to pay for the larger pairs. The factor is now
-3.34 at ss_hot. The supply current rose to 4.3 mA at tt against the 6 mA limit.
+3.61 at ss_hot in the CI run. The supply current rose to 4.30 mA at tt against the 6 mA limit.
 
 ## Divider silent for 25 ns after enable
 
@@ -45,7 +45,8 @@ is now VDD - Vth from a small NMOS follower with a bleed device. The worst bank 
 
 ## Tail margin below zero at the cycle's lowest point
 
-`bands` prints a tail margin of -141 mV at tt and -155 mV at ss_cold. At the lowest point of
+`bands` prints a tail margin of -141 mV at tt, -155 mV at ss_cold and -161 mV at ss_hot
+(CI run). At the lowest point of
 the cycle the conducting NMOS is in triode and pulls the tail node below the mirror's Vdsat.
 With a tank common mode of VDD - |Vgs,p| (0.45 to 0.5 V at 1.08 V) any differential amplitude
 above about 0.4 V peak does this, and the amplitude row asks for 500 mV. The plan's budget of
