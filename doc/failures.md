@@ -1,7 +1,8 @@
 # Design failures
 
-Each entry is a failure met while bringing the first cut up, with its cause and the fix.
-Figures name the bench and corner that showed them; all are schematic runs.
+Each entry is a failure met while bringing the first cut up, with its cause and the fix. All
+figures are schematic runs. A figure before a fix comes from a single design run of the bench
+and corner named; a figure after it comes from the CI run that made the README's table.
 
 ## Start-up factor of 1.96 at ss_hot
 
