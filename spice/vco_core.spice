@@ -20,7 +20,7 @@ xbank4 tankp tankn band2 vdd vss bank_unit
 xbank5 tankp tankn band2 vdd vss bank_unit
 xbank6 tankp tankn band2 vdd vss bank_unit
 
-* band trim: band 000 at 2.83 GHz, Vtune 0.2 V
+* band trim: band 100 at Vtune 0.6 V near 2.46 GHz at tt
 xtrim tankp tankn cap_cmim w=7.2u l=7.2u m=1
 
 * vtune decoupling, 2.4 pF against the varactors' 2f charge

@@ -116,7 +116,7 @@ def cells(sizes=SIZES):
         devices=[
             ("mim", "C1", "tankp platep", s["capacitor"], "78 fF step"),
             ("mim", "C2", "platen tankn", s["capacitor"], "78 fF step"),
-            ("nmos", "M1", "platep bit platen vss", s["switch"], "on resistance for Q over 50"),
+            ("nmos", "M1", "platep bit platen vss", s["switch"], "on resistance: unit Q about 40 at 2.5 GHz"),
             ("rppd", "R1", "platep platebias", s["plate_bias"], "plate bias, far above tank Rp"),
             ("rppd", "R2", "platen platebias", s["plate_bias"], "plate bias, far above tank Rp"),
             ("pmos", "M2", "bitn bit vdd vdd", s["inverter_p"], "local inverter"),
