@@ -13,9 +13,9 @@ CELLS := vco_bias vco_core cml_buffer cml_latch
 
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists schematics cells coil coil-check test whole clean
+.PHONY: all netlists schematics cells coil coil-check test whole clean layout extract rules crossings settle
 
-all: netlists cells
+all: netlists cells layout extract
 
 netlists: $(NETLISTS)
 
@@ -61,3 +61,34 @@ test: all
 # the whole chain at typical: tank frequency and divide ratio
 whole: all
 	signoff sim signoff/vco.toml whole --corner tt
+
+# drawn core: Magic writes the GDS, the project's script measures LU.b and wide-line spacing
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(PYTHON)
+
+layout: build/layout/vco_core.gds
+
+build/layout/vco_core.gds: layout/vco_core.tcl layout/extblock.py
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vco_core.tcl > build/layout/magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/layout/magic.log; exit 1; }
+	$(KLAYOUT_PYTHON) layout/extblock.py $@
+
+# signoff's own extraction, its parallel fingers merged so that a transient runs at
+# about the schematic's speed
+extract: build/extracted/vco_core_merged.spice
+
+build/extracted/vco_core_merged.spice: build/layout/vco_core.gds build/cells/vco_core.spice layout/merge.py
+	signoff extract layout/extract.toml vco_core
+	$(PYTHON) layout/merge.py build/extracted/vco_core.spice $@
+
+rules: layout
+	$(KLAYOUT_PYTHON) layout/rules.py build/layout/vco_core.gds --cell vco_core
+
+# outside CI: each block's shortest bench at the crossings, and frequency settling per corner
+crossings: all
+	$(PYTHON) runs/record.py crossings
+
+settle: all
+	$(PYTHON) runs/record.py settle

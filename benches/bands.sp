@@ -21,12 +21,12 @@ foreach b2 0 1
         alterparam band2 = $b2
         alterparam vtune_v = $vt
         reset
-        save xdut.tankp xdut.tankn xdut.xcore.tail xdut.xcore.xtail.source @n.xdut.xcore.xtail.xm1.nsg13_lv_nmos[vdss]
-        tran 5p 17n 0 5p
+        * inner nets as the extracted core names them
+        save xdut.tankp xdut.tankn xdut.xcore.tail xdut.xcore.xtail_source
+        tran 5p 37n 0 5p
         let vtank = v(xdut.tankp) - v(xdut.tankn)
-        let vds_tail = v(xdut.xcore.tail) - v(xdut.xcore.xtail.source)
-        let vdsat_tail = @n.xdut.xcore.xtail.xm1.nsg13_lv_nmos[vdss]
-        wrdata bands_{$b2}{$b1}{$b0}_{$vt}.txt vtank vds_tail vdsat_tail
+        let vds_tail = v(xdut.xcore.tail) - v(xdut.xcore.xtail_source)
+        wrdata bands_{$b2}{$b1}{$b0}_{$vt}.txt vtank vds_tail
         destroy all
       end
     end

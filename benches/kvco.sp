@@ -15,10 +15,14 @@ set wr_vecnames
 foreach vt 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0
   alterparam vtune_v = $vt
   reset
-  save xdut.tankp xdut.tankn
-  tran 5p 17n 0 5p
+  save xdut.tankp xdut.tankn xdut.vgb xdut.vbn xdut.nbias vtune
+  tran 5p 37n 0 5p
   let vtank = v(xdut.tankp) - v(xdut.tankn)
-  wrdata kvco_{$vt}.txt vtank
+  let vgb = v(xdut.vgb)
+  let vbn = v(xdut.vbn)
+  let nbias = v(xdut.nbias)
+  let vtune_node = v(vtune)
+  wrdata kvco_{$vt}.txt vtank vgb vbn nbias vtune_node
   destroy all
 end
 

@@ -11,8 +11,10 @@ import numpy as np
 MIN_CROSSINGS = 20       # rising differential zero crossings a frequency point must show
 MIN_AMPLITUDE = 0.400    # V peak differential, or the point did not oscillate
 MIN_T90_FINAL = 0.500    # V peak differential, below which t90 means nothing
-SETTLE_NS = 5.0          # measurement window starts this long after the kick
+SETTLE_NS = 5.0          # amplitude and current windows start this long after the kick
+FREQUENCY_NS = 25.0      # frequency windows start here: varactor gates settle with amplitude
 WHOLE_NS = 25.0          # the whole chain is measured over its last 25 ns
+WHOLE_STOP_NS = 70.0     # of a run this long from enable
 OUTPUT_LEAST = 0.050     # V peak differential: a CML output that toggles at all
 FINAL_NS = 5.0           # the last stretch of a start-up run gives the final amplitude
 BOLTZMANN = 1.380649e-23
@@ -187,12 +189,11 @@ def bands(folder):
     frequency, amplitude, margin = {}, [], []
     for path in bench_files(folder, "bands_*_*.txt", 16):
         code, vtune = os.path.basename(path)[6:-4].split("_")
-        frequency[(int(code, 2), float(vtune))], amp = point(path)
+        frequency[(int(code, 2), float(vtune))], amp = point(path, FREQUENCY_NS * 1e-9)
         amplitude.append(amp)
         table = read_table(path)
-        window = table["time"] >= table["time"][0] + SETTLE_NS * 1e-9
-        headroom = varying(table, "vds_tail", path) - varying(table, "vdsat_tail", path)
-        margin.append(float(headroom[window].min()))
+        window = table["time"] >= table["time"][0] + FREQUENCY_NS * 1e-9
+        margin.append(float(varying(table, "vds_tail", path)[window].min()))
     if sorted({v for _, v in frequency}) != [0.2, 1.0] or len({c for c, _ in frequency}) != 8:
         raise BenchError(f"{folder}: band files are not codes 0 to 7 at 0.2 and 1.0 V")
     return {
@@ -200,7 +201,7 @@ def bands(folder):
         "f_max_ghz": max(frequency.values()) / 1e9,
         "overlap_mhz": overlap(frequency) / 1e6,
         "amp_min_mv": min(amplitude) * 1e3,
-        "tail_margin_mv": min(margin) * 1e3,
+        "tail_vds_min_mv": min(margin) * 1e3,
     }
 
 
@@ -223,15 +224,41 @@ def overlap(frequency, low=2.35e9, high=2.65e9):
     return worst
 
 
+BIAS_NODES = ("vgb", "vbn", "nbias", "vtune_node")
+
+
 def kvco(folder):
-    """Band 000 from Vtune 0.2 to 1.0 V; files kvco_VTUNE.txt."""
-    curve = []
+    """Band 000 from Vtune 0.2 to 1.0 V; files kvco_VTUNE.txt.
+
+    bias_shift_mv is the largest distance of a bias node's mean over one tank period
+    from its DC value (the first sample, the operating point) inside the frequency
+    window, so that a slope read while a bias is still pumped or recovering shows up.
+    The 2f ripple on the nodes averages out over a period.
+    """
+    curve, shift = [], 0.0
     for path in bench_files(folder, "kvco_*.txt", 9):
         vtune = float(os.path.basename(path)[5:-4])
-        curve.append((vtune, point(path)[0]))
+        curve.append((vtune, point(path, FREQUENCY_NS * 1e-9)[0]))
+        shift = max(shift, bias_shift(read_table(path), path))
     curve.sort()
     steps = [abs(f1 - f0) / (v1 - v0) for (v0, f0), (v1, f1) in zip(curve[:-1], curve[1:])]
-    return {"peak_mhz_per_v": max(steps) / 1e6}
+    return {"peak_mhz_per_v": max(steps) / 1e6, "bias_shift_mv": shift * 1e3}
+
+
+def bias_shift(table, path, nodes=BIAS_NODES):
+    """Largest |period mean - v(0)| of the bias nodes inside the frequency window."""
+    time = column(table, "time", path)
+    window = time >= time[0] + FREQUENCY_NS * 1e-9
+    edges = crossings(time[window], column(table, "vtank", path)[window])
+    if len(edges) < 2:
+        raise DesignMiss(f"{path}: no whole tank period in the frequency window")
+    worst = 0.0
+    for node in nodes:
+        values = column(table, node, path)
+        for first, last in zip(edges[:-1], edges[1:]):
+            mean = whole_period_mean(time, values, [first, last])
+            worst = max(worst, abs(mean - values[0]))
+    return worst
 
 
 def startup(folder):
@@ -243,7 +270,7 @@ def startup(folder):
         time = column(table, "time", path)
         try:
             rise, _ = t90(time, column(table, "vtank", path), enable)
-            settle = settle_time(time, varying(table, "itail", path), enable)
+            settle = settle_time(time, varying(table, "idd", path), enable)
         except BenchError as error:
             raise type(error)(f"{path}: {error}") from None
         worst_t90 = rise if worst_t90 is None else max(worst_t90, rise)
@@ -314,11 +341,28 @@ def whole(folder):
     return {"f_ghz": centre / 1e9, "div_ratio": ratio}
 
 
+def divider(folder):
+    """Buffer and divider on the running core; file divider.txt with vtank and vdiv.
+
+    A divider that swallows or adds an edge moves the ratio by about 1/25 over the window.
+    """
+    path = os.path.join(folder, "divider.txt")
+    table = read_table(path)
+    time = column(table, "time", path)
+    start = time[0] + SETTLE_NS * 1e-9
+    try:
+        f_tank, _ = oscillation(time, column(table, "vtank", path), start)
+        f_div, _ = oscillation(time, column(table, "vdiv", path), start, OUTPUT_LEAST)
+    except BenchError as error:
+        raise type(error)(f"{path}: {error}") from None
+    return {"div_ratio": f_tank / f_div}
+
+
 def pushing(folder):
     """Band 100 at 0.6 V at two supplies; files pushing_STEP.txt, STEP the change of vdd in V."""
     curve = []
     for path in bench_files(folder, "pushing_*.txt", 2):
-        curve.append((float(os.path.basename(path)[8:-4]), point(path)[0]))
+        curve.append((float(os.path.basename(path)[8:-4]), point(path, FREQUENCY_NS * 1e-9)[0]))
     (v0, f0), (v1, f1) = sorted(curve)
     return {"mhz_per_v": abs(f1 - f0) / (v1 - v0) / 1e6}
 
@@ -327,8 +371,9 @@ def factor(folder):
     """Start-up factor from .ac; files factor_CODE_VTUNE_off.txt (tank alone) and _on.txt.
 
     Each holds frequency and the real and imaginary differential impedance seen by a
-    1 A test current. The tank's resonance is where Im(Y_tank) crosses zero; the pairs'
-    conductance is Y_on - Y_off there.
+    1 A test current. Both conductances are taken where the core would run: where
+    Im(Y) of the tank with the pairs on crosses zero, since the pairs' own capacitance
+    pulls that resonance below the tank's alone. The pairs' conductance is Y_on - Y_off.
     """
     least = None
     for off_path in bench_files(folder, "factor_*_off.txt", 2):
@@ -339,7 +384,7 @@ def factor(folder):
             raise BenchError(f"{on_path}: frequencies differ from {off_path}")
         y_tank = 1 / (column(off, "zre", off_path) + 1j * column(off, "zim", off_path))
         y_all = 1 / (column(on, "zre", on_path) + 1j * column(on, "zim", on_path))
-        f0 = resonance(freq, y_tank.imag)
+        f0 = resonance(freq, y_all.imag)
         g_tank = np.interp(f0, freq, y_tank.real)
         g_pairs = np.interp(f0, freq, (y_all - y_tank).real)
         if g_tank <= 0:
@@ -409,26 +454,60 @@ def loaded_q(freq, magnitude, f_res):
 def stress(folder):
     """Largest voltage between any two terminals of the listed devices; files stress_CODE.txt.
 
-    Each device has columns NAME_vgs, NAME_vds and NAME_vsb; the other pairs follow from
-    them (gd = gs - ds, gb = gs + sb, db = ds + sb).
+    Each device has the node voltages NAME_g, NAME_d, NAME_s and NAME_b.
     """
     worst, where = None, None
     for path in bench_files(folder, "stress_*.txt", 2):
         table = read_table(path)
-        names = sorted({key[:-4] for key in table if key.endswith(("_vgs", "_vds", "_vsb"))})
+        names = sorted({key[:-2] for key in table if key.endswith("_g")})
         if not names:
             raise BenchError(f"{path}: no device columns")
         for name in names:
             # a varactor's drain, source and bulk share one net, so only its gate must move
-            gs = varying(table, f"{name}_vgs", path)
-            ds, sb = (column(table, f"{name}_{part}", path) for part in ("vds", "vsb"))
-            pairs = {"gs": gs, "gd": gs - ds, "gb": gs + sb, "ds": ds, "db": ds + sb, "sb": sb}
-            for pair, value in pairs.items():
-                peak = float(np.abs(value).max())
+            nodes = {"g": varying(table, f"{name}_g", path)}
+            nodes.update({part: column(table, f"{name}_{part}", path) for part in "dsb"})
+            for first, second in ("gs", "gd", "gb", "ds", "db", "sb"):
+                peak = float(np.abs(nodes[first] - nodes[second]).max())
                 if worst is None or peak > worst:
-                    worst, where = peak, f"{os.path.basename(path)} {name} {pair}"
+                    worst, where = peak, f"{os.path.basename(path)} {name} {first}{second}"
     print(f"stress: worst at {where}", file=sys.stderr)
     return {"max_terminal_v": worst}
+
+
+# each frequency bench's own window (ns) and the late one it must agree with
+SETTLE_WINDOWS = {"bands": (FREQUENCY_NS, 37.0), "kvco": (FREQUENCY_NS, 37.0),
+                  "pushing": (FREQUENCY_NS, 37.0), "whole": (WHOLE_STOP_NS - WHOLE_NS, WHOLE_STOP_NS)}
+LATE_WINDOW = (150.0, 172.0)
+
+
+def settle(folder):
+    """Frequency read in each bench's window against the same point after 150 ns.
+
+    Files settle_BENCH_CODE.txt; settle_error_pct is the largest relative difference.
+    """
+    worst, where = None, None
+    for path in bench_files(folder, "settle_*.txt", 5):
+        bench = os.path.basename(path).split("_")[1]
+        if bench not in SETTLE_WINDOWS:
+            raise BenchError(f"{path}: no window for bench {bench}")
+        table = read_table(path)
+        time, vtank = column(table, "time", path), column(table, "vtank", path)
+        if time[-1] < LATE_WINDOW[1] * 1e-9 * 0.999:
+            raise BenchError(f"{path}: ends at {time[-1] * 1e9:.1f} ns")
+        readings = []
+        for first, last in (SETTLE_WINDOWS[bench], LATE_WINDOW):
+            keep = (time >= first * 1e-9) & (time <= last * 1e-9)
+            try:
+                readings.append(oscillation(time[keep], vtank[keep], first * 1e-9)[0])
+            except BenchError as error:
+                raise type(error)(f"{path}: {error}") from None
+        error = abs(readings[0] - readings[1]) / readings[1] * 100
+        print(f"settle: {os.path.basename(path)} {readings[0] / 1e9:.5f} GHz in its window, "
+              f"{readings[1] / 1e9:.5f} GHz after 150 ns", file=sys.stderr)
+        if worst is None or error > worst:
+            worst, where = error, os.path.basename(path)
+    print(f"settle: worst {where}", file=sys.stderr)
+    return {"settle_error_pct": worst}
 
 
 def read_scalar(path, name):
@@ -447,16 +526,18 @@ def read_scalar(path, name):
 
 BENCHES = {
     "bands": (bands, {"f_min_ghz": 99, "f_max_ghz": 0, "overlap_mhz": -9999,
-                      "amp_min_mv": 0, "tail_margin_mv": -9999}),
-    "kvco": (kvco, {"peak_mhz_per_v": 9999}),
+                      "amp_min_mv": 0, "tail_vds_min_mv": -9999}),
+    "kvco": (kvco, {"peak_mhz_per_v": 9999, "bias_shift_mv": 9999}),
     "startup": (startup, {"t90_ns": 9999, "tail_settle_ns": 9999, "kick_mv": 0}),
     "buffer": (buffer, {"vpk_mv": 0}),
     "supply": (supply, {"idd_ma": 999}),
     "whole": (whole, {"f_ghz": 0, "div_ratio": 0}),
     "pushing": (pushing, {"mhz_per_v": 9999}),
+    "divider": (divider, {"div_ratio": 0}),
     "factor": (factor, {"startup_factor": 0}),
     "noise": (noise, {"pn_1mhz_dbc": 0}),
     "stress": (stress, {"max_terminal_v": 99}),
+    "settle": (settle, {"settle_error_pct": 99}),
 }
 
 

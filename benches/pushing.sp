@@ -16,7 +16,7 @@ foreach step -0.06 0.06
   alterparam vdd_step = $step
   reset
   save xdut.tankp xdut.tankn
-  tran 5p 17n 0 5p
+  tran 5p 37n 0 5p
   let vtank = v(xdut.tankp) - v(xdut.tankn)
   wrdata pushing_{$step}.txt vtank
   destroy all

@@ -26,7 +26,7 @@ repeat 2
   * the kick alone, tails held off
   alterparam t_enable = 1u
   reset
-  save xdut.tankp xdut.tankn @n.xdut.xcore.xtail.xm2.nsg13_lv_nmos[ids]
+  save xdut.tankp xdut.tankn vdd#branch
   tran 5p 6n 0 5p
   let vtank = v(xdut.tankp) - v(xdut.tankn)
   wrdata kick_{$bit}{$bit}{$bit}.txt vtank
@@ -34,11 +34,11 @@ repeat 2
 
   alterparam t_enable = 2n
   reset
-  save xdut.tankp xdut.tankn @n.xdut.xcore.xtail.xm2.nsg13_lv_nmos[ids]
+  save xdut.tankp xdut.tankn vdd#branch
   tran 8p 45n 0 8p
   let vtank = v(xdut.tankp) - v(xdut.tankn)
-  let itail = @n.xdut.xcore.xtail.xm2.nsg13_lv_nmos[ids]
-  wrdata startup_{$bit}{$bit}{$bit}.txt vtank itail
+  let idd = -i(vdd)
+  wrdata startup_{$bit}{$bit}{$bit}.txt vtank idd
   destroy all
   let index = index + 1
 end

@@ -13,46 +13,33 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* devices whose terminals can leave the rails: core cell and device, then the buffer's inputs
-set names = ( var0p var0n var1p var1n pairnp pairnn pairpp pairpn bank0 bank1 bank2 bank3 bank4 bank5 bank6 )
-set cells = ( xvar0 xvar0 xvar1 xvar1 xpairn xpairn xpairp xpairp xbank0 xbank1 xbank2 xbank3 xbank4 xbank5 xbank6 )
-set devices = ( xm1 xm2 xm1 xm2 xm1 xm2 xm1 xm2 xm1 xm1 xm1 xm1 xm1 xm1 xm1 )
-set models = ( pmos pmos pmos pmos nmos nmos pmos pmos nmos nmos nmos nmos nmos nmos nmos )
-set inputs = ( xmp xmn )
+* node voltages, named as in the extracted core (x1/n is x1_n there): gate, drain, source,
+* bulk. The seven bank units are alike and switch together in these two bands; only the
+* band0 unit keeps its plate names through extraction, so it stands for all seven.
+set names = ( var0p var0n var1p var1n pairnp pairnn pairpp pairpn bank0 bufferp buffern )
+set gates = ( xdut.xcore.xvar0_gatep xdut.xcore.xvar0_gaten xdut.xcore.xvar1_gatep xdut.xcore.xvar1_gaten xdut.xcore.xpairn_gatep xdut.xcore.xpairn_gaten xdut.tankn xdut.tankp band0 xdut.xbuf.gp xdut.xbuf.gn )
+set drains = ( vtune vtune vtune vtune xdut.tankp xdut.tankn xdut.tankp xdut.tankn xdut.xcore.xbank0_platep xdut.clkn xdut.clkp )
+set sources = ( vtune vtune vtune vtune xdut.xcore.tail xdut.xcore.tail vdd vdd xdut.xcore.xbank0_platen xdut.xbuf.tail xdut.xbuf.tail )
+set bulks = ( vtune vtune vtune vtune ground ground vdd vdd ground ground ground )
 
 foreach bit 0 1
   alterparam band0 = $bit
   alterparam band1 = $bit
   alterparam band2 = $bit
   reset
-  let index = 1
-  repeat 15
-    set path = xdut.xcore.$cells[$&index].$devices[$&index]
-    set model = $models[$&index]
-    save @n.{$path}.nsg13_lv_{$model}[vgs] @n.{$path}.nsg13_lv_{$model}[vds] @n.{$path}.nsg13_lv_{$model}[vsb]
-    let index = index + 1
-  end
-  foreach device $inputs
-    save @n.xdut.xbuf.{$device}.nsg13_lv_nmos[vgs] @n.xdut.xbuf.{$device}.nsg13_lv_nmos[vds] @n.xdut.xbuf.{$device}.nsg13_lv_nmos[vsb]
-  end
+  save $gates $drains $sources vdd
   tran 5p 30n 0 5p
+  let ground = 0 * v(vdd)
   set columns = ( )
   let index = 1
-  repeat 15
+  repeat 11
     set name = $names[$&index]
-    set path = xdut.xcore.$cells[$&index].$devices[$&index]
-    set model = $models[$&index]
-    let {$name}_vgs = @n.{$path}.nsg13_lv_{$model}[vgs]
-    let {$name}_vds = @n.{$path}.nsg13_lv_{$model}[vds]
-    let {$name}_vsb = @n.{$path}.nsg13_lv_{$model}[vsb]
-    set columns = ( $columns {$name}_vgs {$name}_vds {$name}_vsb )
+    let {$name}_g = v($gates[$&index])
+    let {$name}_d = v($drains[$&index])
+    let {$name}_s = v($sources[$&index])
+    let {$name}_b = $bulks[$&index]
+    set columns = ( $columns {$name}_g {$name}_d {$name}_s {$name}_b )
     let index = index + 1
-  end
-  foreach device $inputs
-    let buffer{$device}_vgs = @n.xdut.xbuf.{$device}.nsg13_lv_nmos[vgs]
-    let buffer{$device}_vds = @n.xdut.xbuf.{$device}.nsg13_lv_nmos[vds]
-    let buffer{$device}_vsb = @n.xdut.xbuf.{$device}.nsg13_lv_nmos[vsb]
-    set columns = ( $columns buffer{$device}_vgs buffer{$device}_vds buffer{$device}_vsb )
   end
   wrdata stress_{$bit}{$bit}{$bit}.txt $columns
   destroy all

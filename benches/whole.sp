@@ -27,7 +27,7 @@ repeat 3
   alterparam vtune_v = $vt
   reset
   save xdut.tankp xdut.tankn divp divn
-  tran 5p 50n 0 5p
+  tran 5p 70n 0 5p
   let vtank = v(xdut.tankp) - v(xdut.tankn)
   let vdiv = v(divp) - v(divn)
   wrdata whole_{$high}{$low}{$low}_{$vt}.txt vtank vdiv

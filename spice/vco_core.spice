@@ -23,11 +23,11 @@ xbank6 tankp tankn band2 vdd vss bank_unit
 * band trim: band 100 at Vtune 0.6 V near 2.46 GHz at tt
 xtrim tankp tankn cap_cmim w=7.2u l=7.2u m=1
 
-* vtune decoupling, 2.4 pF against the varactors' 2f charge
-xdecouple vtune vss cap_cmim w=40u l=40u m=1
-
-* tank route between blocks
-xroutep tankp vss cparasitic C=15f
-xrouten tankn vss cparasitic C=15f
+* vtune decoupling, 2.4 pF against the varactors' 2f charge, in four pieces under the
+* generator's 30 um limit
+xdecouple0 vtune vss cap_cmim w=20u l=20u m=1
+xdecouple1 vtune vss cap_cmim w=20u l=20u m=1
+xdecouple2 vtune vss cap_cmim w=20u l=20u m=1
+xdecouple3 vtune vss cap_cmim w=20u l=20u m=1
 
 .ends vco_core

@@ -23,7 +23,7 @@ def write_table(path, columns):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
-def sine(frequency, amplitude, stop=30e-9, phase=0.0):
+def sine(frequency, amplitude, stop=37e-9, phase=0.0):
     time = np.arange(0, stop, STEP)
     return time, amplitude * np.sin(2 * math.pi * frequency * time + phase)
 
@@ -123,10 +123,11 @@ def test_main_missing_output_exits_nonzero(tmp_path, capsys):
 
 
 def test_main_dead_oscillator_prints_failing_value(tmp_path, capsys):
-    time = np.arange(0, 17e-9, STEP)
+    time = np.arange(0, 37e-9, STEP)
     for vtune in np.arange(0.2, 1.01, 0.1):
         write_table(os.path.join(tmp_path, f"kvco_{vtune:.1f}.txt"),
-                    {"time": time, "vtank": 1e-4 * np.sin(2 * math.pi * 2.5e9 * time)})
+                    {"time": time, "vtank": 1e-4 * np.sin(2 * math.pi * 2.5e9 * time),
+                     **{node: np.full_like(time, 0.3) for node in measure.BIAS_NODES}})
     assert measure.main(["measure.py", "kvco", str(tmp_path)]) == 0
     captured = capsys.readouterr()
     assert "peak_mhz_per_v = 9999" in captured.out
@@ -144,8 +145,7 @@ def band_folder(folder, amplitude_low_code=3, gap=False):
             margin = 0.08 if code == 7 else 0.15
             ripple = lambda t: 0.01 * (1 + np.sin(2 * math.pi * 5e9 * t))
             tank_file(os.path.join(folder, f"bands_{code:03b}_{vtune:.1f}.txt"), frequency, amplitude,
-                      vds_tail=lambda t, m=margin: m + 0.2 + ripple(t),
-                      vdsat_tail=lambda t: 0.2 + ripple(t))
+                      vds_tail=lambda t, m=margin: m + 0.2 + ripple(t))
 
 
 @pytest.mark.parametrize("low_code", [1, 6])
@@ -156,7 +156,7 @@ def test_bands_known_figures(tmp_path, low_code):
     assert figures["f_min_ghz"] == pytest.approx(2.83 - 7 * 0.075 - 0.13, rel=1e-4)
     assert figures["overlap_mhz"] == pytest.approx(130 - 75, abs=1)
     assert figures["amp_min_mv"] == pytest.approx(550, rel=1e-2)
-    assert figures["tail_margin_mv"] == pytest.approx(80, abs=1)
+    assert figures["tail_vds_min_mv"] == pytest.approx(280, abs=1)
 
 
 def test_bands_gap_is_negative(tmp_path):
@@ -178,10 +178,55 @@ def test_kvco_peak_both_orders(tmp_path, steep_first):
     slopes[0 if steep_first else 7] = 320e6
     frequency = 2.83e9
     for index, vtune in enumerate(np.arange(0.2, 1.01, 0.1)):
-        tank_file(os.path.join(tmp_path, f"kvco_{vtune:.1f}.txt"), frequency)
+        tank_file(os.path.join(tmp_path, f"kvco_{vtune:.1f}.txt"), frequency, **SETTLED)
         if index < 8:
             frequency -= slopes[index] * 0.1
     assert measure.kvco(str(tmp_path))["peak_mhz_per_v"] == pytest.approx(320, rel=2e-3)
+
+
+SETTLED = {"vgb": 0.25, "vbn": 0.6, "nbias": 0.55, "vtune_node": 0.6}
+
+
+def kvco_bias_files(folder, node, drift):
+    frequency = 2.83e9
+    for vtune in np.arange(0.2, 1.01, 0.1):
+        bias = dict(SETTLED)
+        if abs(vtune - 0.6) < 1e-6:
+            bias[node] = drift
+        tank_file(os.path.join(folder, f"kvco_{vtune:.1f}.txt"), frequency, **bias)
+        frequency -= 20e6
+
+
+@pytest.mark.parametrize("node", ["vgb", "vbn"])
+def test_kvco_bias_shift_inside_window(tmp_path, node):
+    # 40 mV above the operating point, relaxing with 100 ns: about 36 mV left at 10 ns
+    start = SETTLED[node]
+    kvco_bias_files(str(tmp_path), node,
+                    lambda time: start + np.where(time > 0, 0.040 * np.exp(-time / 100e-9), 0))
+    shift = measure.kvco(str(tmp_path))["bias_shift_mv"]
+    # read over the first whole period in the window, up to two periods after its start
+    assert shift == pytest.approx(40 * math.exp(-measure.FREQUENCY_NS / 100), rel=1e-2)
+
+
+def test_kvco_bias_ripple_is_not_a_shift(tmp_path):
+    # 10 mV of 2f ripple around the operating point, no shift of its mean
+    kvco_bias_files(str(tmp_path), "nbias",
+                    lambda time: 0.55 + 0.010 * np.sin(2 * math.pi * 5.66e9 * time))
+    assert measure.kvco(str(tmp_path))["bias_shift_mv"] < 0.5
+
+
+def test_kvco_bias_shift_before_window_ignored(tmp_path):
+    # a 50 mV dip that has gone 2 ns after the start
+    kvco_bias_files(str(tmp_path), "vgb",
+                    lambda time: 0.25 - np.where((time > 0) & (time < 2e-9), 0.05, 0))
+    assert measure.kvco(str(tmp_path))["bias_shift_mv"] == pytest.approx(0, abs=1e-9)
+
+
+def test_kvco_missing_bias_column_fails(tmp_path):
+    kvco_bias_files(str(tmp_path), "vgb", 0.25)
+    tank_file(os.path.join(tmp_path, "kvco_0.3.txt"), 2.8e9, vgb=0.25, vbn=0.6)
+    with pytest.raises(measure.BenchError, match="no column nbias"):
+        measure.kvco(str(tmp_path))
 
 
 def factor_files(folder, code, g_tank, g_pairs, f0=2.4e9, c=1.4e-12):
@@ -199,6 +244,26 @@ def test_factor_least_both_orders(tmp_path, order):
     factor_files(str(tmp_path), "111_1.0", 1 / 250, -order[0] / 250)
     factor_files(str(tmp_path), "000_0.2", 1 / 470, -order[1] / 470)
     assert measure.factor(str(tmp_path))["startup_factor"] == pytest.approx(3.5, rel=1e-3)
+
+
+def test_factor_taken_at_running_resonance(tmp_path):
+    # Rp = Q w L grows with frequency and the pairs add 0.15 pF, so the two resonances lie
+    # 5% apart and the factor read at the tank-alone resonance would be 5% high
+    freq = np.linspace(1.8e9, 3.2e9, 1401)
+    c_tank, c_pairs, inductance, quality = 1.4e-12, 0.15e-12, 3e-9, 10
+    omega = 2 * math.pi * freq
+    g_tank = 1 / (quality * omega * inductance)
+    g_pairs = -3.5 / (quality * 2 * math.pi * 2.3e9 * inductance)
+    b_tank = omega * c_tank - 1 / (omega * inductance)
+    for state, y in (("off", g_tank + 1j * b_tank),
+                     ("on", g_tank + g_pairs + 1j * (b_tank + omega * c_pairs))):
+        z = 1 / y
+        write_table(os.path.join(tmp_path, f"factor_111_1.0_{state}.txt"),
+                    {"frequency": freq, "zre": z.real, "zim": z.imag})
+    factor_files(str(tmp_path), "000_0.2", 1 / 470, -9 / 470)
+    f_on = 1 / (2 * math.pi * math.sqrt(inductance * (c_tank + c_pairs)))
+    expected = -g_pairs * quality * 2 * math.pi * f_on * inductance
+    assert measure.factor(str(tmp_path))["startup_factor"] == pytest.approx(expected, rel=2e-3)
 
 
 def test_factor_without_negative_conductance_fails(tmp_path):
@@ -245,13 +310,14 @@ def test_startup_folder(tmp_path):
         envelope = 0.7 / (1 + (0.7 / 1e-3 - 1) * np.exp(-grow / tau))
         write_table(os.path.join(tmp_path, f"startup_{code}.txt"), {
             "time": time, "vtank": envelope * np.sin(2 * math.pi * 2.5e9 * time),
-            "itail": 2.2e-3 * (1 - np.exp(-grow / 0.5e-9))})
+            "idd": 0.3e-3 + 4e-3 * (1 - np.exp(-grow / 0.5e-9))})
     for code, size in (("111", 0.8e-3), ("000", 1.0e-3)):
         kick = size * np.exp(-time / 5e-9) * np.sin(2 * math.pi * 2.5e9 * time)
         write_table(os.path.join(tmp_path, f"kick_{code}.txt"), {"time": time, "vtank": kick})
     figures = measure.startup(str(tmp_path))
     assert figures["t90_ns"] == pytest.approx(1.0 * math.log(9 * (700 - 1)), abs=0.25)
-    assert figures["tail_settle_ns"] == pytest.approx(0.5 * math.log(10), abs=0.02)
+    # 90% of the final 4.3 mA from 0.3 mA of bias current
+    assert figures["tail_settle_ns"] == pytest.approx(0.5 * math.log(4 / 0.43), abs=0.02)
     assert figures["kick_mv"] == pytest.approx(1.0, rel=2e-2)
 
 
@@ -287,40 +353,115 @@ def test_noise_without_temperature_fails(tmp_path, monkeypatch):
         measure.noise(str(tmp_path))
 
 
+def stress_columns(name, gate, drain, source, bulk):
+    return {f"{name}_g": gate, f"{name}_d": drain, f"{name}_s": source, f"{name}_b": bulk}
+
+
 @pytest.mark.parametrize("hot", ["var0p", "pairnn"])
 def test_stress_worst_pair_both_orders(tmp_path, hot):
     time = np.arange(0, 10e-9, STEP)
     for code in ("000", "111"):
         columns = {"time": time}
         for name in ("var0p", "pairnn"):
-            gs = 0.5 + 0.2 * np.sin(2 * math.pi * 2.5e9 * time)
-            wobble = 1e-3 * np.sin(2 * math.pi * 1e9 * time)
-            ds = 0.3 + wobble
-            sb = (0.1 if name != hot or code != "111" else -0.9) + wobble
-            columns.update({f"{name}_vgs": gs, f"{name}_vds": ds, f"{name}_vsb": sb})
+            source = np.full_like(time, 0.1 if name != hot or code != "111" else -0.9)
+            gate = source + 0.5 + 0.2 * np.sin(2 * math.pi * 2.5e9 * time)
+            columns.update(stress_columns(name, gate, source + 0.3, source, np.zeros_like(time)))
         write_table(os.path.join(tmp_path, f"stress_{code}.txt"), columns)
-    # the hot device's source to bulk reaches 0.9 V in band 111; the other device's gate to
-    # bulk stays at 0.8 V
+    # the hot device's source sits 0.9 V below its bulk in band 111, and its drain 0.6 V;
+    # every other pair stays at 0.8 V or less
     assert measure.stress(str(tmp_path))["max_terminal_v"] == pytest.approx(0.9, abs=2e-3)
 
 
 def test_stress_gate_to_drain(tmp_path):
     time = np.arange(0, 10e-9, STEP)
-    gs = -0.4 + 0.9 * np.sin(2 * math.pi * 2.5e9 * time)
+    gate = -0.4 + 0.9 * np.sin(2 * math.pi * 2.5e9 * time)
+    zero = np.zeros_like(time)
     for code in ("000", "111"):
-        write_table(os.path.join(tmp_path, f"stress_{code}.txt"), {
-            "time": time, "dev_vgs": gs, "dev_vds": 0.6 + 1e-4 * np.sin(2 * math.pi * 1e9 * time),
-            "dev_vsb": 1e-4 * np.sin(2 * math.pi * 1e9 * time)})
+        write_table(os.path.join(tmp_path, f"stress_{code}.txt"),
+                    {"time": time, **stress_columns("dev", gate, zero + 0.6, zero, zero)})
     # gate to drain reaches -1.3 - 0.6 = -1.9 V
     assert measure.stress(str(tmp_path))["max_terminal_v"] == pytest.approx(1.9, abs=2e-3)
 
 
-def test_constant_device_column_fails(tmp_path):
-    # a device parameter that was not saved reads back as its operating-point value
+def test_constant_gate_column_fails(tmp_path):
+    # a gate that never moves was not saved through the run
     time = np.arange(0, 10e-9, STEP)
     for code in ("000", "111"):
         write_table(os.path.join(tmp_path, f"stress_{code}.txt"), {
-            "time": time, "dev_vgs": np.full_like(time, 0.6),
-            "dev_vds": 0.6 + 0.1 * np.sin(2 * math.pi * 1e9 * time), "dev_vsb": np.zeros_like(time)})
+            "time": time, **stress_columns("dev", np.full_like(time, 0.6),
+                                           0.6 + 0.1 * np.sin(2 * math.pi * 1e9 * time),
+                                           np.zeros_like(time), np.zeros_like(time))})
     with pytest.raises(measure.BenchError, match="constant"):
         measure.stress(str(tmp_path))
+
+
+# divider and settling
+
+def divider_file(path, f_tank, divide, stop=25e-9):
+    time, vtank = sine(f_tank, 0.8, stop=stop)
+    _, vdiv = sine(f_tank / divide, 0.3, stop=stop)
+    write_table(path, {"time": time, "vtank": vtank, "vdiv": vdiv})
+
+
+@pytest.mark.parametrize("divide", [2.0, 1.9, 2.1])
+def test_divider_ratio(tmp_path, divide):
+    divider_file(os.path.join(tmp_path, "divider.txt"), 2.8e9, divide)
+    assert measure.divider(str(tmp_path))["div_ratio"] == pytest.approx(divide, rel=2e-3)
+
+
+def test_divider_swallowed_edge_misses(tmp_path):
+    # one divider period stretched to two tank periods more: one output edge missing
+    time, vtank = sine(2.8e9, 0.8, stop=25e-9)
+    phase = 2 * math.pi * 1.4e9 * time
+    phase = phase - np.clip((time - 12e-9) / (1 / 1.4e9), 0, 1) * 2 * math.pi
+    write_table(os.path.join(tmp_path, "divider.txt"),
+                {"time": time, "vtank": vtank, "vdiv": 0.3 * np.sin(phase)})
+    assert abs(measure.divider(str(tmp_path))["div_ratio"] - 2) > 0.01
+
+
+def test_divider_silent_output_fails(tmp_path):
+    divider_file(os.path.join(tmp_path, "divider.txt"), 2.8e9, 2.0)
+    table = measure.read_table(os.path.join(tmp_path, "divider.txt"))
+    write_table(os.path.join(tmp_path, "divider.txt"),
+                {"time": table["time"], "vtank": table["vtank"], "vdiv": 0.01 * table["vdiv"]})
+    with pytest.raises(measure.DesignMiss):
+        measure.divider(str(tmp_path))
+
+
+SETTLE_POINTS = ["bands_000", "bands_111", "kvco_000", "pushing_100", "whole_100"]
+
+
+def settle_files(folder, drifting, early, late):
+    """A tank at `late` Hz, except `drifting`, which starts at `early` and moves to `late`."""
+    time = np.arange(0, 172.5e-9, STEP)
+    for name in SETTLE_POINTS:
+        start = early if name == drifting else late
+        frequency = late + (start - late) * np.exp(-time / 30e-9)
+        phase = 2 * math.pi * np.cumsum(frequency) * STEP
+        write_table(os.path.join(folder, f"settle_{name}.txt"),
+                    {"time": time, "vtank": 0.8 * np.sin(phase)})
+
+
+@pytest.mark.parametrize("drifting", ["bands_111", "whole_100"])
+def test_settle_finds_drifting_point(tmp_path, drifting):
+    # 1% high at the start, decaying with 30 ns: the bench's window reads well above 0.1%
+    settle_files(str(tmp_path), drifting, 2.525e9, 2.5e9)
+    error = measure.settle(str(tmp_path))["settle_error_pct"]
+    window = measure.SETTLE_WINDOWS[drifting.split("_")[0]]
+    low = 1.0 * math.exp(-window[1] / 30)
+    high = 1.0 * math.exp(-window[0] / 30)
+    assert low * 0.9 < error < high * 1.1
+
+
+def test_settle_steady_tank_reads_zero(tmp_path):
+    settle_files(str(tmp_path), "bands_000", 2.5e9, 2.5e9)
+    assert measure.settle(str(tmp_path))["settle_error_pct"] == pytest.approx(0, abs=1e-3)
+
+
+def test_settle_short_run_fails(tmp_path):
+    settle_files(str(tmp_path), "bands_000", 2.5e9, 2.5e9)
+    path = os.path.join(tmp_path, "settle_kvco_000.txt")
+    time, vtank = sine(2.5e9, 0.8, stop=100e-9)
+    write_table(path, {"time": time, "vtank": vtank})
+    with pytest.raises(measure.BenchError, match="ends at"):
+        measure.settle(str(tmp_path))

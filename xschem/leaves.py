@@ -28,15 +28,16 @@ SIZES = {
     "vco_bias": dict(
         unit=("5u", "0.5u", 1), switch=("2u", "0.13u", 1),
         diode_resistor=("0.5u", "2u"), nbias_bypass=("40u", "40u"),
-        pmos_mirror=("10u", "0.5u", 2), replica=("6u", PAIR_LENGTH, 3),
-        replica_resistor=("0.5u", "11u"), vbn_bypass=("45u", "45u"),
-        ladder_top=("0.5u", "183u"), ladder_bottom=("0.5u", "48u"), vgb_bypass=("25u", "25u"),
+        pmos_mirror=("40u", "0.5u", 8), replica=("6u", PAIR_LENGTH, 3),
+        vbn_mirror=("160u", "0.5u", 32), vbn_replica=("24u", PAIR_LENGTH, 12),
+        replica_resistor=("2u", "11u"), vbn_switch=("8u", "0.13u", 4), vbn_bypass=("45u", "45u"),
+        follower=("20u", "0.5u", 4), vgb_resistor=("0.5u", "9.6u"), vgb_bypass=("45u", "45u"),
     ),
     "cml_buffer": dict(
         coupling=("9u", "9u"), gate_bias=("0.5u", "38u"), load=("1u", "49u"),
         pair=("20u", "0.13u", 8), tail=("120u", "0.5u", 24), switch=("48u", "0.13u", 24),
         replica_unit=("5u", "0.5u", 1), replica_switch=("2u", "0.13u", 1),
-        diode=("8u", "0.3u", 2), mirror=("4u", "0.3u", 1), replica=("0.84u", "0.13u", 1),
+        diode=("32u", "0.3u", 8), mirror=("16u", "0.3u", 4), replica=("0.84u", "0.13u", 1),
         source_resistor=("0.5u", "19u"), bypass=("45u", "45u"),
     ),
     "cml_latch": dict(
@@ -59,7 +60,6 @@ def cells(sizes=SIZES):
         devices=[
             ("nmos", "M1", "tail nbias source vss", s["mirror"], "60 units of 50 uA: factor 3 at ss_hot"),
             ("nmos", "M2", "source en vss vss", s["switch"], "enable switch, 60 units, under 25 mV"),
-            ("wire", "C1", "tail vss", "5f", "tail wire load"),
         ]))
 
     s = sizes["cross_pair_p"]
@@ -83,11 +83,6 @@ def cells(sizes=SIZES):
             ("mim", "C2", "tankp gaten", s["coupling"], "5x gate capacitance"),
             ("rppd", "R1", "gatep vbn", s["gate_bias"], "4.7k: tau 5 ns, tank load 2%"),
             ("rppd", "R2", "gaten vbn", s["gate_bias"], "4.7k: tau 5 ns, tank load 2%"),
-            ("wire", "C3", "gatep vss", "6f", "gate wire and MIM bottom plate"),
-            ("wire", "C4", "gaten vss", "6f", "gate wire and MIM bottom plate"),
-            ("wire", "C5", "tankp vss", "10f", "tank route to pair"),
-            ("wire", "C6", "tankn vss", "10f", "tank route to pair"),
-            ("wire", "C7", "tail vss", "5f", "tail route"),
         ]))
 
     s = sizes["varactor_pair"]
@@ -102,10 +97,6 @@ def cells(sizes=SIZES):
             ("mim", "C2", "tankn gaten", s["coupling"], "span against gate swing"),
             ("rppd", "R1", "gatep vgate", s["gate_bias"], "2.9k: tau under 5 ns"),
             ("rppd", "R2", "gaten vgate", s["gate_bias"], "2.9k: tau under 5 ns"),
-            ("wire", "C3", "gatep vss", "5f", "gate wire and MIM bottom plate"),
-            ("wire", "C4", "gaten vss", "5f", "gate wire and MIM bottom plate"),
-            ("wire", "C5", "tankp vss", "5f", "tank route"),
-            ("wire", "C6", "tankn vss", "5f", "tank route"),
         ]))
 
     s = sizes["bank_unit"]
@@ -115,7 +106,7 @@ def cells(sizes=SIZES):
                ("vss", "inout")],
         devices=[
             ("mim", "C1", "tankp platep", s["capacitor"], "78 fF step"),
-            ("mim", "C2", "platen tankn", s["capacitor"], "78 fF step"),
+            ("mim", "C2", "tankn platen", s["capacitor"], "78 fF step"),
             ("nmos", "M1", "platep bit platen vss", s["switch"], "on resistance: unit Q about 40 at 2.5 GHz"),
             ("rppd", "R1", "platep platebias", s["plate_bias"], "plate bias, far above tank Rp"),
             ("rppd", "R2", "platen platebias", s["plate_bias"], "plate bias, far above tank Rp"),
@@ -124,11 +115,8 @@ def cells(sizes=SIZES):
             ("nmos", "M4", "vdd bitn platebias vss", s["off_level"],
              "off level VDD - Vth: gate oxide under 1.65 V"),
             ("nmos", "M5", "platebias bitn vss vss", s["bleed"], "bleed, fixes the off level"),
-            ("nmos", "M6", "platebias bit vss vss", s["clamp"], "plates to vss when on"),
-            ("wire", "C3", "platep vss", "4f", "plate wire"),
-            ("wire", "C4", "platen vss", "4f", "plate wire"),
-            ("wire", "C5", "tankp vss", "5f", "tank route"),
-            ("wire", "C6", "tankn vss", "5f", "tank route"),
+            ("nmos", "M6", "platep bit vss vss", s["clamp"], "1.5k: plate recovers in 0.3 ns at enable"),
+            ("nmos", "M7", "platen bit vss vss", s["clamp"], "1.5k: plate recovers in 0.3 ns at enable"),
         ]))
 
     s = sizes["vco_bias"]
@@ -144,16 +132,20 @@ def cells(sizes=SIZES):
             ("mim", "C1", "nbias vss", s["nbias_bypass"], "2.4 pF against tail charge at enable"),
             ("nmos", "M3", "pgate nbias source3 vss", s["unit"], "mirror unit feeding the PMOS diode"),
             ("nmos", "M4", "source3 vdd vss vss", s["switch"], "switch copy"),
-            ("pmos", "M5", "pgate pgate vdd vdd", s["pmos_mirror"], "PMOS mirror diode"),
-            ("pmos", "M6", "vbn pgate vdd vdd", s["pmos_mirror"], "50 uA into the replica"),
-            ("nmos", "M7", "vbn vbn replicatail vss", s["replica"], "pair device over 30, same density"),
+            ("pmos", "M5", "pgate pgate vdd vdd", s["pmos_mirror"], "PMOS mirror diode, Vdsat 0.1 V"),
+            ("pmos", "M6", "vbn pgate vdd vdd", s["vbn_mirror"], "200 uA into the replica, Vdsat 0.1 V"),
+            ("nmos", "M7", "vbn vbn replicatail vss", s["vbn_replica"], "pair device over 7.3, same density"),
             ("rppd", "R2", "replicatail replicasource", s["replica_resistor"],
-             "tail Vdsat + 100 mV at 50 uA"),
-            ("nmos", "M8", "replicasource vdd vss vss", s["switch"], "replica of the tail switch"),
+             "tail Vdsat + 100 mV at 200 uA; vbn settles in 5 ns"),
+            ("nmos", "M8", "replicasource vdd vss vss", s["vbn_switch"], "replica of the tail switch"),
             ("mim", "C2", "vbn vss", s["vbn_bypass"], "3 pF: vbn holds through the enable step"),
-            ("rppd", "R3", "vdd vgb", s["ladder_top"], "ladder, 10 uA"),
-            ("rppd", "R4", "vgb vss", s["ladder_bottom"], "ladder, 0.25 V at 1.2 V"),
-            ("mim", "C3", "vgb vss", s["vgb_bypass"], "vgb bypass, 0.94 pF"),
+            ("pmos", "M9", "vgbref pgate vdd vdd", s["pmos_mirror"], "50 uA into the vgb reference"),
+            ("nmos", "M10", "vgbref vgbref vgbsource vss", s["follower"], "matches M11's Vgs"),
+            ("rppd", "R3", "vgbsource vss", s["vgb_resistor"], "sets vgb near 0.32 V at 50 uA"),
+            ("nmos", "M11", "vdd vgbref vgb vss", s["follower"], "follower: 1 kohm against varactor pumping"),
+            ("nmos", "M12", "vgb nbias source12 vss", s["unit"], "follower bias, 50 uA"),
+            ("nmos", "M13", "source12 vdd vss vss", s["switch"], "switch copy"),
+            ("mim", "C3", "vgb vss", s["vgb_bypass"], "3 pF: vgb holds through the enable step"),
         ]))
 
     s = sizes["cml_buffer"]
@@ -185,8 +177,8 @@ def cells(sizes=SIZES):
             # gate bias replica
             ("nmos", "MRU", "pd nbias rs vss", s["replica_unit"], "one unit, 50 uA"),
             ("nmos", "MRS", "rs vdd vss vss", s["replica_switch"], "always on: vb stays with en low"),
-            ("pmos", "MPD", "pd pd vdd vdd", s["diode"], "wide: low drop at 1.08 V"),
-            ("pmos", "MPO", "vb pd vdd vdd", s["mirror"], "half: 25 uA replica"),
+            ("pmos", "MPD", "pd pd vdd vdd", s["diode"], "Vdsat 0.1 V: low drop at 1.08 V"),
+            ("pmos", "MPO", "vb pd vdd vdd", s["mirror"], "half: 25 uA replica, Vdsat 0.1 V"),
             ("nmos", "MRN", "vb vb vr vss", s["replica"], "pair replica, 1/24 width"),
             ("rppd", "RS", "vr vss", s["source_resistor"], "9.6k: tail Vds 0.24 V"),
             ("mim", "CB", "vb vss", s["bypass"], "3 pF: vb holds through the enable step"),

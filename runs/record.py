@@ -1,0 +1,105 @@
+#!/usr/bin/env python3
+"""Runs outside CI, recorded in doc/: the crossings, and frequency settling at each corner."""
+
+import concurrent.futures
+import datetime
+import os
+import subprocess
+import sys
+import tomllib
+
+OUT = "build/record"
+WORKERS = 8
+
+# block, bench: the shortest bench that shows each block working
+CROSSING_BENCHES = [("vco_core", "factor"), ("vco_core", "bands"), ("cml_buffer", "buffer"),
+                    ("cml_latch", "divider"), ("thin oxide", "stress")]
+
+
+def corner_names(config):
+    with open(config, "rb") as handle:
+        return [corner["name"] for corner in tomllib.load(handle).get("corner", [])]
+
+
+def run(config, bench, corner):
+    """signoff's own figure and row lines for one bench at one corner."""
+    folder = os.path.join(OUT, f"{bench}-{corner}")
+    command = ["signoff", "sim", config, bench, "--corner", corner, "--out", folder]
+    result = subprocess.run(command, capture_output=True, text=True)
+    lines = (result.stdout + result.stderr).splitlines()
+    figures = [line.split(":", 1)[1].strip() for line in lines if line.startswith(f"{bench} {corner}")]
+    rows = [line[4:] for line in lines if line.startswith("row ")]
+    post = os.path.join(folder, "spec", bench, corner, "post.log")
+    detail = open(post).read().splitlines() if os.path.isfile(post) else []
+    error = ""
+    if result.returncode != 0 or not figures:
+        error = f"run failed (exit {result.returncode}): {lines[-1] if lines else 'no output'}"
+    return figures, rows, detail, error
+
+
+def run_all(config, jobs):
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        return list(pool.map(lambda job: run(config, job[1], job[2]), jobs))
+
+
+def missed(rows, error):
+    return bool(error) or any(", missed" in row or ", not measured" in row for row in rows)
+
+
+def crossings():
+    config = "runs/crossings.toml"
+    jobs = [(block, bench, corner) for corner in corner_names(config)
+            for block, bench in CROSSING_BENCHES]
+    results = run_all(config, jobs)
+    out = ["# Crossings", "",
+           f"Written by `runs/record.py crossings` (`make crossings`) on {datetime.date.today()}, "
+           f"from `signoff sim {config}` runs of each block's shortest bench on the schematic "
+           "netlists, one sample each. The verdicts are signoff's own lines. A row limited to "
+           "other corners (amplitude, buffer_swing, supply_current, main_typical) is not judged "
+           "here, and its figure stands without a verdict.", "",
+           "| Corner | Block | Bench | Figures | Rows |", "|---|---|---|---|---|"]
+    failures = 0
+    for (block, bench, corner), (figures, rows, _, error) in zip(jobs, results):
+        failures += missed(rows, error)
+        verdict = error or ("<br>".join(rows) if rows else "no row at this corner")
+        out.append(f"| {corner} | {block} | `{bench}` | {'; '.join(figures) or '-'} | {verdict} |")
+    out += ["", f"{len(jobs)} runs at {len(jobs) // len(CROSSING_BENCHES)} corners; "
+            f"{failures} missed a row or failed."]
+    return "doc/crossings.md", out, failures
+
+
+def settle():
+    config = "runs/settle.toml"
+    jobs = [("vco", "settle", corner) for corner in corner_names("signoff/vco.limits.toml")]
+    results = run_all(config, jobs)
+    out = ["# Frequency settling", "",
+           f"Written by `runs/record.py settle` (`make settle`) on {datetime.date.today()}, from "
+           f"`signoff sim {config} settle` on the schematic netlists. Each frequency bench's "
+           "point is run for 172 ns and read in the bench's own window and again from 150 ns; "
+           "the two must agree within 0.1%.", "",
+           "| Corner | Worst difference | Readings |", "|---|---|---|"]
+    failures = 0
+    for (_, _, corner), (figures, _, detail, error) in zip(jobs, results):
+        readings = [line.removeprefix("settle: ") for line in detail if " GHz " in line]
+        worst = error or "; ".join(figures)
+        value = float(figures[0].split("=")[1]) if figures and not error else None
+        failures += value is None or value > 0.1
+        out.append(f"| {corner} | {worst} | {'<br>'.join(readings)} |")
+    out += ["", f"{len(jobs)} corners; {failures} above 0.1% or failed."]
+    return "doc/settling.md", out, failures
+
+
+def main(argv):
+    modes = {"crossings": crossings, "settle": settle}
+    if len(argv) != 2 or argv[1] not in modes:
+        print(f"usage: record.py {{{'|'.join(modes)}}}", file=sys.stderr)
+        return 2
+    report, lines, failures = modes[argv[1]]()
+    with open(report, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    print(f"{report}: {failures} missed or failed")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

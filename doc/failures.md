@@ -1,8 +1,10 @@
 # Design failures
 
-Each entry is a failure met while bringing the first cut up, with its cause and the fix. All
-figures are schematic runs. A figure before a fix comes from a single design run of the bench
-and corner named; a figure after it comes from the CI run that made the README's table.
+Each entry is a failure met while bringing the design up, with its cause and the fix. A figure
+before a fix comes from a single design run (`signoff sim`) of the bench and corner named, on
+the netlist named; a figure after it comes from the CI run that made the README's table unless
+the entry says otherwise. The first six entries were met on the schematic before the core was
+drawn.
 
 ## Start-up factor of 1.96 at ss_hot
 
@@ -60,3 +62,65 @@ figure is printed at every corner for the datasheet.
 Device parameters saved with `save @n...[vdss]` before an `alterparam` and `reset` came back as
 their operating-point value, so an early `tail_margin_mv` and `tail_settle_ns` were meaningless.
 The decks now save after each `reset`, and the reducers refuse a column that never moves.
+
+## Bank switch gate at 1.70 V at slow, 1.32 V, -40 C
+
+The design review ran `stress` at ss, 1.32 V, -40 C and found 1.700 V from gate to source of an
+on bank switch at the enable step, in band 111. The plates of an on unit were held at `vss` only
+through the two 99 kohm plate resistors, so the tank's common-mode drop at enable pulled them
+below ground through the MIMs while the gate sat at VDD. CI ran no slow or typical corner at
+1.32 V, so it never saw the case.
+
+Fix: each plate now has its own small clamp to `vss`, gated by the bit (0.5 / 0.13 um, about
+1.5 kohm, 0.3 ns with the MIM), so an on unit's plates recover within the enable edge. The
+clamps add about 0.5 fF of junction to an off plate. `gate_stress` now runs at 1.08 and 1.32 V at
+every corner; before the layout, the schematic gave 1.569 V at ss_cold, 1.32 V, and the worst
+device became a varactor, gate to channel.
+
+## Kvco read while vgb was pumped
+
+`vgb` came from a 20 kohm ladder. Once the tank ran, the second varactor section's gates
+pumped it about 50 mV above its DC value, and it relaxed with about 100 ns, so `kvco` read its
+slope on a moving bias (341.0 MHz/V at ss_hot, schematic; 348.7 with `vgb` held at its DC value).
+
+Fix: `vgb` now comes from an NMOS source follower whose gate is set by a matched diode over a
+5 kohm rppd carrying 50 uA, always on. Its level is 0.32 V at every corner (the ladder gave 0.225
+to 0.275 V with the supply), which puts the two C-V steps further apart. `kvco` prints
+`bias_shift_mv`, the largest distance of `vgb`, `vbn`, `nbias` and `vtune` from their DC values
+in its window, averaged over each tank period, and the project's row `kvco_bias_settled` holds
+it under 5 mV.
+
+## vbn recovering with 20 ns
+
+With `vgb` mended, `vbn` still moved 16 mV after a kick and recovered with about 20 ns, because
+its source impedance was the replica's 1/gm plus the 5.7 kohm resistor that sets the replica's
+tail voltage, against 3 pF of bypass (`kvco`, ss_hot, schematic, run to 120 ns).
+
+Fix: the replica branch runs at 200 uA with four times the device and a quarter of the
+resistor, so `vbn` recovers with about 5 ns. The supply current rose by 0.25 mA.
+
+## Frequency read 0.4% before it settles
+
+A `kvco` point at ss_hot read 2.8239 GHz between 5 and 15 ns and 2.8118 GHz after 80 ns
+(schematic). With `vgb` forced by an ideal source in a diagnostic copy of the deck, the drift was
+still 0.35%, so the cause is not a bias line: the AC-coupled varactor and NMOS gates shift their
+DC levels as the amplitude grows from the kick, and they recharge through their rppd with 3 to
+5 ns while the amplitude itself settles over about 25 ns.
+
+Fix: the frequency benches (`bands`, `kvco`, `pushing`) read from 25 to 37 ns and `whole` from
+45 to 70 ns. `make settle` runs each bench's point to 172 ns at every corner and records in
+`doc/settling.md` how far the bench's window reads from the point after 150 ns.
+
+## Extracted core ten times slower than the schematic
+
+The first extracted netlist took 24 s for an operating point and about 60 s for a 37 ns point
+(`kvco`, ss_hot), which would not fit the CI time. Magic writes each of about 800 fingers as its
+own transistor, each of 266 folded plate-resistor segments as its own rppd, and ties 272 floating
+metal pieces (the Metal2 jumpers over the resistor folds) to ground through 1e15 ohm; those nodes
+sent every operating point to gmin stepping.
+
+Fix: `layout/merge.py` reduces signoff's own extraction without changing it: parallel fingers
+become one multi-finger device, floating nodes are removed by the exact star-mesh transform,
+series plate-resistor segments join, and capacitors under 10 aF go (0.2 fF of 1688 fF). The
+configurations simulate that netlist through their `extracted` key, and signoff's LVS still
+matches it to the schematic. A 10 ns transient now takes 3.9 s against 2.7 s on the schematic.
