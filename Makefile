@@ -13,7 +13,7 @@ CELLS := vco_bias vco_core cml_buffer cml_latch
 
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists schematics cells coil coil-check test whole clean layout extract rules crossings settle
+.PHONY: all netlists schematics cells coil coil-check test whole clean layout extract rules picture crossings settle
 
 all: netlists cells layout extract
 
@@ -85,6 +85,10 @@ build/extracted/vco_core_merged.spice: build/layout/vco_core.gds build/cells/vco
 
 rules: layout
 	$(KLAYOUT_PYTHON) layout/rules.py build/layout/vco_core.gds --cell vco_core
+
+# the datasheet's picture of the drawn core
+picture: layout
+	$(KLAYOUT_PYTHON) layout/picture.py build/layout/vco_core.gds doc/img/vco_core_layout.png
 
 # outside CI: each block's shortest bench at the crossings, and frequency settling per corner
 crossings: all

@@ -5,9 +5,10 @@ catchstart-lc-vco divider: buffer and divider on the running core, band 000 at V
 .include benches/fixture.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* highest tank frequency, running from the start; the latches start from a defined state
+* highest tank frequency, running from the start; a nodeset steers the latches to a defined
+* state, where an .ic made some mismatch samples fail their operating point
 .param band0=0 band1=0 band2=0 vtune_v=0.2 en_start=0 kick_charge=0.8p
-.ic v(divp)=1.05 v(divn)=0.75
+.nodeset v(divp)=1.05 v(divn)=0.75
 
 .control
 set num_threads=1

@@ -622,7 +622,7 @@ set top(vdd_x)     66    ;# Metal2 vdd strap, right of every row
 set top(strap)     4     ;# strap width
 set top(line)      2     ;# Metal4 signal line width
 set top(decouple)  20    ;# vtune decoupling MIMs, four in a row
-set top(trim)      7.2   ;# fixed band trim MIM, tankp to tankn
+set top(trim)      7.9   ;# fixed band trim MIM, tankp to tankn, matches xtrim
 
 # Metal4 signal lines: net and the x of its left edge
 set top(left)  {vtune -80 vgb -84 band2 -88 band1 -92 band0 -96}

@@ -20,8 +20,8 @@ xbank4 tankp tankn band2 vdd vss bank_unit
 xbank5 tankp tankn band2 vdd vss bank_unit
 xbank6 tankp tankn band2 vdd vss bank_unit
 
-* band trim: band 100 at Vtune 0.6 V near 2.46 GHz at tt
-xtrim tankp tankn cap_cmim w=7.2u l=7.2u m=1
+* band trim: band 111 reaches 2.34 GHz at slow MOS with bcs passives, 1.32 V, 85 C
+xtrim tankp tankn cap_cmim w=7.9u l=7.9u m=1
 
 * vtune decoupling, 2.4 pF against the varactors' 2f charge, in four pieces under the
 * generator's 30 um limit

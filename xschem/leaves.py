@@ -28,8 +28,8 @@ SIZES = {
     "vco_bias": dict(
         unit=("5u", "0.5u", 1), switch=("2u", "0.13u", 1),
         diode_resistor=("0.5u", "2u"), nbias_bypass=("40u", "40u"),
-        pmos_mirror=("40u", "0.5u", 8), replica=("6u", PAIR_LENGTH, 3),
-        vbn_mirror=("160u", "0.5u", 32), vbn_replica=("24u", PAIR_LENGTH, 12),
+        pmos_mirror=("80u", "0.5u", 16), replica=("6u", PAIR_LENGTH, 3),
+        vbn_mirror=("320u", "0.5u", 64), vbn_replica=("24u", PAIR_LENGTH, 12),
         replica_resistor=("2u", "11u"), vbn_switch=("8u", "0.13u", 4), vbn_bypass=("45u", "45u"),
         follower=("20u", "0.5u", 4), vgb_resistor=("0.5u", "9.6u"), vgb_bypass=("45u", "45u"),
     ),
@@ -37,7 +37,7 @@ SIZES = {
         coupling=("9u", "9u"), gate_bias=("0.5u", "38u"), load=("1u", "49u"),
         pair=("20u", "0.13u", 8), tail=("120u", "0.5u", 24), switch=("48u", "0.13u", 24),
         replica_unit=("5u", "0.5u", 1), replica_switch=("2u", "0.13u", 1),
-        diode=("32u", "0.3u", 8), mirror=("16u", "0.3u", 4), replica=("0.84u", "0.13u", 1),
+        diode=("64u", "0.3u", 16), mirror=("32u", "0.3u", 8), replica=("0.84u", "0.13u", 1),
         source_resistor=("0.5u", "19u"), bypass=("45u", "45u"),
     ),
     "cml_latch": dict(

@@ -54,14 +54,19 @@ the cycle the conducting NMOS is in triode and pulls the tail node below the mir
 With a tank common mode of VDD - |Vgs,p| (0.45 to 0.5 V at 1.08 V) any differential amplitude
 above about 0.4 V peak does this, and the amplitude row asks for 500 mV. The plan's budget of
 50 mV above Vdsat at the lowest point therefore conflicts with the amplitude row at 1.08 V.
-This is not fixed. The tail's average current is still 3.0 mA in the running core, and the
-figure is printed at every corner for the datasheet.
+This is not fixed. The tail delivers 2.99 mA at its DC point but averages 2.62 mA while the
+core runs (ss_hot, band 000, Vtune 0.6 V, schematic design run), because it leaves saturation
+near each low point. Since the core is drawn, its devices are renumbered in the extracted
+netlist and their Vdsat can no longer be probed, so `bands` now prints `tail_vds_min_mv`, the
+least Vds of the tail over the window, for the datasheet.
 
 ## Bench probes that read one value
 
 Device parameters saved with `save @n...[vdss]` before an `alterparam` and `reset` came back as
 their operating-point value, so an early `tail_margin_mv` and `tail_settle_ns` were meaningless.
 The decks now save after each `reset`, and the reducers refuse a column that never moves.
+Since the core is drawn, no bench probes a core device: `startup` takes `tail_settle_ns` from
+the `vdd` current, of which the tail is about two thirds, and `stress` reads node voltages.
 
 ## Bank switch gate at 1.70 V at slow, 1.32 V, -40 C
 
@@ -124,3 +129,13 @@ become one multi-finger device, floating nodes are removed by the exact star-mes
 series plate-resistor segments join, and capacitors under 10 aF go (0.2 fF of 1688 fF). The
 configurations simulate that netlist through their `extracted` key, and signoff's LVS still
 matches it to the schematic. A 10 ns transient now takes 3.9 s against 2.7 s on the schematic.
+
+## Bias mirrors in triode at ss_cold
+
+The design review found `vco_bias` M6 at a Vds of 0.156 V against a Vdsat of 0.204 V at ss_cold,
+giving 43.9 uA for 50 uA, and the buffer's MPO giving 20.1 uA for 25 uA. Both PMOS mirrors were
+widened eightfold together with their diodes, M6 in step with the 200 uA replica. At ss_cold
+(schematic design run, operating point) M6 now sits at Vds 0.116 V against Vdsat 0.111 V and
+gives 191 uA for 222 uA, and MPO at 0.100 V against 0.108 V gives 21.9 uA for 25 uA. The
+remaining shortfall is headroom, not size: `vbn` sits 0.12 V below a 1.08 V supply at -40 C, and
+Vdsat stays near 0.1 V in moderate inversion however wide the device.
