@@ -53,8 +53,10 @@ def crossings():
     results = run_all(config, jobs)
     out = ["# Crossings", "",
            f"Written by `runs/record.py crossings` (`make crossings`) on {datetime.date.today()}, "
-           f"from `signoff sim {config}` runs of each block's shortest bench on the schematic "
-           "netlists, one sample each. The verdicts are signoff's own lines. A row limited to "
+           f"from `signoff sim {config}` runs of each block's shortest bench, one sample each "
+           "(ten for the divider), with the core as its extracted netlist (`make extract`) and "
+           "the other blocks as schematics. The verdicts are signoff's own lines, which say "
+           "'on the schematic' for every row in a `signoff sim` run. A row limited to "
            "other corners (amplitude, buffer_swing, supply_current, main_typical) is not judged "
            "here, and its figure stands without a verdict.", "",
            "| Corner | Block | Bench | Figures | Rows |", "|---|---|---|---|---|"]
@@ -74,7 +76,8 @@ def settle():
     results = run_all(config, jobs)
     out = ["# Frequency settling", "",
            f"Written by `runs/record.py settle` (`make settle`) on {datetime.date.today()}, from "
-           f"`signoff sim {config} settle` on the schematic netlists. Each frequency bench's "
+           f"`signoff sim {config} settle`, with the core as its extracted netlist and the other "
+           "blocks as schematics. Each frequency bench's "
            "point is run for 172 ns and read in the bench's own window and again from 150 ns; "
            "the two must agree within 0.1%.", "",
            "| Corner | Worst difference | Readings |", "|---|---|---|"]

@@ -139,3 +139,14 @@ widened eightfold together with their diodes, M6 in step with the 200 uA replica
 gives 191 uA for 222 uA, and MPO at 0.100 V against 0.108 V gives 21.9 uA for 25 uA. The
 remaining shortfall is headroom, not size: `vbn` sits 0.12 V below a 1.08 V supply at -40 C, and
 Vdsat stays near 0.1 V in moderate inversion however wide the device.
+
+## Band 111 above 2.35 GHz at slow MOS with bcs passives
+
+The first crossings record put the lowest frequency of band 111 at 2.3524 GHz at slow MOS with
+bcs passives, 1.32 V, 85 C (`bands`, extracted core, `runs/crossings.toml`), above the 2.35 GHz
+of `band_low`. The bcs MIMs are at their smallest there, and no CI corner pairs them with slow
+MOS.
+
+Fix: the fixed trim capacitor grew from 7.2 to 7.9 um square. The same crossing now gives
+2.3418 GHz, and `band_high` at ff_cold, the other edge that the trim sets, fell from 2.7692 to
+2.7507 GHz against its 2.65 GHz (both design runs, `signoff sim ... bands`, extracted core).
