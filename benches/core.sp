@@ -58,5 +58,8 @@ repeat 2
   destroy all
   let index = index + 1
 end
+
+* CPU time of this run, for the CI log
+shell sh $ROOT/benches/cpu_seconds.sh cpu_seconds.txt
 .endc
 .end

@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before any circuit existed, and a second set of cases was worked through
 the plan later. Each finding below names the failing case, its severity, the fix, and the test
-or run that covers it now. Runs are schematic runs of ``signoff run signoff/vco.toml`` unless
-the row says otherwise.
+or run that covers it now. Figures come from the CI run that made the README's table, where
+``signoff run signoff/vco.toml`` judges every row on ``vco_core`` on the extracted core and the
+rest on the schematics, unless the row names another run. RV-1 to RV-8 come from the review of
+the first cut, when every row was still judged on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -21,28 +23,32 @@ the row says otherwise.
      - serious
      - The NMOS pair's gates are driven through cap_cmim from the opposite tank node and
        biased from the ``vbn`` replica through rppd.
-     - ``bands`` at ss_cold: 1026 mV of least amplitude. Its ``tail_margin_mv`` is -155 mV at
-       the cycle's lowest point, which misses the plan's 50 mV (see ``doc/failures.md``).
+     - ``bands`` at ss_cold: 1024 mV of least amplitude, extracted. The tail leaves
+       saturation near the cycle's lowest point, which misses the plan's 50 mV margin above
+       Vdsat (see ``doc/failures.md``); ``bands`` prints the least tail Vds, 16 mV at
+       ss_cold.
    * - DR-2
      - 1.6 mA of tail gives about 0.5 V at band 111, Vtune 1.0 V, slow, 85 C, where Rp falls to
        about 250 ohm.
      - serious
      - The tail is now 3.0 mA (the planned 2.2 mA gave a factor of 1.96 there) and the pairs
        are sized for a factor above 3 at that point.
-     - ``factor`` at every corner (least 3.61, ss_hot); ``bands`` at ss_hot (875 mV).
+     - ``factor`` at every corner (least 3.38, ss_hot, extracted); ``bands`` at ss_hot
+       (855 mV).
    * - DR-3
      - One inversion-mode C-V step peaks above 350 MHz/V in band 000 when the swing is below
        about 0.6 V.
      - serious
      - Two varactor sections with their gates at ``vss`` and at ``vgb``.
-     - ``kvco`` at every corner (341 MHz/V at ss_hot, 329 MHz/V at ss_cold).
+     - ``kvco`` at every corner (280 MHz/V worst, ss_hot, extracted; see RV-3).
    * - DR-4
      - A gate-switched tail mirror takes 28 to 54 ns to charge from 50 uA.
      - serious
      - ``en`` opens a switch in each tail's source; ``nbias`` stays charged.
      - ``startup`` prints ``tail_settle_ns`` beside ``t90_ns``. At ss_hot the tail reaches 90%
-       of its running current after about 19 ns, later than t90 (16 ns), because the NMOS
-       gates first recover from the enable step.
+       of its running current later than t90, because the NMOS gates first recover from the
+       enable step. Since the core is drawn, ``tail_settle_ns`` is read from the ``vdd``
+       current, of which the tail is about two thirds.
    * - DR-5
      - An oscillator that never starts reads t90 near 0 and a stale frequency.
      - serious
@@ -50,14 +56,15 @@ the row says otherwise.
        500 mV. A point that misses prints the failing value. The reducer exits non-zero only
        when its input is missing or garbled, because signoff voids a run that exits non-zero,
        and a voided run records no failing figure.
-     - ``tests/test_measure.py``; the fault ``uncrossed_nmos_coupling`` (both coupling
-       capacitors on ``tankn``) must fail ``kvco``.
+     - ``tests/test_measure.py``; the fault ``swapped_core_bias`` (``vbn`` and ``vgb`` swapped
+       on the core instance) must fail ``startup_factor``, and ``bank_on_wrong_bit`` (a band[1]
+       unit's gate wired to band2 in the layout script) must fail LVS.
    * - DR-6
      - An ``.ic`` kick across the coil starts it with about 212 uA, ten times the specified
        1 mV.
      - serious
      - A differential current pulse at the enable edge, with zero coil current before it.
-     - ``startup`` prints ``kick_mv`` (0.99 mV at ss_hot, 1.08 mV at ss_cold).
+     - ``startup`` prints ``kick_mv`` beside ``t90_ns`` for every sample.
    * - DR-7
      - The planned diameters gave 2.84 nH, not 3 nH.
      - serious
@@ -76,8 +83,8 @@ the row says otherwise.
        n-well at ``vdd`` a varactor sees about 1.8 V at ff, 1.32 V, -40 C, Vtune 1.0 V.
      - serious
      - The varactor well is tied to ``vtune``; bank plates sit at VDD - Vth when off.
-     - ``stress`` at every corner, through the enable edge at Vtune 1.0 V (1.61 V at ff_cold,
-       an on bank switch during the enable step).
+     - ``stress`` at every corner and at both supply ends, through the enable edge at Vtune
+       1.0 V (1.585 V worst, ss_cold at 1.32 V, extracted; see RV-1).
    * - L-1
      - The varactors pump charge into ``vtune`` at 2f.
      - lesser
@@ -87,7 +94,7 @@ the row says otherwise.
      - With one supply the ``supply`` bench would count the divider.
      - lesser
      - The divider has its own pin ``vdd_div``.
-     - ``supply`` measures the current of ``vdd`` alone (4.30 mA, tt).
+     - ``supply`` measures the current of ``vdd`` alone (4.58 mA, tt).
    * - L-3
      - The model's frequency without the coil-loss term is 0.5 % off.
      - lesser
@@ -117,7 +124,10 @@ the row says otherwise.
      - serious
      - A second configuration of kind analog for the drawn ``vco_core``, with the same limits
        on its extracted netlist.
-     - Not built: the core is not drawn yet. Listed in ``signoff/pending``.
+     - The core is drawn (``layout/vco_core.tcl``) and every row on ``vco_core`` in
+       ``signoff/vco.toml`` is judged on its extracted netlist; ``signoff/vco_core.toml`` (kind
+       analog) holds DRC, LVS and ``core_startup_factor`` on the core alone
+       (3.44 least, ss_hot).
    * - Case 3
      - A varactor gate pulled below ground at ff_cold, Vtune 1.0 V, exceeds 1.65 V to its
        well.
@@ -129,4 +139,67 @@ the row says otherwise.
      - serious
      - ``whole`` also runs band 000 at Vtune 0.2 V and band 111 at 1.0 V at every corner, and
        ``div_ratio`` is the ratio furthest from 2.
-     - ``whole`` at every corner (1.9996 worst, ss_hot).
+     - ``whole`` at every corner (2.0001 worst, ss_cold); ``divider`` runs 10 mismatch samples
+       at ss_hot (row ``divider_mismatch``).
+   * - RV-1
+     - At ss, 1.32 V, -40 C, band 111, an on bank switch saw 1.700 V gate to source at the
+       enable step: its plates were held at ``vss`` only through 99 kohm. CI ran no slow
+       corner at 1.32 V.
+     - serious
+     - Each plate has a small clamp to ``vss`` gated by the bit. ``gate_stress`` runs at 1.08
+       and 1.32 V at every corner.
+     - ``stress`` in CI (1.585 V worst, ss_cold at 1.32 V, extracted); ``doc/crossings.md``
+       (17 further corners, all met).
+   * - RV-2
+     - ``.ci/run`` stopped at ``pip install`` under a distribution's ``python3`` (PEP 668).
+     - lesser
+     - ``.ci/run`` makes a virtual environment in a temporary folder outside the tree.
+     - The clean-clone ``.ci/run`` that made the README's table, with an empty HOME and the
+       distribution's ``python3`` first on PATH.
+   * - RV-3
+     - ``kvco`` read its slope while ``vgb`` was still pumped about 50 mV above its DC value,
+       and after an enable edge band 000 peaked at 395 MHz/V at ss_hot.
+     - serious
+     - ``vgb`` comes from an always-on NMOS follower (0.32 V at every corner), and ``vbn``
+       from a replica four times stronger. ``kvco`` prints ``bias_shift_mv``, the largest
+       period-averaged distance of ``vgb``, ``vbn``, ``nbias`` and ``vtune`` from their DC
+       values in its window.
+     - ``kvco`` at every corner: ``kvco`` 280 MHz/V worst (ss_hot); row
+       ``kvco_bias_settled`` at most 5 mV (2.80 mV worst, ss_hot).
+   * - RV-4
+     - After enable the frequency moved 1.2% between 15 and 45 ns; after a band change the
+       off plates needed about 20 ns.
+     - lesser
+     - The slow bias nodes of RV-3 and the plate clamps of RV-1; the frequency benches read
+       from 25 to 37 ns.
+     - ``make settle`` (``doc/settling.md``): each bench's point within 0.1% of the same point
+       after 150 ns at the four corners (0.094% worst, ss_hot, extracted core). The time from
+       enable and from a band change to within 0.1% has not been run yet; it comes with the
+       datasheet.
+   * - RV-5
+     - The start-up factor was taken at the resonance of the tank without the pairs (3.61
+       printed, 3.51 at the on-state resonance, ss_hot).
+     - lesser
+     - Both conductances are evaluated where Im(Y) of the tank with the pairs on crosses zero.
+     - ``tests/test_measure.py`` (a known-answer admittance whose two resonances differ);
+       ``factor`` in CI (3.38 least, ss_hot, extracted).
+   * - RV-6
+     - ``vco_bias`` M6 and the buffer's MPO ran in triode at ss_cold (43.9 of 50 uA), and the
+       documents gave 3.0 mA where the tail runs at 2.6 mA.
+     - lesser
+     - The PMOS mirrors and their diodes are eight times wider per unit of current; the
+       README gives the tail's DC and running currents.
+     - An operating point at ss_cold, schematic, design run (figures in ``doc/failures.md``);
+       ``supply`` and ``buffer`` in CI.
+   * - RV-7
+     - The core is voltage-limited: doubling or halving ``ibias`` barely moves the amplitude.
+     - lesser
+     - None required by the specification.
+     - Not run yet: the amplitude and supply current against ``ibias`` come with the
+       datasheet.
+   * - RV-8
+     - The leaf schematics are typed by a generator as grids of devices, so a ``.sch`` shows
+       no circuit.
+     - lesser
+     - Draw the leaves as schematics; a script may type only a regular part.
+     - Not done yet: the leaves are redrawn together with the datasheet.

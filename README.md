@@ -30,33 +30,62 @@ from a replica, which leaves the tail its headroom at 1.08 V while both pairs st
 
 ## Results
 
-All figures come from the `signoff run signoff/vco.toml` of one `.ci/run`, on the schematic netlists (wire loads
-estimated with cap_cpara), with the coil model of `spice/coil.spice`. "Worst" is the worst
-value over the corners that the row runs at; start-up covers 20 fixed-seed mismatch samples at
-each slow corner. No layout exists yet, so nothing here is extracted.
+All figures come from one `.ci/run` on a clean clone: `signoff run signoff/vco.toml` judges
+every row on `vco_core` on the core's extracted netlist (signoff's own extraction of the drawn
+core, with wiring capacitance, reduced by `layout/merge.py`) and the buffer, divider and bias
+on their schematics (wire loads estimated with cap_cpara), all with the coil model of
+`spice/coil.spice`. "Worst" is the worst value over the corners that the row runs at; start-up
+covers 20 fixed-seed mismatch samples at each slow corner, the divider 10 at ss_hot.
 
 | Row | Limit | Worst | Where | Bench | Netlist |
 |---|---|---|---|---|---|
-| band_low: lowest band frequency | at most 2.35 GHz | 2.248 GHz | ff_cold | `bands` | schematic |
-| band_high: highest band frequency | at least 2.65 GHz | 2.827 GHz | ff_cold | `bands` | schematic |
-| band_overlap: least overlap of neighbouring bands | at least 0 MHz | 53 MHz | ff_cold | `bands` | schematic |
-| kvco: peak slope in band 000, 0.1 V steps | at most 350 MHz/V | 341 MHz/V | ss_hot | `kvco` | schematic |
-| startup_factor: Rp over the pairs' negative resistance | at least 3 | 3.61 | ss_hot | `factor` | schematic |
-| startup: enable to 90% amplitude from a 1 mV kick | at most 40 ns | 16.1 ns | ss_hot, sample 19 | `startup` | schematic |
-| amplitude: least differential tank amplitude, peak | at least 500 mV | 875 mV | ss_hot | `bands` | schematic |
-| buffer_swing: least peak differential buffer output | at least 300 mV | 504 mV | ss_hot | `buffer` | schematic |
-| supply_current: core, bias and buffer | at most 6 mA | 4.30 mA | tt | `supply` | schematic |
-| main_typical: whole chain, band 100 at Vtune 0.6 V | 2.35 to 2.65 GHz | 2.456 GHz | tt | `whole` | schematic |
-| main_divides: tank over divider frequency | 1.99 to 2.01 | 1.9996 | ss_hot | `whole` | schematic |
+| band_low: lowest band frequency | at most 2.35 GHz | 2.254 GHz | ff_cold | `bands` | core extracted, rest schematic |
+| band_high: highest band frequency | at least 2.65 GHz | 2.751 GHz | ff_cold | `bands` | core extracted, rest schematic |
+| band_overlap: least overlap of neighbouring bands | at least 0 MHz | 45 MHz | ss_hot | `bands` | core extracted, rest schematic |
+| kvco: peak slope in band 000, 0.1 V steps | at most 350 MHz/V | 280 MHz/V | ss_hot | `kvco` | core extracted, rest schematic |
+| startup_factor: Rp over the pairs' negative resistance | at least 3 | 3.38 | ss_hot | `factor` | core extracted, rest schematic |
+| startup: enable to 90% amplitude from a 1 mV kick | at most 40 ns | 14.3 ns | ss_hot, sample 11 | `startup` | core extracted, rest schematic |
+| amplitude: least differential tank amplitude, peak | at least 500 mV | 855 mV | ss_hot | `bands` | core extracted, rest schematic |
+| buffer_swing: least peak differential buffer output | at least 300 mV | 505 mV | ss_hot | `buffer` | core extracted, rest schematic |
+| supply_current: core, bias and buffer | at most 6 mA | 4.58 mA | tt | `supply` | core extracted, rest schematic |
+| main_typical: whole chain, band 100 at Vtune 0.6 V | 2.35 to 2.65 GHz | 2.441 GHz | tt | `whole` | core extracted, rest schematic |
+| main_divides: tank over divider frequency | 1.99 to 2.01 | 2.0001 | ss_cold | `whole` | core extracted, rest schematic |
 | model_agreement: model against transistors | at most 1 % | not built | | | |
-| phase_noise (stretch): Leeson estimate at 1 MHz | at most -110 dBc/Hz | -117.3 dBc/Hz (estimate) | ss_hot | `noise` | schematic |
-| pushing (stretch) | at most 100 MHz/V | 4.2 MHz/V | tt | `pushing` | schematic |
-| gate_stress (own row): largest terminal voltage | at most 1.65 V | 1.61 V | ff_cold | `stress` | schematic |
+| phase_noise (stretch): Leeson estimate at 1 MHz | at most -110 dBc/Hz | -117.1 dBc/Hz (estimate) | ss_hot | `noise` | core extracted, rest schematic |
+| pushing (stretch) | at most 100 MHz/V | 8.7 MHz/V | tt | `pushing` | core extracted, rest schematic |
+| gate_stress (own row): largest terminal voltage, at 1.08 and 1.32 V | at most 1.65 V | 1.585 V | ss_cold, 1.32 V | `stress` | core extracted, rest schematic |
+| kvco_bias_settled (own row): bias nodes' distance from DC in the `kvco` window | at most 5 mV | 2.80 mV | ss_hot | `kvco` | core extracted, rest schematic |
+| divider_mismatch (own row): tank over divider frequency, 10 mismatch samples | 1.99 to 2.01 | 2.0001 | ss_hot, sample 2 | `divider` | core extracted, rest schematic |
+| core_startup_factor (`signoff/vco_core.toml`): core alone on its coil | at least 3 | 3.44 | ss_hot | `core` | core extracted, bias schematic |
+
+Every bench holds the whole chain, so signoff's table marks each row "on the schematic" (some
+of its cells are); its note names the schematic cells (bias, buffer, latch and the kit
+inverter), and each bench's cell file includes `vco_core` "extracted by the project".
 
 The phase noise is an estimate: ngspice has no periodic noise analysis, so `noise` takes the
 input-referred current noise of tank, pairs and rppd bias resistors from `.noise` at the
 balanced operating point and applies Leeson's formula with the simulated amplitude and the
 tank's loaded Q.
+
+Outside CI, `make crossings` ran each block's shortest bench at 17 further corners (slow and
+fast at the other supply and temperature ends, passives against transistors, sf and fs); all
+85 runs met their rows (`doc/crossings.md`). `make settle` showed every frequency bench's point
+within 0.094% of the same point after 150 ns (ss_hot, worst of the four corners;
+`doc/settling.md`).
+
+## Layout
+
+`layout/vco_core.tcl` draws the core in Magic from the kit's device generators: 52 596 um² (180
+by 292 um). One column holds from the bottom the `vtune` decoupling MIMs, the tail (mirror
+units interleaved with their enable switches), the NMOS pair, the trim MIM, the seven bank
+units, the two varactor sections and the PMOS pair, each mirror-symmetric about the tank's
+centre line; both pairs are common-centroid with dummies. The tank runs on two TopMetal2 buses
+either side of the centre line, the controls come in on Metal4 from the left and the bias lines
+from the right, and `vss` rails with substrate ties run along the rows. `signoff run
+signoff/vco_core.toml` finds no DRC error and an LVS match, and `layout/rules.py` finds no LU.b
+or wide-line spacing violation (worst LU.b distance 7.85 um of 20 um).
+
+![core layout](doc/img/vco_core_layout.png)
 
 ## Use
 
@@ -66,28 +95,33 @@ The whole chain at typical, printing the tank frequency and the divide ratio:
 make whole
 ```
 
-The tests (coil model, leaf schematics, bench reducers):
+The tests (coil model, leaf schematics, bench reducers, the extraction reducer, the layout
+rule script):
 
 ```
 make test
 ```
 
-CI runs `.ci/run`, which installs what it needs, builds from source, runs `make test`, then
-`signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
+`make layout` draws the core into `build/layout/vco_core.gds`, `make extract` extracts and
+reduces it, `make rules` measures LU.b and the wide-line spacing on it, and `make picture`
+redraws `doc/img/vco_core_layout.png`. `make crossings` and `make settle` run the records
+outside CI (about 35 and 12 minutes on 8 cores).
+
+CI runs `.ci/run`, which installs what it needs, builds from source, runs `make test` and
+`make rules`, then `signoff run` on every configuration in `signoff/` and prints
+`signoff/pending`.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`).
-Its last line is the verdict, and only SIGNOFF PASS is signed off. Today the verdict is
-SIGNOFF OPEN: everything that fails is listed in `signoff/pending`, mostly the parts that are
-not built yet (the model, the drawn core and its extraction, the layout fault, the datasheet).
-The rows written for the extracted core are held on the schematic until the core is drawn.
+Its last line is the verdict, and only SIGNOFF PASS is signed off. `signoff/vco_core.toml`
+(the drawn core: DRC, LVS and its start-up factor on the extracted netlist) gives
+SIGNOFF PASS. `signoff/vco.toml` gives SIGNOFF OPEN: what fails is listed in
+`signoff/pending`, which holds the parts not built yet (the real-number model with its
+agreement row and its fault, and the datasheet).
 
-In the CI run that made the table above, `.ci/run` took 427 s of wall time on 8 cores. The
-ngspice CPU time of each bench, summed over corners and samples, was 1382 s for `startup`,
-551 s for `bands`, 351 s for `kvco`, 240 s for `whole`, 87 s for `stress`, 32 s for `noise`,
-14 s for `pushing`, 12 s for `buffer`, 9 s for `factor` and 7 s for `supply`. `.ci/run`
-prints these times for its own run.
+In the CI run that made the table above, `.ci/run` took 771 s of wall time on 8 cores.
+The ngspice CPU time of each bench, summed over corners and samples, was 2125 s for `startup`, 1324 s for `bands`, 831 s for `kvco`, 469 s for `whole`, 247 s for `stress`, 151 s for `divider`, 50 s for `noise`, 45 s for `pushing`, 21 s for `buffer`, 11 s for `factor` and 10 s for `supply`. `.ci/run` prints these times for its own run.
 
 ## Design notes
 
@@ -96,11 +130,13 @@ The plan's budgets held except where the first simulations showed otherwise, and
 
 | Item | Plan | Now | Reason |
 |---|---|---|---|
-| core tail | 2.2 mA, 44 units | 3.0 mA, 60 units | start-up factor of 3 at ss_hot |
+| core tail | 2.2 mA, 44 units | 3.0 mA, 60 units at the DC point; 2.62 mA averaged while running (ss_hot, band 000, Vtune 0.6 V, schematic design run) | start-up factor of 3 at ss_hot; the tail leaves saturation near each cycle's low point |
 | pairs | L at most 0.15 um, width from the gm budget | 176 um / 0.13 um each | negative conductance after gds and the coupling divider |
 | coil | 12 um width, 3 um spacing | 10.4 um width, 5 um spacing, 224.6/142.2 um | TopMetal2 wide-line spacing; Q of 10 at 2.5 GHz |
 | varactor n-well | `vdd` | `vtune` | gate to well stays under 1.65 V at ff_cold |
 | reference unit | diode at its own Vgs | held at the tail's Vds under a replica | mirror copies 3.0 mA without DIBL error |
+| `vgb` | resistor ladder | NMOS follower, 0.32 V at every corner, always on | the varactor gates pumped the ladder, so Kvco was read on a moving bias |
+| bank plates | held at `vss` through 99 kohm when on | a clamp to `vss` on each plate, gated by the bit | an on switch saw 1.70 V at the enable step at slow, 1.32 V, -40 C |
 
 The review of the plan and the runs that cover each finding are in `doc/design_review.rst`.
 
@@ -112,7 +148,13 @@ The review of the plan and the runs that cover each finding are in `doc/design_r
 | `xschem/*.sch`, `*.sym` | leaf schematics (generated, netlisted by `make`) |
 | `spice/vco_core.spice`, `spice/cml_divider.spice`, `spice/vco.spice` | hand-written higher levels |
 | `model/coil.py`, `spice/coil.spice` | coil pi model and its generated subcircuit |
+| `layout/vco_core.tcl` | the core's layout, drawn in Magic |
+| `layout/extblock.py`, `layout/extract.toml`, `layout/merge.py` | marks the core as a block for extraction; reduces the extracted netlist |
+| `layout/rules.py`, `layout/picture.py` | LU.b and wide-line spacing on the GDS; the layout picture |
 | `benches/*.sp`, `benches/fixture.spice` | ngspice benches and their common pin drivers and load |
 | `benches/measure.py` | reduces each bench's waveforms to its figures |
-| `signoff/vco.toml`, `signoff/vco.limits.toml`, `signoff/pending` | configuration, locked limits, open items |
-| `tests/` | pytest tests, their inputs in `tests/cases/`, the planted fault in `tests/faults/` |
+| `signoff/vco.toml`, `signoff/vco.limits.toml`, `signoff/pending` | configuration of the chain, locked limits, open items |
+| `signoff/vco_core.toml` | configuration of the drawn core |
+| `runs/` | the records outside CI: crossings and settling |
+| `doc/` | design review, design failures, crossings and settling records, images |
+| `tests/` | pytest tests, their inputs in `tests/cases/`, the planted faults in `tests/faults/` |

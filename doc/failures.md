@@ -2,9 +2,9 @@
 
 Each entry is a failure met while bringing the design up, with its cause and the fix. A figure
 before a fix comes from a single design run (`signoff sim`) of the bench and corner named, on
-the netlist named; a figure after it comes from the CI run that made the README's table unless
-the entry says otherwise. The first six entries were met on the schematic before the core was
-drawn.
+the netlist named. The first six entries were met and fixed on the schematic before the core
+was drawn; their figures after the fix come from the last CI run on the schematic, and the
+README's table gives the figures of the drawn design. Later entries name their runs.
 
 ## Start-up factor of 1.96 at ss_hot
 
@@ -128,7 +128,7 @@ Fix: `layout/merge.py` reduces signoff's own extraction without changing it: par
 become one multi-finger device, floating nodes are removed by the exact star-mesh transform,
 series plate-resistor segments join, and capacitors under 10 aF go (0.2 fF of 1688 fF). The
 configurations simulate that netlist through their `extracted` key, and signoff's LVS still
-matches it to the schematic. A 10 ns transient now takes 3.9 s against 2.7 s on the schematic.
+matches it to the schematic. A 10 ns transient now takes 3.9 s against 2.7 s on the schematic (design runs).
 
 ## Bias mirrors in triode at ss_cold
 
