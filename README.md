@@ -120,8 +120,11 @@ SIGNOFF PASS. `signoff/vco.toml` gives SIGNOFF OPEN: what fails is listed in
 `signoff/pending`, which holds the parts not built yet (the real-number model with its
 agreement row and its fault, and the datasheet).
 
-In the CI run that made the table above, `.ci/run` took 771 s of wall time on 8 cores.
-The ngspice CPU time of each bench, summed over corners and samples, was 2125 s for `startup`, 1324 s for `bands`, 831 s for `kvco`, 469 s for `whole`, 247 s for `stress`, 151 s for `divider`, 50 s for `noise`, 45 s for `pushing`, 21 s for `buffer`, 11 s for `factor` and 10 s for `supply`. `.ci/run` prints these times for its own run.
+In the CI run that made the table above, `.ci/run` took 717 s of wall time on 8 cores. The
+ngspice CPU time of each bench, summed over corners and samples, was 1864 s for `startup`,
+1281 s for `bands`, 813 s for `kvco`, 413 s for `whole`, 200 s for `stress`, 121 s for
+`divider`, 40 s for `noise`, 37 s for `pushing`, 15 s for `buffer`, 10 s for `factor`, 8 s for
+`supply` and 7 s for `core`. `.ci/run` prints these times for its own run.
 
 ## Design notes
 
