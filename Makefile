@@ -13,7 +13,8 @@ CELLS := vco_bias vco_core cml_buffer cml_latch
 
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists schematics cells coil coil-check test whole clean layout extract rules picture crossings settle
+.PHONY: all netlists schematics cells coil coil-check test whole clean layout extract rules picture crossings settle \
+        model-check model-sweep
 
 all: netlists cells layout extract
 
@@ -96,3 +97,11 @@ crossings: all
 
 settle: all
 	$(PYTHON) runs/record.py settle
+
+# the real-number model: its self-checking tests (known-answer points, damaged parameter
+# sets), and the tuning family over supply and temperature from sets that block runs made
+model-check:
+	$(PYTHON) -m pytest -q tests/test_model.py
+
+model-sweep: all
+	$(PYTHON) runs/model_sweep.py

@@ -105,7 +105,9 @@ make test
 `make layout` draws the core into `build/layout/vco_core.gds`, `make extract` extracts and
 reduces it, `make rules` measures LU.b and the wide-line spacing on it, and `make picture`
 redraws `doc/img/vco_core_layout.png`. `make crossings` and `make settle` run the records
-outside CI (about 35 and 12 minutes on 8 cores).
+outside CI (about 35 and 12 minutes on 8 cores). `make model-check` runs the model's own tests,
+and `make model-sweep` makes parameter sets at 1.08, 1.2 and 1.32 V and -40, 27 and 85 C and runs
+the model over the tuning family (`doc/model_sweep.md`).
 
 CI runs `.ci/run`, which installs what it needs, builds from source, runs `make test` and
 `make rules`, then `signoff run` on every configuration in `signoff/` and prints
@@ -151,6 +153,8 @@ The review of the plan and the runs that cover each finding are in `doc/design_r
 | `xschem/*.sch`, `*.sym` | leaf schematics (generated, netlisted by `make`) |
 | `spice/vco_core.spice`, `spice/cml_divider.spice`, `spice/vco.spice` | hand-written higher levels |
 | `model/coil.py`, `spice/coil.spice` | coil pi model and its generated subcircuit |
+| `model/vco.sv`, `model/vco_points_tb.sv` | the real-number model, and its bench over a list of points |
+| `benches/model.py`, `benches/model_blocks.sp`, `benches/model_points.sp` | the `model` command bench: block runs, parameter set, the model against 24 transistor points |
 | `layout/vco_core.tcl` | the core's layout, drawn in Magic |
 | `layout/extblock.py`, `layout/extract.toml`, `layout/merge.py` | marks the core as a block for extraction; reduces the extracted netlist |
 | `layout/rules.py`, `layout/picture.py` | LU.b and wide-line spacing on the GDS; the layout picture |
@@ -158,6 +162,6 @@ The review of the plan and the runs that cover each finding are in `doc/design_r
 | `benches/measure.py` | reduces each bench's waveforms to its figures |
 | `signoff/vco.toml`, `signoff/vco.limits.toml`, `signoff/pending` | configuration of the chain, locked limits, open items |
 | `signoff/vco_core.toml` | configuration of the drawn core |
-| `runs/` | the records outside CI: crossings and settling |
-| `doc/` | design review, design failures, crossings and settling records, images |
+| `runs/` | the records outside CI: crossings, settling, the model sweep |
+| `doc/` | design review, design failures, the records of crossings, settling and the model sweep, images |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, the planted faults in `tests/faults/` |

@@ -150,3 +150,21 @@ MOS.
 Fix: the fixed trim capacitor grew from 7.2 to 7.9 um square. The same crossing now gives
 2.3418 GHz, and `band_high` at ff_cold, the other edge that the trim sets, fell from 2.7692 to
 2.7507 GHz against its 2.65 GHz (both design runs, `signoff sim ... bands`, extracted core).
+
+## Model 2 to 5% above the transistors from the stopped core alone
+
+The first model took every capacitance from `.ac` of the stopped core (whole chain at its
+balanced operating point): the fixed part, the bank unit and the varactor sections' C-V,
+averaged over the measured gate swing. Against the `bands` points of the CI run at ss_hot
+(extracted core) it read 1.8% (band 111, Vtune 1.0 V) to 5.0% (band 000, 0.2 V) high. The
+running core needed 57 to 93 fF more than the stopped one, and the excess fell by about 5 fF
+for each bank unit turned on. The likely causes, which were not probed device by device: the
+pairs spend part of each cycle in triode, where their gate capacitance grows, and an off bank
+unit's switch conducts near the swing's extremes, so a running off unit holds more than a
+stopped one.
+
+Fix: two running points that the model is not judged at (band 000 and band 111, Vtune 0.4 V)
+give the running excess `c_run` and the running bank unit: the capacitance that each point's
+frequency needs, less what the model gives from the stopped core there. The model's worst error
+over the 24 points then fell to 0.21% at ss_hot (band 000, Vtune 1.0 V; design run of the
+`model` bench, extracted core).
