@@ -13,16 +13,12 @@ CELLS := vco_bias vco_core cml_buffer cml_latch
 
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists schematics cells coil coil-check test whole clean layout extract rules picture crossings settle \
+.PHONY: all netlists cells coil coil-check test whole clean layout extract rules picture crossings settle \
         model-check model-sweep
 
 all: netlists cells layout extract
 
 netlists: $(NETLISTS)
-
-# leaf schematics and symbols from their device tables
-schematics:
-	$(PYTHON) xschem/leaves.py
 
 # xschem exits 1 with no netlist where HOME has no .xschem
 build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)

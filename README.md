@@ -149,8 +149,7 @@ The review of the plan and the runs that cover each finding are in `doc/design_r
 
 | Path | Contents |
 |---|---|
-| `xschem/leaves.py` | device tables of the eight leaf cells; writes their `.sch` and `.sym` |
-| `xschem/*.sch`, `*.sym` | leaf schematics (generated, netlisted by `make`) |
+| `xschem/*.sch`, `*.sym` | the eight leaf cells drawn in xschem with each device's sizing reason beside it, and their symbols; netlisted by `make` |
 | `spice/vco_core.spice`, `spice/cml_divider.spice`, `spice/vco.spice` | hand-written higher levels |
 | `model/coil.py`, `spice/coil.spice` | coil pi model and its generated subcircuit |
 | `model/vco.sv`, `model/vco_points_tb.sv` | the real-number model, and its bench over a list of points |
