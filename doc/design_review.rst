@@ -99,7 +99,8 @@ the first cut, when every row was still judged on the schematic.
      - The model's frequency without the coil-loss term is 0.5 % off.
      - lesser
      - The model carries the loss term and a simulated amplitude.
-     - Not run: the model is not built yet.
+     - ``tests/test_model.py`` (the loss term against a known answer); the ``model`` bench at
+       every corner (row ``model_agreement``).
    * - L-4
      - The varactor bias resistors modulate the tank on their own.
      - lesser
@@ -201,5 +202,9 @@ the first cut, when every row was still judged on the schematic.
      - The leaf schematics are typed by a generator as grids of devices, so a ``.sch`` shows
        no circuit.
      - lesser
-     - Draw the leaves as schematics; a script may type only a regular part.
-     - Not done yet: the leaves are redrawn together with the datasheet.
+     - The eight leaves are drawn as circuits, each device with its sizing reason beside it;
+       the generator is gone.
+     - ``tests/test_leaves.py`` (pins, device names and models, a reason text beside every
+       device, one label per internal net, symbol pin order). The new netlists were compared
+       once with the generator's, line by line after sorting, and are equal; LVS of the drawn
+       core passes in CI.
