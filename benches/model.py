@@ -141,8 +141,9 @@ def write_params(path, values, cv, source):
             handle.write(f"cv {vtune:.4f} {capacitance:.9g}\n")
 
 
-def run_model(folder, params, points, vdd, temp):
-    """Frequency of model/vco.sv at each (code, vtune) in points, from Icarus."""
+def run_model(folder, params, points, vdd, temp, details=None):
+    """Frequency of model/vco.sv at each (code, vtune) in points, from Icarus; `details`, when
+    given, gets the model's amplitude (V) and period jitter (s) at each point."""
     listing = os.path.join(folder, "model_points.txt")
     with open(listing, "w") as handle:
         handle.writelines(f"{code} {vtune:.3f}\n" for code, vtune in points)
@@ -158,6 +159,9 @@ def run_model(folder, params, points, vdd, temp):
     lines = [line.split() for line in result.stdout.splitlines() if line.startswith("point ")]
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr or len(lines) != len(points):
         raise BenchError(f"model run failed: {(result.stdout + result.stderr).strip()[-400:]}")
+    if details is not None:
+        details.update({(int(fields[1]), round(float(fields[2]), 3)): (float(fields[4]), float(fields[5]))
+                        for fields in lines})
     return {(int(fields[1]), round(float(fields[2]), 3)): float(fields[3]) for fields in lines}
 
 
@@ -275,7 +279,8 @@ def main():
         params = os.path.join(folder, "model_params.txt")
         write_params(params, values, cv, source)
         transistor = transistor_points(folder)
-        model = run_model(folder, params, sorted(transistor), vdd, temp)
+        details = {}
+        model = run_model(folder, params, sorted(transistor), vdd, temp, details)
         worst, where, errors = agreement(model, transistor)
     except BenchError as error:
         print(f"model: {error}", file=sys.stderr)
@@ -286,6 +291,9 @@ def main():
               f"{errors[key]:+.3f}%", file=sys.stderr)
     print(f"model: worst band {where[0]:03b} at Vtune {where[1]:.1f} V", file=sys.stderr)
     print(f"error_pct = {worst:.4g}")
+    # the model's own figures, printed beside the row: period jitter and amplitude over the points
+    print(f"model_jitter_fs = {max(jitter for _, jitter in details.values()) * 1e15:.4g}")
+    print(f"model_amp_min_mv = {min(amp for amp, _ in details.values()) * 1e3:.4g}")
     return 0
 
 
