@@ -101,3 +101,16 @@ model-check:
 
 model-sweep: all
 	$(PYTHON) runs/model_sweep.py
+
+# datasheet curves, outside CI
+PLOT_PYTHON ?= $(PYTHON)
+.PHONY: curves plots
+
+# every curve's runs, at most four ngspice processes of one thread, then doc/curves.md
+curves: all
+	$(PYTHON) runs/datasheet.py run
+	$(PYTHON) runs/datasheet.py report
+
+# doc/img/*.png from the runs that curves recorded
+plots:
+	$(PLOT_PYTHON) runs/plots.py

@@ -1,0 +1,419 @@
+#!/usr/bin/env python3
+"""Numbers of the datasheet's curves, from the tables that the datasheet benches write.
+
+Each function takes one run's folder (where signoff ran the deck) and returns the curve's
+arrays and figures. Run as a bench's post, `curves.py BENCH [FOLDER]` prints the figures as
+"name = number"; any missing, garbled or failed table exits 1.
+"""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+from measure import (FREQUENCY_NS, BenchError, DesignMiss, bench_files, column,  # noqa: E402
+                     crossings, half_cycle_peaks, oscillation, point, read_scalar, read_table,
+                     t90, varying, whole_period_mean)
+
+VTUNES = (0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0)
+IBIAS_UA = (25, 35, 50, 70, 100)
+BIT_LOW, BIT_HIGH = 0.3, 0.75      # V: a band bit pin held below or above these is a 0 or a 1
+HEADROOM_CYCLES = 2                # the last whole cycles of a headroom run that the plot shows
+SETTLE_TOLERANCE = 1e-3            # the frequency must stay within 0.1% of its final value
+SETTLE_PERIODS = 10                # a sliding window holds this many tank periods
+SETTLE_FINAL_NS = 30.0             # the final value is the frequency over the last 30 ns
+SETTLE_CASES = ("enable", "bands_100_111", "bands_111_000")
+CV_FREQUENCY = 2.5e9
+TUNE_LOW, TUNE_HIGH = 0.2, 1.0     # V: the Vtune range of the specification
+
+
+def _named(path, error):
+    return type(error)(f"{path}: {error}")
+
+
+# tuning family and Kvco
+
+def band_code(table, path):
+    """Band code b2b1b0 from the bit pins written with the tank; each pin must hold still."""
+    code = 0
+    for bit in (2, 1, 0):
+        level = column(table, f"bit{bit}", path)
+        if np.all(level >= BIT_HIGH):
+            value = 1
+        elif np.all(level <= BIT_LOW):
+            value = 0
+        else:
+            raise BenchError(f"{path}: bit{bit} is neither held low nor high "
+                             f"({level.min():.3f} to {level.max():.3f} V)")
+        code = 2 * code + value
+    return code
+
+
+def tuning(folder):
+    """One band from Vtune 0.2 to 1.0 V; files tuning_VTUNE.txt with vtank and bit0..bit2.
+
+    Returns the band code and rows (vtune, frequency in Hz, amplitude in V peak), read in
+    the bands bench's window (25 to 37 ns).
+    """
+    rows, codes = [], set()
+    for path in bench_files(folder, "tuning_*.txt", len(VTUNES)):
+        try:
+            vtune = float(os.path.basename(path)[7:-4])
+        except ValueError:
+            raise BenchError(f"{path}: no Vtune in the name") from None
+        frequency, amplitude = point(path, FREQUENCY_NS * 1e-9)
+        codes.add(band_code(read_table(path), path))
+        rows.append((vtune, frequency, amplitude))
+    rows.sort()
+    if [round(v, 3) for v, _, _ in rows] != list(VTUNES):
+        raise BenchError(f"{folder}: Vtune points {[v for v, _, _ in rows]}, expected {VTUNES}")
+    if len(codes) != 1:
+        raise BenchError(f"{folder}: tables of bands {sorted(codes)} in one run")
+    return codes.pop(), np.array(rows)
+
+
+def kvco(rows):
+    """Slopes between neighbouring Vtune points (Hz/V), at the midpoints; signed."""
+    rows = np.asarray(rows, dtype=float)
+    if rows.ndim != 2 or len(rows) < 2:
+        raise BenchError("Kvco needs two Vtune points or more")
+    order = np.argsort(rows[:, 0])
+    vtune, frequency = rows[order, 0], rows[order, 1]
+    if np.any(np.diff(vtune) <= 0):
+        raise BenchError("repeated Vtune point")
+    return (vtune[:-1] + vtune[1:]) / 2, np.diff(frequency) / np.diff(vtune)
+
+
+def overlap(family):
+    """Least overlap of neighbouring bands: top of code c+1 over the bottom of code c (Hz).
+
+    family maps code to rows (vtune, frequency, amplitude); the frequency falls with
+    Vtune and with the code. A gap is negative.
+    """
+    worst = None
+    for code in sorted(family):
+        if code + 1 not in family:
+            continue
+        bottom = family[code][:, 1].min()
+        top_below = family[code + 1][:, 1].max()
+        value = top_below - bottom
+        worst = value if worst is None else min(worst, value)
+    if worst is None:
+        raise BenchError("no two neighbouring bands")
+    return worst
+
+
+# tail headroom
+
+def last_cycles(time, vtank, cycles=HEADROOM_CYCLES, start=FREQUENCY_NS * 1e-9):
+    """First and last rising crossing of the last `cycles` whole periods after `start`."""
+    edges = crossings(time[time >= start], vtank[time >= start])
+    if len(edges) < cycles + 1:
+        raise DesignMiss(f"{len(edges)} rising crossings after {start * 1e9:.0f} ns, "
+                         f"need {cycles + 1}")
+    return edges[-cycles - 1], edges[-1]
+
+
+def running_mean(time, value, vtank, start=FREQUENCY_NS * 1e-9):
+    """Mean of `value` over the whole tank periods after `start`."""
+    window = time >= start
+    edges = crossings(time[window], vtank[window])
+    if len(edges) < 2:
+        raise DesignMiss(f"no whole period after {start * 1e9:.0f} ns")
+    return whole_period_mean(time, value, edges)
+
+
+def headroom(folder):
+    """Tail Vds and vdd current of the running core; file headroom.txt (extracted core).
+
+    The first sample is the DC point with the tails on. Returns the last two cycles'
+    waveforms and the figures.
+    """
+    path = os.path.join(folder, "headroom.txt")
+    table = read_table(path)
+    time = column(table, "time", path)
+    vtank = column(table, "vtank", path)
+    vds = varying(table, "vds_tail", path)
+    idd = varying(table, "idd", path)
+    try:
+        first, last = last_cycles(time, vtank)
+        idd_running = running_mean(time, idd, vtank)
+        _, amplitude = oscillation(time, vtank, FREQUENCY_NS * 1e-9)
+    except BenchError as error:
+        raise _named(path, error) from None
+    shown = (time >= first) & (time <= last)
+    window = time >= FREQUENCY_NS * 1e-9
+    return {
+        "time": time[shown] - first, "vtank": vtank[shown], "vds": vds[shown],
+        "vds_dc": float(vds[0]), "vds_min": float(vds[window].min()),
+        "vds_max": float(vds[window].max()),
+        "idd_dc": float(idd[0]), "idd_running": idd_running, "amplitude": amplitude,
+    }
+
+
+def vdsat(folder):
+    """The tail mirror's Vds, Vdsat and current; file vdsat.txt (schematic only).
+
+    triode_fraction is the share of time in whole periods with Vds below Vdsat.
+    """
+    path = os.path.join(folder, "vdsat.txt")
+    table = read_table(path)
+    time = column(table, "time", path)
+    vtank = column(table, "vtank", path)
+    vds = varying(table, "vds_tail", path)
+    sat = varying(table, "vdsat_tail", path)
+    ids = varying(table, "ids_tail", path)
+    idd = varying(table, "idd", path)
+    if ids[0] <= 0:
+        raise BenchError(f"{path}: tail current {ids[0]:g} A at the DC point is not positive")
+    try:
+        first, last = last_cycles(time, vtank)
+        window = time >= FREQUENCY_NS * 1e-9
+        edges = crossings(time[window], vtank[window])
+        triode = whole_period_mean(time, (vds < sat).astype(float), edges)
+        ids_running = whole_period_mean(time, ids, edges)
+        idd_running = whole_period_mean(time, idd, edges)
+    except BenchError as error:
+        raise _named(path, error) from None
+    shown = (time >= first) & (time <= last)
+    return {
+        "time": time[shown] - first, "vds": vds[shown], "vdsat": sat[shown],
+        "ids": ids[shown], "vdsat_dc": float(sat[0]), "vds_dc": float(vds[0]),
+        "ids_dc": float(ids[0]), "ids_running": ids_running,
+        "idd_dc": float(idd[0]), "idd_running": idd_running, "triode_fraction": triode,
+    }
+
+
+# start-up envelope
+
+def envelope(folder):
+    """Half-cycle peaks of the tank from enable; files startup_CODE.txt and enable.txt.
+
+    Returns {code: (time from enable, peak), ...} and {code: t90} (s), from the
+    startup bench of the sign-off configuration.
+    """
+    enable = read_scalar(os.path.join(folder, "enable.txt"), "t_enable")
+    curves, rise = {}, {}
+    for path in bench_files(folder, "startup_*.txt", 2):
+        table = read_table(path)
+        time, vtank = column(table, "time", path), column(table, "vtank", path)
+        try:
+            rise[os.path.basename(path)[8:-4]] = t90(time, vtank, enable)[0]
+        except BenchError as error:
+            raise _named(path, error) from None
+        when, peak = half_cycle_peaks(time, vtank)
+        after = when >= enable
+        curves[os.path.basename(path)[8:-4]] = (when[after] - enable, peak[after])
+    return curves, rise
+
+
+# varactor C-V
+
+def cv(folder):
+    """Differential C-V of one varactor section; cv.txt (vgv, cdiff) and cv_vgb.txt.
+
+    Returns the curve, vgb, and for each section (gate at 0 V and at vgb) the range of
+    gate-to-Vtune voltage that Vtune 0.2 to 1.0 V covers with its capacitance there.
+    """
+    path = os.path.join(folder, "cv.txt")
+    table = read_table(path)
+    vgv, cdiff = column(table, "vgv", path), column(table, "cdiff", path)
+    if len(vgv) < 10 or np.any(np.diff(vgv) <= 0):
+        raise BenchError(f"{path}: gate-to-Vtune points do not rise")
+    if np.any(cdiff <= 0):
+        raise BenchError(f"{path}: a capacitance is not positive")
+    vgb = read_scalar(os.path.join(folder, "cv_vgb.txt"), "vgb")
+    if not 0 < vgb < 1.0:
+        raise BenchError(f"{folder}: vgb {vgb:g} V is outside 0 to 1 V")
+    sections = []
+    for gate in (0.0, vgb):
+        low, high = gate - TUNE_HIGH, gate - TUNE_LOW
+        if low < vgv[0] or high > vgv[-1]:
+            raise BenchError(f"{path}: the sweep does not cover {low:.2f} to {high:.2f} V")
+        inside = np.linspace(low, high, 81)
+        values = np.interp(inside, vgv, cdiff)
+        sections.append({"gate": gate, "low": low, "high": high,
+                         "c_at_low_vtune": float(np.interp(high, vgv, cdiff)),
+                         "c_at_high_vtune": float(np.interp(low, vgv, cdiff)),
+                         "c_min": float(values.min()), "c_max": float(values.max())})
+    return {"vgv": vgv, "cdiff": cdiff, "vgb": vgb, "sections": sections}
+
+
+# amplitude and current against ibias
+
+def ibias(folder):
+    """Band 100 at Vtune 0.6 V; files ibias_UA.txt with vtank and idd (positive into vdd).
+
+    Rows (ibias in A, frequency Hz, amplitude V peak, vdd current A over whole periods).
+    """
+    rows = []
+    for path in bench_files(folder, "ibias_*.txt", len(IBIAS_UA)):
+        try:
+            current = float(os.path.basename(path)[6:-4]) * 1e-6
+        except ValueError:
+            raise BenchError(f"{path}: no ibias in the name") from None
+        table = read_table(path)
+        time, vtank = column(table, "time", path), column(table, "vtank", path)
+        idd = varying(table, "idd", path)
+        try:
+            frequency, amplitude = oscillation(time, vtank, FREQUENCY_NS * 1e-9)
+            supply = running_mean(time, idd, vtank)
+        except BenchError as error:
+            raise _named(path, error) from None
+        if supply <= 0:
+            raise BenchError(f"{path}: vdd current {supply:g} A is not positive")
+        rows.append((current, frequency, amplitude, supply))
+    rows.sort()
+    if [round(r[0] * 1e6) for r in rows] != list(IBIAS_UA):
+        raise BenchError(f"{folder}: ibias points {[r[0] for r in rows]}, expected {IBIAS_UA} uA")
+    return np.array(rows)
+
+
+# settling
+
+def edge_time(time, level, path, name):
+    """First time a control pin crosses halfway between its first and last value."""
+    first, last = float(level[0]), float(level[-1])
+    if abs(last - first) < BIT_HIGH - BIT_LOW:
+        return None
+    half = (first + last) / 2
+    found = crossings(time, level - half, rising=last > first)
+    if len(found) == 0:
+        raise BenchError(f"{path}: {name} moves but never crosses {half:.2f} V")
+    return float(found[0])
+
+
+def event_time(table, path):
+    """The enable edge, or the earliest edge of a band bit that changes."""
+    time = column(table, "time", path)
+    edges = [edge_time(time, column(table, name, path), path, name)
+             for name in ("ven", "bit0", "bit1", "bit2")]
+    edges = [edge for edge in edges if edge is not None]
+    if not edges:
+        raise BenchError(f"{path}: neither en nor a band bit changes")
+    return min(edges)
+
+
+def sliding_frequency(time, vtank, start, periods=SETTLE_PERIODS):
+    """Frequency over windows of `periods` periods stepped by one; window start times."""
+    edges = crossings(time[time >= start], vtank[time >= start])
+    if len(edges) < periods + 2:
+        raise DesignMiss(f"{len(edges)} rising crossings after the event")
+    return edges[:-periods], periods / (edges[periods:] - edges[:-periods])
+
+
+def final_frequency(time, vtank, final_ns=SETTLE_FINAL_NS):
+    start = time[-1] - final_ns * 1e-9
+    edges = crossings(time[time >= start], vtank[time >= start])
+    if len(edges) < 20:
+        raise DesignMiss(f"{len(edges)} rising crossings in the last {final_ns:g} ns")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def settling_time(time, vtank, event, tolerance=SETTLE_TOLERANCE):
+    """Time from `event` after which every sliding window reads within `tolerance`.
+
+    The answer is the start of the first window after the last one outside the band
+    (or of the first window, if none is outside). A run whose last window is still
+    outside has not settled.
+    """
+    starts, frequency = sliding_frequency(time, vtank, event)
+    final = final_frequency(time, vtank)
+    error = np.abs(frequency - final) / final
+    outside = np.nonzero(error > tolerance)[0]
+    if len(outside) and outside[-1] == len(error) - 1:
+        raise DesignMiss(f"still {error[-1] * 100:.3f}% from the final value at the end")
+    first = 0 if len(outside) == 0 else outside[-1] + 1
+    return float(starts[first] - event), final, starts - event, frequency
+
+
+def settling(folder):
+    """The three settling cases; files settling_CASE.txt with vtank, ven and bit0..bit2.
+
+    Returns {case: (settling time s, final frequency Hz, window starts from the event,
+    window frequencies)}.
+    """
+    found = {}
+    for case in SETTLE_CASES:
+        path = os.path.join(folder, f"settling_{case}.txt")
+        table = read_table(path)
+        time, vtank = column(table, "time", path), column(table, "vtank", path)
+        event = event_time(table, path)
+        try:
+            found[case] = settling_time(time, vtank, event)
+        except BenchError as error:
+            raise _named(path, error) from None
+    return found
+
+
+# figures that each run prints
+
+def tuning_figures(folder):
+    code, rows = tuning(folder)
+    _, slope = kvco(rows)
+    return {"band": code, "f_vtune_0p2_ghz": rows[0, 1] / 1e9, "f_vtune_1p0_ghz": rows[-1, 1] / 1e9,
+            "kvco_peak_mhz_per_v": float(np.abs(slope).max()) / 1e6,
+            "amp_min_mv": rows[:, 2].min() * 1e3}
+
+
+def headroom_figures(folder):
+    found = headroom(folder)
+    return {"vds_min_mv": found["vds_min"] * 1e3, "vds_dc_mv": found["vds_dc"] * 1e3,
+            "idd_dc_ma": found["idd_dc"] * 1e3, "idd_running_ma": found["idd_running"] * 1e3}
+
+
+def vdsat_figures(folder):
+    found = vdsat(folder)
+    return {"vdsat_dc_mv": found["vdsat_dc"] * 1e3, "ids_dc_ma": found["ids_dc"] * 1e3,
+            "ids_running_ma": found["ids_running"] * 1e3,
+            "triode_fraction": found["triode_fraction"]}
+
+
+def cv_figures(folder):
+    found = cv(folder)
+    figures = {"vgb_v": found["vgb"]}
+    for index, section in enumerate(found["sections"]):
+        figures[f"section{index}_c_min_ff"] = section["c_min"] * 1e15
+        figures[f"section{index}_c_max_ff"] = section["c_max"] * 1e15
+    return figures
+
+
+def ibias_figures(folder):
+    rows = ibias(folder)
+    figures = {}
+    for current, _, amplitude, supply in rows:
+        figures[f"amp_{current * 1e6:.0f}ua_mv"] = amplitude * 1e3
+        figures[f"idd_{current * 1e6:.0f}ua_ma"] = supply * 1e3
+    return figures
+
+
+def settling_figures(folder):
+    return {f"settle_{case}_ns": value[0] * 1e9 for case, value in settling(folder).items()}
+
+
+FIGURES = {"tuning": tuning_figures, "headroom": headroom_figures, "vdsat": vdsat_figures,
+           "cv": cv_figures, "ibias": ibias_figures, "settling": settling_figures}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in FIGURES:
+        print(f"usage: curves.py {{{'|'.join(FIGURES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = FIGURES[argv[1]](folder)
+    except BenchError as error:
+        print(f"{argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"{argv[1]}: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,356 @@
+"""Known answers for the datasheet curves' reducers in runs/curves.py."""
+
+import math
+import os
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "runs"))
+import curves  # noqa: E402
+
+CASES = os.path.join(HERE, "cases")
+STEP = 5e-12
+
+
+def write_table(path, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in data:
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def chirp(frequency_of_time, stop, amplitude=0.8):
+    """A sine whose instantaneous frequency is frequency_of_time(t)."""
+    time = np.arange(0, stop, STEP)
+    phase = 2 * math.pi * np.concatenate(([0], np.cumsum(frequency_of_time(time[:-1]) * STEP)))
+    return time, amplitude * np.sin(phase)
+
+
+def tuning_folder(folder, code=0b110, f0=2.6e9, slope=-300e6, amplitude=0.8, skip=None):
+    """Nine tables of one band; frequency falls linearly with Vtune, bits as the code."""
+    for vtune in curves.VTUNES:
+        if vtune == skip:
+            continue
+        frequency = f0 + slope * (vtune - 0.2)
+        time, vtank = chirp(lambda t: np.full_like(t, frequency), 37e-9, amplitude)
+        bits = {f"bit{bit}": np.full_like(time, 1.2 * ((code >> bit) & 1)) for bit in range(3)}
+        write_table(os.path.join(folder, f"tuning_{vtune}.txt"), {"time": time, "vtank": vtank, **bits})
+
+
+# tuning family and Kvco
+
+def test_tuning_known_band_and_line(tmp_path):
+    tuning_folder(tmp_path, code=0b110)
+    code, rows = curves.tuning(tmp_path)
+    assert code == 0b110                       # 011 if the bits were read in the wrong order
+    assert rows[:, 0] == pytest.approx(curves.VTUNES)
+    assert rows[0, 1] == pytest.approx(2.6e9, rel=1e-4)
+    assert rows[-1, 1] == pytest.approx(2.6e9 - 0.8 * 300e6, rel=1e-4)
+    assert rows[:, 2] == pytest.approx(0.8, rel=1e-2)
+
+
+def test_tuning_missing_point_fails(tmp_path):
+    tuning_folder(tmp_path, skip=0.5)
+    with pytest.raises(curves.BenchError, match="8 files"):
+        curves.tuning(tmp_path)
+
+
+def test_tuning_bit_between_levels_fails(tmp_path):
+    tuning_folder(tmp_path)
+    path = os.path.join(tmp_path, "tuning_0.6.txt")
+    table = curves.read_table(path)
+    table["bit1"] = np.full_like(table["time"], 0.6)
+    write_table(path, table)
+    with pytest.raises(curves.BenchError, match="bit1"):
+        curves.tuning(tmp_path)
+
+
+def test_tuning_two_bands_in_one_run_fails(tmp_path):
+    tuning_folder(tmp_path, code=0b000)
+    other = tmp_path / "other"
+    other.mkdir()
+    tuning_folder(other, code=0b001)
+    shutil.copy(other / "tuning_0.9.txt", tmp_path / "tuning_0.9.txt")
+    with pytest.raises(curves.BenchError, match="bands"):
+        curves.tuning(tmp_path)
+
+
+def test_kvco_slope_sign_and_midpoints():
+    rows = np.array([(0.2, 2.60e9, 0.8), (0.3, 2.57e9, 0.8), (0.4, 2.55e9, 0.8)])
+    middle, slope = curves.kvco(rows)
+    assert middle == pytest.approx([0.25, 0.35])
+    assert slope == pytest.approx([-300e6, -200e6])
+    # the same points in the other order give the same curve
+    middle, slope = curves.kvco(rows[::-1])
+    assert middle == pytest.approx([0.25, 0.35])
+    assert slope == pytest.approx([-300e6, -200e6])
+
+
+def test_kvco_repeated_point_fails():
+    with pytest.raises(curves.BenchError):
+        curves.kvco(np.array([(0.2, 2.6e9, 0.8), (0.2, 2.5e9, 0.8)]))
+
+
+def test_overlap_takes_the_least_in_either_order():
+    def band(top, bottom):
+        return np.array([(0.2, top, 0.8), (1.0, bottom, 0.8)])
+    # 0 to 1 overlaps by 30 MHz, 1 to 2 by 10 MHz
+    family = {0: band(2.70e9, 2.60e9), 1: band(2.63e9, 2.53e9), 2: band(2.54e9, 2.44e9)}
+    assert curves.overlap(family) == pytest.approx(10e6)
+    family = {0: band(2.70e9, 2.60e9), 1: band(2.61e9, 2.51e9), 2: band(2.54e9, 2.44e9)}
+    assert curves.overlap(family) == pytest.approx(10e6)
+    family = {0: band(2.70e9, 2.60e9), 1: band(2.58e9, 2.48e9)}
+    assert curves.overlap(family) == pytest.approx(-20e6)
+
+
+# tail headroom
+
+F_TANK = 2.5e9
+
+
+def headroom_columns(stop=37e-9):
+    time, vtank = chirp(lambda t: np.full_like(t, F_TANK), stop)
+    # the tail node moves at twice the tank frequency; its lowest point is 20 mV
+    vds = 0.15 + 0.13 * np.cos(4 * math.pi * F_TANK * time)
+    idd = 4e-3 + 1e-3 * np.sin(4 * math.pi * F_TANK * time)
+    idd[0] = 4.6e-3                            # the DC point before the kick
+    vds[0] = 0.268
+    return {"time": time, "vtank": vtank, "vds_tail": vds, "idd": idd}
+
+
+def test_headroom_known_figures(tmp_path):
+    write_table(tmp_path / "headroom.txt", headroom_columns())
+    found = curves.headroom(tmp_path)
+    assert found["vds_min"] == pytest.approx(0.020, abs=1e-3)
+    assert found["vds_max"] == pytest.approx(0.280, abs=1e-3)
+    assert found["vds_dc"] == pytest.approx(0.268)
+    assert found["idd_dc"] == pytest.approx(4.6e-3)
+    assert found["idd_running"] == pytest.approx(4.0e-3, rel=1e-3)
+    # two whole cycles, starting at a rising crossing
+    assert found["time"][-1] == pytest.approx(2 / F_TANK, rel=1e-2)
+    assert found["vtank"][0] == pytest.approx(0, abs=0.02)
+    assert found["vtank"][len(found["vtank"]) // 8] > 0
+
+
+def test_vdsat_triode_fraction_and_currents(tmp_path):
+    columns = headroom_columns()
+    time = columns["time"]
+    columns["vds_tail"] = 0.2 + 0.1 * np.sin(4 * math.pi * F_TANK * time)
+    columns["vdsat_tail"] = 0.16 + 1e-4 * np.sin(2 * math.pi * F_TANK * time)
+    columns["ids_tail"] = 2.3e-3 + 0.7e-3 * np.sin(4 * math.pi * F_TANK * time)
+    columns["ids_tail"][0] = 3.0e-3
+    write_table(tmp_path / "vdsat.txt", columns)
+    found = curves.vdsat(tmp_path)
+    # Vds below Vdsat where sin < -0.4
+    assert found["triode_fraction"] == pytest.approx(0.5 - math.asin(0.4) / math.pi, abs=5e-3)
+    assert found["ids_dc"] == pytest.approx(3.0e-3)
+    assert found["ids_running"] == pytest.approx(2.3e-3, rel=1e-3)
+    assert found["vdsat_dc"] == pytest.approx(0.16, abs=1e-4)
+
+
+def test_vdsat_constant_column_fails(tmp_path):
+    columns = headroom_columns()
+    columns["vds_tail"] = columns["vds_tail"]
+    columns["vdsat_tail"] = np.full_like(columns["time"], 0.16)
+    columns["ids_tail"] = np.full_like(columns["time"], 3e-3)
+    write_table(tmp_path / "vdsat.txt", columns)
+    with pytest.raises(curves.BenchError, match="constant"):
+        curves.vdsat(tmp_path)
+
+
+def test_headroom_garbled_file_fails(tmp_path):
+    shutil.copy(os.path.join(CASES, "curves_garbled.txt"), tmp_path / "headroom.txt")
+    with pytest.raises(curves.BenchError, match="not a number"):
+        curves.headroom(tmp_path)
+
+
+def test_headroom_missing_file_fails(tmp_path):
+    with pytest.raises(curves.BenchError, match="missing"):
+        curves.headroom(tmp_path)
+
+
+# varactor C-V
+
+def cv_folder(folder, vgb=0.32):
+    vgv = np.arange(-1.4, 0.4001, 0.025)
+    # inversion below about -0.4 V: 170 fF; depletion above: 75 fF
+    cdiff = 75e-15 + 95e-15 / (1 + np.exp((vgv + 0.4) / 0.05))
+    with open(os.path.join(folder, "cv.txt"), "w") as handle:
+        handle.write("vgv cdiff\n")
+        for v, c in zip(vgv, cdiff):
+            handle.write(f"{v:.4f} {c:.6e}\n")
+    with open(os.path.join(folder, "cv_vgb.txt"), "w") as handle:
+        handle.write(f"vgb = {vgb}\n")
+
+
+def test_cv_sections_and_ends(tmp_path):
+    cv_folder(tmp_path)
+    found = curves.cv(tmp_path)
+    assert found["vgb"] == pytest.approx(0.32)
+    zero, one = found["sections"]
+    assert (zero["low"], zero["high"]) == pytest.approx((-1.0, -0.2))
+    assert (one["low"], one["high"]) == pytest.approx((-0.68, 0.12))
+    # Vtune 1.0 V puts the gate furthest below the well: inversion, the larger capacitance
+    # in fF: pytest.approx would take any two values below 1e-12 as equal
+    assert zero["c_at_high_vtune"] * 1e15 == pytest.approx(170, rel=1e-2)
+    assert zero["c_at_low_vtune"] * 1e15 == pytest.approx(75 + 95 / (1 + math.exp(4)), rel=1e-2)
+    assert one["c_at_low_vtune"] * 1e15 == pytest.approx(75, rel=1e-2)
+    assert one["c_at_high_vtune"] * 1e15 == pytest.approx(75 + 95 / (1 + math.exp(-5.6)), rel=1e-2)
+    assert one["c_max"] > one["c_min"]
+
+
+def test_cv_missing_vgb_fails(tmp_path):
+    cv_folder(tmp_path)
+    os.remove(tmp_path / "cv_vgb.txt")
+    with pytest.raises(curves.BenchError, match="missing"):
+        curves.cv(tmp_path)
+
+
+def test_cv_falling_sweep_fails(tmp_path):
+    with open(tmp_path / "cv.txt", "w") as handle:
+        handle.write("vgv cdiff\n" + "".join(f"{-0.1 * i:.2f} 1e-13\n" for i in range(20)))
+    cv_folder_vgb = tmp_path / "cv_vgb.txt"
+    cv_folder_vgb.write_text("vgb = 0.32\n")
+    with pytest.raises(curves.BenchError, match="do not rise"):
+        curves.cv(tmp_path)
+
+
+# amplitude and current against ibias
+
+def test_ibias_rows_in_order(tmp_path):
+    amplitudes = {25: 0.6, 35: 0.8, 50: 1.0, 70: 1.1, 100: 1.15}
+    for current, amplitude in amplitudes.items():
+        time, vtank = chirp(lambda t: np.full_like(t, 2.45e9), 37e-9, amplitude)
+        idd = current * 80e-6 * (1 + 0.3 * np.sin(4 * math.pi * 2.45e9 * time))
+        write_table(tmp_path / f"ibias_{current}.txt", {"time": time, "vtank": vtank, "idd": idd})
+    rows = curves.ibias(tmp_path)
+    assert rows[:, 0] == pytest.approx([25e-6, 35e-6, 50e-6, 70e-6, 100e-6])
+    assert rows[:, 2] == pytest.approx([0.6, 0.8, 1.0, 1.1, 1.15], rel=1e-2)
+    assert rows[:, 3] == pytest.approx([2e-3, 2.8e-3, 4e-3, 5.6e-3, 8e-3], rel=2e-3)
+    assert rows[:, 1] == pytest.approx(2.45e9, rel=1e-4)
+
+
+# settling
+
+def settling_table(path, f_before, f_after, tau, event, stop=200e-9, bits=None, bump=None):
+    """Frequency f_before until `event`, then approaching f_after with time constant tau."""
+    def frequency(t):
+        value = np.where(t < event, f_before,
+                         f_after + (f_before - f_after) * np.exp(-(t - event) / tau))
+        if bump is not None:
+            start, width, size = bump
+            value = value + np.where((t >= start) & (t < start + width), f_after * size, 0)
+        return value
+    time, vtank = chirp(frequency, stop)
+    columns = {"time": time, "vtank": vtank, "ven": np.full_like(time, 1.2)}
+    for bit in range(3):
+        columns[f"bit{bit}"] = np.full_like(time, 0.0)
+    if bits is None:
+        columns["ven"] = np.where(time < event, 0.0, 1.2)
+    else:
+        for bit, (before, after, when) in bits.items():
+            columns[f"bit{bit}"] = np.where(time < when, before, after)
+    write_table(path, columns)
+
+
+def window_answer(f_before, f_after, tau, window=10 / 2.5e9):
+    """Start of the first 10-period window within 0.1%: the deviation averaged over it."""
+    size = abs(f_before - f_after) / f_after * tau / window * (1 - math.exp(-window / tau))
+    return tau * math.log(size / curves.SETTLE_TOLERANCE)
+
+
+@pytest.mark.parametrize("f_before", [2.6e9, 2.4e9])
+def test_settling_time_known_exponential(tmp_path, f_before):
+    # a step either way: a sign error in the deviation would read the other way
+    settling_table(tmp_path / "s.txt", f_before, 2.5e9, 10e-9, 40e-9, bits={1: (1.2, 0.0, 40e-9)})
+    table = curves.read_table(tmp_path / "s.txt")
+    event = curves.event_time(table, "s.txt")
+    assert event == pytest.approx(40e-9, abs=10e-12)
+    settle, final, _, _ = curves.settling_time(table["time"], table["vtank"], event)
+    assert final == pytest.approx(2.5e9, rel=1e-5)
+    assert settle == pytest.approx(window_answer(f_before, 2.5e9, 10e-9), abs=0.8e-9)
+
+
+def test_settling_takes_the_last_excursion(tmp_path):
+    # settled by about 35 ns, then a 0.3% bump at 80 ns for 5 ns: the answer is after the bump
+    settling_table(tmp_path / "s.txt", 2.6e9, 2.5e9, 10e-9, 2e-9, bump=(80e-9, 5e-9, 3e-3))
+    table = curves.read_table(tmp_path / "s.txt")
+    event = curves.event_time(table, "s.txt")
+    assert event == pytest.approx(2e-9, abs=10e-12)
+    settle, _, _, _ = curves.settling_time(table["time"], table["vtank"], event)
+    assert 83e-9 - event < settle < 86e-9 - event
+
+
+def test_settling_event_is_the_earliest_bit(tmp_path):
+    for first, second in ((40.0e-9, 40.3e-9), (40.3e-9, 40.0e-9)):
+        settling_table(tmp_path / "s.txt", 2.6e9, 2.5e9, 10e-9, 40e-9,
+                       bits={0: (1.2, 0.0, first), 2: (1.2, 0.0, second)})
+        table = curves.read_table(tmp_path / "s.txt")
+        assert curves.event_time(table, "s.txt") == pytest.approx(40.0e-9, abs=10e-12)
+
+
+def test_settling_never_settled_is_a_miss(tmp_path):
+    settling_table(tmp_path / "s.txt", 2.6e9, 2.5e9, 60e-9, 2e-9, stop=120e-9)
+    table = curves.read_table(tmp_path / "s.txt")
+    with pytest.raises(curves.DesignMiss):
+        curves.settling_time(table["time"], table["vtank"], 2e-9)
+
+
+def test_settling_without_an_edge_fails(tmp_path):
+    settling_table(tmp_path / "s.txt", 2.5e9, 2.5e9, 10e-9, 40e-9, bits={})
+    table = curves.read_table(tmp_path / "s.txt")
+    with pytest.raises(curves.BenchError, match="changes"):
+        curves.event_time(table, "s.txt")
+
+
+def test_settling_missing_case_fails(tmp_path):
+    settling_table(tmp_path / "settling_enable.txt", 2.6e9, 2.5e9, 10e-9, 2e-9)
+    with pytest.raises(curves.BenchError, match="missing"):
+        curves.settling(tmp_path)
+
+
+# start-up envelope
+
+def test_envelope_from_enable(tmp_path):
+    enable = 2e-9
+    for code in ("111", "000"):
+        time = np.arange(0, 45e-9, STEP)
+        growth = np.where(time < enable, 1e-3, np.minimum(1.0, 1e-3 * np.exp((time - enable) / 1e-9)))
+        vtank = growth * np.sin(2 * math.pi * 2.5e9 * time)
+        write_table(tmp_path / f"startup_{code}.txt", {"time": time, "vtank": vtank})
+    (tmp_path / "enable.txt").write_text("t_enable = 2e-9\n")
+    envelopes, rise = curves.envelope(tmp_path)
+    assert set(envelopes) == {"111", "000"}
+    when, peak = envelopes["111"]
+    assert when[0] >= 0
+    assert peak[-1] == pytest.approx(1.0, rel=1e-2)
+    # 90% of 1 V from 1 mV growing e-fold a nanosecond: ln(900) ns after enable
+    assert rise["000"] == pytest.approx(math.log(900) * 1e-9, abs=0.3e-9)
+
+
+# the command line
+
+def test_main_fails_on_a_missing_folder(tmp_path):
+    script = os.path.join(HERE, "..", "runs", "curves.py")
+    result = subprocess.run([sys.executable, script, "tuning", str(tmp_path / "none")],
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "0 files" in result.stderr
+
+
+def test_main_prints_figures(tmp_path):
+    tuning_folder(tmp_path, code=0b100)
+    script = os.path.join(HERE, "..", "runs", "curves.py")
+    result = subprocess.run([sys.executable, script, "tuning", str(tmp_path)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["band"]) == 4
+    assert float(figures["kvco_peak_mhz_per_v"]) == pytest.approx(300, rel=1e-3)

@@ -1,0 +1,158 @@
+# catchstart-lc-vco datasheet (draft)
+
+catchstart-lc-vco is a 2.5 GHz LC VCO with a divide-by-two output for the PLL of a 2.5 Gb/s
+optical-link transceiver, on IHP SG13G2 with sg13_lv devices only. A complementary
+cross-coupled core on a 3 nH coil tunes inside a band with two sections of PMOS inversion-mode
+varactors (wells on `vtune`) and picks one of eight bands with a three-bit binary bank of
+cap_cmim units. Together the bands cover 2.35 to 2.65 GHz from Vtune 0.2 to 1.0 V at VDD
+1.08 to 1.32 V and -40 to 85 C. A CML buffer with rsil loads drives a CML divide-by-two on its
+own supply, whose f/2 outputs go to the PLL. The bias block runs from a 50 uA reference from
+the PLL and stays biased while the tails are switched off.
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| `vdd` | supply | 1.08 to 1.32 V | core, bias and buffer |
+| `vss` | ground | 0 V | ground and substrate |
+| `vdd_div` | supply | 1.08 to 1.32 V | CML divider |
+| `vtune` | analog input | 0.2 to 1.0 V | tuning inside a band, from the loop filter; carries the varactor wells and 2.4 pF of on-chip decoupling; the frequency falls as Vtune rises |
+| `band[2:0]` | digital input | 0 / VDD, static | band code; 000 is the highest band, 111 the lowest |
+| `en` | digital input | 0 / VDD | high runs the core, buffer and divider tails; low switches them off, the bias stays on |
+| `ibias` | current input | 50 uA into the pin | reference current from the PLL |
+| `divp`, `divn` | differential output | CML from rsil loads to `vdd_div` | f/2, for an AC-coupled PLL input |
+
+## Operating conditions
+
+| Condition | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| `vdd`, `vdd_div` | 1.08 | 1.2 | 1.32 | V |
+| Junction temperature | -40 | 27 | 85 | C |
+| `vtune` | 0.2 | | 1.0 | V |
+| `ibias` | | 50 | | uA |
+| Tank frequency, over the eight bands | 2.35 | | 2.65 | GHz |
+
+The outputs `divp` and `divn` each drive the PLL's input: one sg13g2_inv_1 through an 8 by 8 um
+cap_cmim, biased at VDD/2 through 20 kohm.
+
+The corners of the curves are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives),
+ss_hot (ss, 1.08 V, 85 C, wcs passives) and ff_cold (ff, 1.32 V, -40 C, bcs passives). Every
+curve is from `signoff sim runs/datasheet.toml`, one nominal sample without mismatch, with the
+core as its extracted netlist and the bias, buffer and divider as schematics, unless its
+caption says otherwise; `runs/datasheet.py` (`make curves`) runs them and records their figures
+in Datasheet curves, and `runs/plots.py` (`make plots`) draws every image below from the same
+runs.
+
+## Curves
+
+### Tuning family
+
+![tuning family at tt](img/tuning_tt.png)
+![tuning family at ss_cold](img/tuning_ss_cold.png)
+![tuning family at ss_hot](img/tuning_ss_hot.png)
+![tuning family at ff_cold](img/tuning_ff_cold.png)
+
+The eight bands from Vtune 0.2 to 1.0 V in 0.1 V steps at tt, ss_cold, ss_hot and ff_cold
+(bench `tuning`, extracted core), each point read from 25 to 37 ns of a kicked run as in
+`bands`. The eight bands span 2.240 to 2.812 GHz at tt, 2.201 to 2.846 GHz at ss_cold, 2.215
+to 2.869 GHz at ss_hot and 2.254 to 2.751 GHz at ff_cold, so 2.35 to 2.65 GHz (shaded) is
+covered at every corner; neighbouring bands overlap by at least 43 MHz (ss_hot, every junction
+counted). The least amplitude, in band 111, is 1042 mV peak differential at tt, 1020 mV at
+ss_cold, 854 mV at ss_hot and 1215 mV at ff_cold. Every point is tabulated in Datasheet
+curves, section Tuning family.
+
+### Kvco
+
+![Kvco in band 000](img/kvco.png)
+
+The slope between neighbouring 0.1 V points in band 000, plotted at the midpoints, from the same
+`tuning` runs at the four corners (extracted core); negative because the frequency falls as
+Vtune rises. The largest |Kvco| is 246 MHz/V at tt, 274 at ss_cold, 280 at ss_hot and 224 at
+ff_cold, at Vtune 0.45 to 0.55 V, between the two sections' C-V steps; it falls to 84 to
+143 MHz/V at the top of the range.
+
+### Tail mirror headroom at ss_cold
+
+![tail headroom](img/headroom.png)
+
+The tail's Vds over two cycles of the running core at ss_cold, band 000 at Vtune 0.6 V, from
+`headroom` on the extracted core (solid) and from `vdsat` on the schematic (dashed), with the
+mirror's Vdsat, the PSP model's vdss of tail_mirror's XM1, which exists only in the schematic
+netlist (`vdsat`, dotted); grey is the tank of the extracted run. At the DC point (tails on,
+before the kick) the tail sits at a Vds of 268 mV against a Vdsat of 160 mV (schematic); running
+at 1.08 V peak differential, its Vds swings from 21 to 258 mV on the extracted core, and on the
+schematic it is below Vdsat for 59% of each period.
+
+The tank's common mode sits near VDD - |Vgs,p|, about 0.45 to 0.5 V at 1.08 V, so at the low
+point of each swing the conducting NMOS's drain falls towards its source and pulls the tail node
+down with it, and the mirror leaves saturation twice a period. The mirror then delivers less
+than it copies: averaged over whole periods from 25 to 37 ns the tail carries 2.31 mA against
+2.99 mA at the DC point (schematic, the device's own current), and the `vdd` pin draws 4.02 mA
+against 4.59 mA (extracted core), so the running core has 23% less tail current than its DC
+point.
+
+### Start-up envelope
+
+![start-up envelope](img/startup.png)
+
+The half-cycle peaks of the differential tank from the enable edge with a 1 mV kick, bands 111
+and 000 at Vtune 0.6 V, at ss_cold and ss_hot (bench `startup` of the sign-off configuration,
+one nominal sample, `--samples 0`, extracted core). The kick rings down for the first 2 to 3 ns,
+while the `en` pin rises and the tails turn on. The envelope reaches 90% of its final value 8.5
+ns (band 000) and 11.5 ns (band 111) after enable at ss_cold, and 8.9 and 13.9 ns at ss_hot,
+where band 111 settles at 887 mV peak; the sign-off row over 20 mismatch samples is given in the
+results table.
+
+### Varactor section C-V
+
+![varactor C-V](img/cv.png)
+
+The small-signal differential capacitance of one varactor section (the `varactor_pair`
+schematic: two PMOS varactors, their cap_cmim couplers and gate rppd) at 2.5 GHz against
+gate-to-Vtune voltage at tt (bench `cv`); the shaded spans are what Vtune 0.2 to 1.0 V covers
+for section 0, gates at `vss`, and section 1, gates at `vgb`. The whole chain's operating point
+puts `vgb` at 0.323 V (extracted core, tt). Each section steps from 169 fF in inversion to 75 fF
+in depletion, the step centred near -0.35 V from gate to Vtune: section 0 crosses it at Vtune of
+about 0.35 V and section 1 at about 0.67 V, so the two steps spread the tuning slope over the
+Vtune range.
+
+### Amplitude and supply current against ibias
+
+![amplitude and current against ibias](img/ibias.png)
+
+The peak differential tank amplitude and the `vdd` pin's current (core, bias and buffer,
+averaged over whole periods) against `ibias`, band 100 at Vtune 0.6 V, at tt and ss_hot (bench
+`ibias`, extracted core). The current follows `ibias` (2.56, 3.42, 4.58, 6.17 and 8.62 mA at 25,
+35, 50, 70 and 100 uA, tt; 2.48 to 7.71 mA at ss_hot), but the amplitude peaks at the nominal 50
+uA (1083 mV at tt, 905 mV at ss_hot) and falls slightly beyond it (1014 and 871 mV at 100 uA):
+the core is voltage-limited, and a larger `ibias` buys current, not swing.
+
+### Frequency settling
+
+![frequency settling](img/settling.png)
+
+The frequency over sliding windows of ten periods, from the enable edge (band 100 at Vtune
+0.6 V, 1 mV kick) and from a band change while running at Vtune 0.6 V, at the four corners
+(bench `settling`, extracted core, 200 ns after each event). The settling time is the start of
+the first window after which every window reads within 0.1% of the final value, the frequency
+over the last 30 ns; it runs from the `en` pin or the first band bit pin crossing half its
+swing. This answers finding RV-4 of the design review.
+
+| Corner | From enable | Band 100 to 111 | Band 111 to 000 |
+|---|---|---|---|
+| tt | 40.5 ns | 0.9 ns | 18.3 ns |
+| ss_cold | 47.4 ns | 1.4 ns | 30.8 ns |
+| ss_hot | 53.5 ns | 1.6 ns | 38.8 ns |
+| ff_cold | 38.8 ns | 1.6 ns | 8.0 ns |
+
+The `en` pin crosses half its swing 0.7 to 1.5 ns after the fixture's driver edge, since one
+sg13g2_inv_1 drives the three blocks' tail switches. After enable the frequency falls from about
+2.5% high as the amplitude grows and the AC-coupled varactor and NMOS gates recharge, and at the
+slow corners undershoots by about 0.12% before it recovers. Switching bank units on (100 to 111)
+settles within two nanoseconds; switching them off (111 to 000) leaves the frequency low by
+about 0.2% for tens of nanoseconds, consistent with the released plates rising slowly to their
+off level of VDD - Vth, and takes 8 to 39 ns. A PLL that relocks after a band change or a start
+should allow about 55 ns from enable and 40 ns from a band change before it trusts the frequency
+to 0.1%.
+
+The results table, the model and period jitter follow in the sections below.
