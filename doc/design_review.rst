@@ -174,9 +174,10 @@ the first cut, when every row was still judged on the schematic.
      - The slow bias nodes of RV-3 and the plate clamps of RV-1; the frequency benches read
        from 25 to 37 ns.
      - ``make settle`` (``doc/settling.md``): each bench's point within 0.1% of the same point
-       after 150 ns at the four corners (0.094% worst, ss_hot, extracted core). The time from
-       enable and from a band change to within 0.1% has not been run yet; it comes with the
-       datasheet.
+       after 150 ns at the four corners (0.094% worst, ss_hot, extracted core). ``make curves``
+       (bench ``settling``): the time from enable and from a band change until the frequency
+       stays within 0.1%, at the four corners, in the datasheet (53.5 ns from enable and
+       38.8 ns from band 111 to 000, worst, ss_hot, extracted core).
    * - RV-5
      - The start-up factor was taken at the resonance of the tank without the pairs (3.61
        printed, 3.51 at the on-state resonance, ss_hot).
@@ -196,8 +197,10 @@ the first cut, when every row was still judged on the schematic.
      - The core is voltage-limited: doubling or halving ``ibias`` barely moves the amplitude.
      - lesser
      - None required by the specification.
-     - Not run yet: the amplitude and supply current against ``ibias`` come with the
-       datasheet.
+     - ``make curves`` (bench ``ibias``, band 100 at Vtune 0.6 V, tt and ss_hot, extracted
+       core): the amplitude and ``vdd`` current against ``ibias`` in the datasheet. At tt the
+       current goes from 2.56 to 8.62 mA over 25 to 100 uA, while the amplitude rises from
+       861 mV to 1083 mV at 50 uA and falls to 1014 mV at 100 uA.
    * - RV-8
      - The leaf schematics are typed by a generator as grids of devices, so a ``.sch`` shows
        no circuit.

@@ -44,15 +44,15 @@ covers 20 fixed-seed mismatch samples at each slow corner, the divider 10 at ss_
 | band_overlap: least overlap of neighbouring bands | at least 0 MHz | 45 MHz | ss_hot | `bands` | core extracted, rest schematic |
 | kvco: peak slope in band 000, 0.1 V steps | at most 350 MHz/V | 280 MHz/V | ss_hot | `kvco` | core extracted, rest schematic |
 | startup_factor: Rp over the pairs' negative resistance | at least 3 | 3.38 | ss_hot | `factor` | core extracted, rest schematic |
-| startup: enable to 90% amplitude from a 1 mV kick | at most 40 ns | 14.3 ns | ss_hot, sample 11 | `startup` | core extracted, rest schematic |
+| startup: enable to 90% amplitude from a 1 mV kick | at most 40 ns | 14.2 ns | ss_hot, sample 19 | `startup` | core extracted, rest schematic |
 | amplitude: least differential tank amplitude, peak | at least 500 mV | 855 mV | ss_hot | `bands` | core extracted, rest schematic |
 | buffer_swing: least peak differential buffer output | at least 300 mV | 505 mV | ss_hot | `buffer` | core extracted, rest schematic |
 | supply_current: core, bias and buffer | at most 6 mA | 4.58 mA | tt | `supply` | core extracted, rest schematic |
 | main_typical: whole chain, band 100 at Vtune 0.6 V | 2.35 to 2.65 GHz | 2.441 GHz | tt | `whole` | core extracted, rest schematic |
 | main_divides: tank over divider frequency | 1.99 to 2.01 | 2.0001 | ss_cold | `whole` | core extracted, rest schematic |
-| model_agreement: model against transistors | at most 1 % | not built | | | |
+| model_agreement: model against 24 transistor points | at most 1 % | 0.39 % | ff_cold | `model` | model against core extracted, rest schematic |
 | phase_noise (stretch): Leeson estimate at 1 MHz | at most -110 dBc/Hz | -117.1 dBc/Hz (estimate) | ss_hot | `noise` | core extracted, rest schematic |
-| pushing (stretch) | at most 100 MHz/V | 8.7 MHz/V | tt | `pushing` | core extracted, rest schematic |
+| pushing (stretch) | at most 100 MHz/V | 8.6 MHz/V | tt | `pushing` | core extracted, rest schematic |
 | gate_stress (own row): largest terminal voltage, at 1.08 and 1.32 V | at most 1.65 V | 1.585 V | ss_cold, 1.32 V | `stress` | core extracted, rest schematic |
 | kvco_bias_settled (own row): bias nodes' distance from DC in the `kvco` window | at most 5 mV | 2.80 mV | ss_hot | `kvco` | core extracted, rest schematic |
 | divider_mismatch (own row): tank over divider frequency, 10 mismatch samples | 1.99 to 2.01 | 2.0001 | ss_hot, sample 2 | `divider` | core extracted, rest schematic |
@@ -72,6 +72,16 @@ fast at the other supply and temperature ends, passives against transistors, sf 
 85 runs met their rows (`doc/crossings.md`). `make settle` showed every frequency bench's point
 within 0.094% of the same point after 150 ns (ss_hot, worst of the four corners;
 `doc/settling.md`).
+
+## Model
+
+`model/vco.sv` is a real-number SystemVerilog model that reads like its equations: frequency
+from the coil's L and R and the tank capacitance, which adds the bank, the stopped core's C-V
+averaged over the varactor gates' swing, and what the running core holds beyond the stopped
+one; amplitude; and period jitter from the Leeson estimate. The `model` bench makes its
+parameters from block runs of the extracted core at each corner and judges it on 24 transistor
+points that give none of them. The datasheet (`doc/datasheet.md`) gives its equations, where
+each parameter comes from, and its figures.
 
 ## Layout
 
@@ -107,7 +117,9 @@ reduces it, `make rules` measures LU.b and the wide-line spacing on it, and `mak
 redraws `doc/img/vco_core_layout.png`. `make crossings` and `make settle` run the records
 outside CI (about 35 and 12 minutes on 8 cores). `make model-check` runs the model's own tests,
 and `make model-sweep` makes parameter sets at 1.08, 1.2 and 1.32 V and -40, 27 and 85 C and runs
-the model over the tuning family (`doc/model_sweep.md`).
+the model over the tuning family (`doc/model_sweep.md`). `make curves` runs the datasheet's
+curves (about 40 minutes on 4 cores, `doc/curves.md`) and `make plots` draws them with
+matplotlib (`PLOT_PYTHON` names a Python that has it).
 
 CI runs `.ci/run`, which installs what it needs, builds from source, runs `make test` and
 `make rules`, then `signoff run` on every configuration in `signoff/` and prints
@@ -116,17 +128,18 @@ CI runs `.ci/run`, which installs what it needs, builds from source, runs `make 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`).
-Its last line is the verdict, and only SIGNOFF PASS is signed off. `signoff/vco_core.toml`
-(the drawn core: DRC, LVS and its start-up factor on the extracted netlist) gives
-SIGNOFF PASS. `signoff/vco.toml` gives SIGNOFF OPEN: what fails is listed in
-`signoff/pending`, which holds the parts not built yet (the real-number model with its
-agreement row and its fault, and the datasheet).
+Its last line is the verdict, and only SIGNOFF PASS is signed off. In the CI run that made
+the table above, `signoff run signoff/vco.toml` (every row of the specification, both circuit
+faults) and `signoff run signoff/vco_core.toml` (the drawn core: DRC, LVS, its start-up factor
+on the extracted netlist and the layout fault) both gave SIGNOFF PASS. The one item then left
+in `signoff/pending` was the datasheet, which has been written since from the records of
+`make curves`.
 
-In the CI run that made the table above, `.ci/run` took 717 s of wall time on 8 cores. The
-ngspice CPU time of each bench, summed over corners and samples, was 1864 s for `startup`,
-1281 s for `bands`, 813 s for `kvco`, 413 s for `whole`, 200 s for `stress`, 121 s for
-`divider`, 40 s for `noise`, 37 s for `pushing`, 15 s for `buffer`, 10 s for `factor`, 8 s for
-`supply` and 7 s for `core`. `.ci/run` prints these times for its own run.
+That run took 1451 s of wall time on 8 cores. The ngspice CPU time of each bench, summed over
+corners and samples, was 2470 s for `model`, 1773 s for `startup`, 1435 s for `bands`, 964 s
+for `kvco`, 518 s for `whole`, 261 s for `stress`, 157 s for `divider`, 52 s for `noise`, 47 s
+for `pushing`, 15 s for `buffer`, 10 s for `supply`, 8 s for `factor` and 6 s for `core`; the
+faults' reruns are not in these sums. `.ci/run` prints these times for its own run.
 
 ## Design notes
 
@@ -161,6 +174,7 @@ The review of the plan and the runs that cover each finding are in `doc/design_r
 | `benches/measure.py` | reduces each bench's waveforms to its figures |
 | `signoff/vco.toml`, `signoff/vco.limits.toml`, `signoff/pending` | configuration of the chain, locked limits, open items |
 | `signoff/vco_core.toml` | configuration of the drawn core |
-| `runs/` | the records outside CI: crossings, settling, the model sweep |
-| `doc/` | design review, design failures, the records of crossings, settling and the model sweep, images |
+| `runs/` | the records outside CI: crossings, settling, the model sweep, the datasheet's curves (`datasheet.py` runs them, `curves.py` reduces them, `plots.py` draws them) |
+| `doc/datasheet.md` | the datasheet: ports, operating conditions, curves, the model and the results |
+| `doc/` | design review, design failures, the records of crossings, settling, the model sweep and the datasheet's curves, images |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, the planted faults in `tests/faults/` |

@@ -1,4 +1,4 @@
-# catchstart-lc-vco datasheet (draft)
+# catchstart-lc-vco datasheet
 
 catchstart-lc-vco is a 2.5 GHz LC VCO with a divide-by-two output for the PLL of a 2.5 Gb/s
 optical-link transceiver, on IHP SG13G2 with sg13_lv devices only. A complementary
@@ -155,4 +155,83 @@ off level of VDD - Vth, and takes 8 to 39 ns. A PLL that relocks after a band ch
 should allow about 55 ns from enable and 40 ns from a band change before it trusts the frequency
 to 0.1%.
 
-The results table, the model and period jitter follow in the sections below.
+### The drawn core
+
+![core layout](img/vco_core_layout.png)
+
+The core as `layout/vco_core.tcl` draws it (picture by `layout/picture.py`, `make picture`);
+the README gives its floorplan and area.
+
+## Model
+
+`model/vco.sv` is a real-number SystemVerilog model (Icarus Verilog, `iverilog -g2012`). It
+gives the frequency from Vtune, the band bits, supply and temperature, the tank amplitude, and
+the period jitter, and toggles a differential output with that jitter from a fixed seed:
+
+    f         = sqrt(1 - R^2 C / L) / (2 pi sqrt(L C))
+    C         = C_run + C_swing(Vtune) + (band[0] + 2 band[1] + 4 band[2]) C_unit
+    C_swing   = (1/pi) * integral over a cycle of C_ss(Vtune - dVg - a sin th) cos^2 th dth
+    sigma_T^2 = L(1 MHz) * (1 MHz)^2 / f^3
+
+L and R are the coil's winding from `model/coil.py` (R at the set's temperature). C_ss(Vtune)
+is the small-signal capacitance across the tank of the stopped core (the whole chain at its
+balanced operating point, bank off), from `.ac` at Vtune levels from -0.8 to 2.0 V, which set
+the varactor gates' level against their wells. C_swing averages it over the varactor gates'
+swing a and mean shift dVg, taken from two running points (band 000 and band 111 at Vtune
+0.4 V). The same two points give C_run, what the running core holds beyond the stopped one
+(about 90 fF at ss_hot), and the running bank unit C_unit: each is the capacitance that the
+point's frequency needs, less what the model gives from the stopped core there. The stopped
+bank unit (every unit on minus off, over seven) is the start for C_unit. L(1 MHz) is the Leeson
+estimate of the `noise` bench's deck at that corner; it is an estimate, since ngspice has no
+periodic noise analysis. Supply and temperature enter through the parameter set: each set is
+simulated at one supply and temperature, and the model refuses any other.
+
+The `model` bench (`benches/model.py`, a command bench of `signoff/vco.toml`) makes the set at
+every corner on the extracted core and judges the model on 24 transistor points, every band at
+Vtune 0.2, 0.6 and 1.0 V, none of which gives a parameter. The largest error in the CI run that
+made the results table:
+
+| Corner | Largest error | Period jitter, model | Least amplitude, model |
+|---|---|---|---|
+| tt | 0.32 % | 10.1 fs rms | 1046 mV |
+| ss_cold | 0.09 % | 9.8 fs rms | 1022 mV |
+| ss_hot | 0.21 % | 13.4 fs rms | 860 mV |
+| ff_cold | 0.39 % | 7.9 fs rms | 1217 mV |
+
+The period jitter is the largest over the 24 points and the amplitude the least; both are the
+model's figures. `make model-sweep` made sets at typical process for 1.08, 1.2 and 1.32 V at
+-40, 27 and 85 C: the model covers 2.35 to 2.65 GHz at all nine with at least 45 MHz of band
+overlap, and agrees with the transistors within 0.46 % (Model sweep).
+
+## Results
+
+Every row of the specification's table, from one `.ci/run` on a clean clone (`signoff run
+signoff/vco.toml` and `signoff run signoff/vco_core.toml`). "Worst" is the worst value over the
+corners that the row runs at; start-up covers 20 fixed-seed mismatch samples at each slow
+corner, the divider 10 at ss_hot. The core is its extracted netlist, and the bias, buffer and
+divider are schematics with estimated wire loads.
+
+| Row | Limit | Worst | Where | Bench | Netlist |
+|---|---|---|---|---|---|
+| band_low: lowest band frequency | at most 2.35 GHz | 2.254 GHz | ff_cold | `bands` | core extracted, rest schematic |
+| band_high: highest band frequency | at least 2.65 GHz | 2.751 GHz | ff_cold | `bands` | core extracted, rest schematic |
+| band_overlap: least overlap of neighbouring bands | at least 0 MHz | 45 MHz | ss_hot | `bands` | core extracted, rest schematic |
+| kvco: peak slope in band 000, 0.1 V steps | at most 350 MHz/V | 280 MHz/V | ss_hot | `kvco` | core extracted, rest schematic |
+| startup_factor: Rp over the pairs' negative resistance | at least 3 | 3.38 | ss_hot | `factor` | core extracted, rest schematic |
+| startup: enable to 90% amplitude from a 1 mV kick | at most 40 ns | 14.2 ns | ss_hot, sample 19 | `startup` | core extracted, rest schematic |
+| amplitude: least differential tank amplitude, peak | at least 500 mV | 855 mV | ss_hot | `bands` | core extracted, rest schematic |
+| buffer_swing: least peak differential buffer output | at least 300 mV | 505 mV | ss_hot | `buffer` | core extracted, rest schematic |
+| supply_current: core, bias and buffer | at most 6 mA | 4.58 mA | tt | `supply` | core extracted, rest schematic |
+| main_typical: whole chain, band 100 at Vtune 0.6 V | 2.35 to 2.65 GHz | 2.441 GHz | tt | `whole` | core extracted, rest schematic |
+| main_divides: tank over divider frequency | 1.99 to 2.01 | 2.0001 | ss_cold | `whole` | core extracted, rest schematic |
+| model_agreement: model against 24 transistor points | at most 1 % | 0.39 % | ff_cold | `model` | model against core extracted, rest schematic |
+| phase_noise (stretch): Leeson estimate at 1 MHz | at most -110 dBc/Hz | -117.1 dBc/Hz (estimate) | ss_hot | `noise` | core extracted, rest schematic |
+| pushing (stretch) | at most 100 MHz/V | 8.6 MHz/V | tt | `pushing` | core extracted, rest schematic |
+| gate_stress (own row): largest terminal voltage, at 1.08 and 1.32 V | at most 1.65 V | 1.585 V | ss_cold, 1.32 V | `stress` | core extracted, rest schematic |
+| kvco_bias_settled (own row): bias nodes' distance from DC in the `kvco` window | at most 5 mV | 2.80 mV | ss_hot | `kvco` | core extracted, rest schematic |
+| divider_mismatch (own row): tank over divider frequency, 10 mismatch samples | 1.99 to 2.01 | 2.0001 | ss_hot, sample 2 | `divider` | core extracted, rest schematic |
+| core_startup_factor (`signoff/vco_core.toml`): core alone on its coil | at least 3 | 3.44 | ss_hot | `core` | core extracted, bias schematic |
+
+The phase noise is a Leeson estimate from `.noise` at the balanced operating point, with the
+simulated amplitude and the tank's loaded Q.
+
