@@ -131,14 +131,13 @@ The project needs `signoff`, the sign-off command installed on this machine (`si
 Its last line is the verdict, and only SIGNOFF PASS is signed off. In the CI run that made
 the table above, `signoff run signoff/vco.toml` (every row of the specification, both circuit
 faults) and `signoff run signoff/vco_core.toml` (the drawn core: DRC, LVS, its start-up factor
-on the extracted netlist and the layout fault) both gave SIGNOFF PASS. The one item then left
-in `signoff/pending` was the datasheet, which has been written since from the records of
-`make curves`.
+on the extracted netlist and the layout fault) both gave SIGNOFF PASS, and `signoff/pending`
+listed nothing open.
 
-That run took 1451 s of wall time on 8 cores. The ngspice CPU time of each bench, summed over
-corners and samples, was 2470 s for `model`, 1773 s for `startup`, 1435 s for `bands`, 964 s
-for `kvco`, 518 s for `whole`, 261 s for `stress`, 157 s for `divider`, 52 s for `noise`, 47 s
-for `pushing`, 15 s for `buffer`, 10 s for `supply`, 8 s for `factor` and 6 s for `core`; the
+That run took 1365 s of wall time on 8 cores. The ngspice CPU time of each bench, summed over
+corners and samples, was 2291 s for `model`, 1899 s for `startup`, 1302 s for `bands`, 813 s
+for `kvco`, 486 s for `whole`, 244 s for `stress`, 145 s for `divider`, 48 s for `noise`, 42 s
+for `pushing`, 14 s for `buffer`, 10 s for `factor`, 9 s for `supply` and 7 s for `core`; the
 faults' reruns are not in these sums. `.ci/run` prints these times for its own run.
 
 ## Design notes
