@@ -161,8 +161,9 @@ the first cut, when every row was still judged on the schematic.
      - ``kvco`` read its slope while ``vgb`` was still pumped about 50 mV above its DC value,
        and after an enable edge band 000 peaked at 395 MHz/V at ss_hot.
      - serious
-     - ``vgb`` comes from an always-on NMOS follower (0.32 V at every corner), and ``vbn``
-       from a replica four times stronger. ``kvco`` prints ``bias_shift_mv``, the largest
+     - ``vgb`` comes from an always-on NMOS follower (0.31 to 0.33 V over the four corners,
+       ``cv`` bench), and ``vbn`` from a replica four times stronger. ``kvco`` prints
+       ``bias_shift_mv``, the largest
        period-averaged distance of ``vgb``, ``vbn``, ``nbias`` and ``vtune`` from their DC
        values in its window.
      - ``kvco`` at every corner: ``kvco`` 280 MHz/V worst (ss_hot); row

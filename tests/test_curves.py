@@ -12,18 +12,10 @@ import pytest
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "runs"))
 import curves  # noqa: E402
+from wrdata import write_table  # noqa: E402
 
 CASES = os.path.join(HERE, "cases")
 STEP = 5e-12
-
-
-def write_table(path, columns):
-    names = list(columns)
-    data = np.column_stack([columns[name] for name in names])
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in data:
-            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
 def chirp(frequency_of_time, stop, amplitude=0.8):

@@ -9,18 +9,11 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import measure  # noqa: E402
+from wrdata import write_table  # noqa: E402
+
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 STEP = 5e-12
-
-
-def write_table(path, columns):
-    names = list(columns)
-    data = np.column_stack([columns[name] for name in names])
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in data:
-            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
 def sine(frequency, amplitude, stop=37e-9, phase=0.0):

@@ -152,7 +152,7 @@ The plan's budgets held except where the first simulations showed otherwise, and
 | coil | 12 um width, 3 um spacing | 10.4 um width, 5 um spacing, 224.6/142.2 um | TopMetal2 wide-line spacing; Q of 10 at 2.5 GHz |
 | varactor n-well | `vdd` | `vtune` | gate to well stays under 1.65 V at ff_cold |
 | reference unit | diode at its own Vgs | held at the tail's Vds under a replica | mirror copies 3.0 mA without DIBL error |
-| `vgb` | resistor ladder | NMOS follower, 0.32 V at every corner, always on | the varactor gates pumped the ladder, so Kvco was read on a moving bias |
+| `vgb` | resistor ladder | NMOS follower, always on; 0.31 to 0.33 V over the four corners (operating point of the datasheet's `cv` bench) | the varactor gates pumped the ladder, so Kvco was read on a moving bias |
 | bank plates | held at `vss` through 99 kohm when on | a clamp to `vss` on each plate, gated by the bit | an on switch saw 1.70 V at the enable step at slow, 1.32 V, -40 C |
 
 The review of the plan and the runs that cover each finding are in `doc/design_review.rst`.

@@ -89,8 +89,9 @@ pumped it about 50 mV above its DC value, and it relaxed with about 100 ns, so `
 slope on a moving bias (341.0 MHz/V at ss_hot, schematic; 348.7 with `vgb` held at its DC value).
 
 Fix: `vgb` now comes from an NMOS source follower whose gate is set by a matched diode over a
-5 kohm rppd carrying 50 uA, always on. Its level is 0.32 V at every corner (the ladder gave 0.225
-to 0.275 V with the supply), which puts the two C-V steps further apart. `kvco` prints
+5 kohm rppd carrying 50 uA, always on. Its level is 0.31 to 0.33 V over the four corners
+(operating point of the datasheet's `cv` bench; the ladder gave 0.225 to 0.275 V with the
+supply), which puts the two C-V steps further apart. `kvco` prints
 `bias_shift_mv`, the largest distance of `vgb`, `vbn`, `nbias` and `vtune` from their DC values
 in its window, averaged over each tank period, and the project's row `kvco_bias_settled` holds
 it under 5 mV.
