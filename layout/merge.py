@@ -2,28 +2,44 @@
 """Reduce an extracted netlist to what ngspice simulates quickly, without changing it.
 
 Magic writes every finger of the core as its own transistor, about 800 in all. Fingers with
-the same gate, bulk, model and size whose drain and source join the same two nets are one
-device: their widths and junction areas and perimeters add, and ng counts them. Devices
-with every terminal on one net (shorted dummies) carry no current and are dropped.
+the same gate, bulk, model and size whose drain and source join the same two nets are
+copies of one finger: they become one instance with m= their count, and the mean of their
+junction areas and perimeters. They are not made one device of ng fingers, since the kit's
+model divides its outer fringe capacitance (cfrw) by ng: so written, the disabled core held
+13% less differential susceptance at 2.5 GHz than the raw extraction (tank admittance deck,
+typical, band 000). Devices with every terminal on one net (shorted dummies) carry no
+current and are dropped.
 
-Magic also ties each floating island of metal or poly to ground through 1e15 ohm, and those
-nodes make every operating point fall back to slow gmin stepping. An island touches only
-capacitors, so it is eliminated exactly: its star of capacitors C_i becomes the mesh
-C_i * C_j / sum(C) between its neighbours. Parallel capacitors are then summed, and those
-under 10 aF are dropped; the script prints what they held.
+Magic ties each floating node to ground through 1e15 ohm, and those nodes make every
+operating point fall back to slow gmin stepping. In the core they are the poly bodies of
+the rppd resistors, one for each drawn resistor (the bank's plate-bias segments, the pair
+gate and varactor gate resistors): Magic extracts a body's poly apart from the device
+terminals, about 1 fF to the substrate. A floating node touches only capacitors, so it is
+eliminated exactly: its star of capacitors C_i becomes the mesh C_i * C_j / sum(C) between
+its neighbours, so the body's capacitance to the substrate survives only in series with
+its couplings. That capacitance may go only because the kit's rppd model carries it: half
+of each resistor's body capacitance sits on each of its terminals. A floating piece of
+metal, were there one, is eliminated in the same way, and exactly; a floating node that a
+device uses stops the script.
 
-The plate bias resistors are folded into segments joined by metal, and each segment is
-a device of its own. A node that joins exactly two rppd of one width and nothing else
-but capacitors is dissolved: the two become one of their summed length, and the node's
-capacitors move half to each end. These resistors only hold bias levels, so the lumped
-form changes no figure that a bench reads.
+Every resistor is kept as drawn. The bank's plate-bias resistor is drawn as 19 segments in
+series, and joined into one it would put half of its whole body capacitance, about 9 fF,
+straight on its plate (joined so, band 000's differential susceptance at 2.5 GHz rose 2.3%
+and its conductance fell 21%, same deck); kept as segments, that capacitance is spread
+along the chain as in the silicon. Parallel capacitors are then summed, and those under
+10 aF are dropped; the script prints what they held. The reduced core's differential
+admittance at 2.5 GHz is within 0.07% of the raw extraction's in bands 000 and 111 (same
+deck, typical).
+
+What remains: every resistor and its nodes, every capacitor of 10 aF or more between
+non-floating nodes, and one transistor instance for each set of parallel fingers.
 """
 
 import re
 import sys
 
 MOS = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\s+(.*)$")
-SUMMED = ("w", "ad", "as", "pd", "ps")
+AVERAGED = ("ad", "as", "pd", "ps")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
@@ -64,20 +80,26 @@ def merge(lines):
             raise NetlistError(f"{name}: already a multi-finger device")
         if len({drain, gate, source, bulk}) == 1:
             continue
+        for field in ("w", "l"):
+            if field not in values:
+                raise NetlistError(f"{name}: no {field}")
+            number(values[field])
         # a finger's drain and source swap from one finger to the next
         if drain > source:
             drain, source = source, drain
             values["ad"], values["as"] = values.get("as", "0"), values.get("ad", "0")
             values["pd"], values["ps"] = values.get("ps", "0"), values.get("pd", "0")
-        key = (drain, gate, source, bulk, model, values["l"], values["w"])
+        # the kit computes its own junctions for a finger given none
+        bare = tuple(number(values.get(field, "0")) == 0 for field in ("ad", "as"))
+        key = (drain, gate, source, bulk, model, values["l"], values["w"], bare)
         if key not in groups:
-            groups[key] = {"name": name, "count": 0, "sums": dict.fromkeys(SUMMED, 0.0),
-                           "rest": {k: v for k, v in values.items() if k not in SUMMED}}
+            groups[key] = {"name": name, "count": 0, "sums": dict.fromkeys(AVERAGED, 0.0),
+                           "rest": {k: v for k, v in values.items() if k not in AVERAGED}}
             order.append(key)
             out.append(key)
         group = groups[key]
         group["count"] += 1
-        for field in SUMMED:
+        for field in AVERAGED:
             group["sums"][field] += number(values.get(field, "0"))
     if subckt != 1:
         raise NetlistError(f"{subckt} subcircuits, expected one")
@@ -86,12 +108,12 @@ def merge(lines):
         if isinstance(item, tuple):
             group = groups[item]
             drain, gate, source, bulk, model = item[:5]
-            sums = group["sums"]
-            fields = [f"w={sums['w'] * 1e6:.6g}u", f"l={group['rest'].pop('l')}",
-                      f"ng={group['count']}", f"ad={sums['ad'] * 1e12:.6g}p",
-                      f"as={sums['as'] * 1e12:.6g}p", f"pd={sums['pd'] * 1e6:.6g}u",
-                      f"ps={sums['ps'] * 1e6:.6g}u"]
-            fields += [f"{k}={v}" for k, v in group["rest"].items()]
+            count, rest = group["count"], group["rest"]
+            mean = {field: total / count for field, total in group["sums"].items()}
+            fields = [f"w={rest.pop('w')}", f"l={rest.pop('l')}", f"m={count}",
+                      f"ad={mean['ad'] * 1e12:.6g}p", f"as={mean['as'] * 1e12:.6g}p",
+                      f"pd={mean['pd'] * 1e6:.6g}u", f"ps={mean['ps'] * 1e6:.6g}u"]
+            fields += [f"{k}={v}" for k, v in rest.items()]
             text.append(f"{group['name']} {drain} {gate} {source} {bulk} {model} {' '.join(fields)}")
         else:
             text.append(item)
@@ -167,73 +189,11 @@ def drop_small(lines):
     return out[:end] + cards + out[end:], (len(caps) - len(kept), dropped, total)
 
 
-def join_resistors(lines):
-    """Dissolve nodes between two series rppd of one width; returns lines and count."""
-    resistors, others = {}, []
-    for index, line in enumerate(lines):
-        match = RPPD.match(line)
-        if match:
-            name, a, b, body, rest = match.groups()
-            values = parameters(rest)
-            resistors[name] = [a, b, body, number(values["l"]), values["w"], index]
-    touched = {}
-    for line in lines:
-        if line.lower().startswith(".subckt"):
-            touched.update(dict.fromkeys(line.split()[2:], True))
-        if RPPD.match(line) or CAP.match(line) or line.startswith((".", "*")) or not line.strip():
-            continue
-        for node in line.split()[1:]:
-            touched[node] = True
-    joined = 0
-    while True:
-        ends = {}
-        for name, (a, b, *_rest) in resistors.items():
-            ends.setdefault(a, []).append(name)
-            ends.setdefault(b, []).append(name)
-        node = next((node for node, names in sorted(ends.items()) if len(names) == 2
-                     and node not in touched and node != "0"
-                     and resistors[names[0]][4] == resistors[names[1]][4]
-                     and resistors[names[0]][2] == resistors[names[1]][2]
-                     and names[0] != names[1]), None)
-        if node is None:
-            break
-        first, second = ends[node]
-        far_first = [n for n in resistors[first][:2] if n != node][0]
-        far_second = [n for n in resistors[second][:2] if n != node][0]
-        resistors[first][0:2] = [far_first, far_second]
-        resistors[first][3] += resistors[second][3]
-        del resistors[second]
-        lines = move_capacitors(lines, node, far_first, far_second)
-        joined += 1
-    out = []
-    for line in lines:
-        match = RPPD.match(line)
-        if not match:
-            out.append(line)
-            continue
-        name = match.group(1)
-        if name in resistors:
-            a, b, body, length, width, _ = resistors[name]
-            out.append(f"{name} {a} {b} {body} rppd l={length * 1e6:.6g}u w={width}")
-    return out, joined
-
-
-def move_capacitors(lines, node, first, second):
-    """Half of every capacitor on node to each of first and second."""
-    out = []
-    for line in lines:
-        match = CAP.match(line)
-        if not match or node not in match.groups()[1:3]:
-            out.append(line)
-            continue
-        name, a, b, value = match.groups()
-        other = b if a == node else a
-        half = number(value) / 2
-        # a capacitor that would land with both plates on one net holds no charge
-        for end, suffix in ((first, "a"), (second, "b")):
-            if end != other and other != node:
-                out.append(f"{name}{suffix} {end} {other} {half:.6g}")
-    return out
+def reduce(lines):
+    """The whole reduction; returns the lines, the floating nodes and drop_small's figures."""
+    merged, islands = eliminate_islands(merge(lines))
+    merged, dropped = drop_small(merged)
+    return merged, islands, dropped
 
 
 def main(argv):
@@ -243,9 +203,7 @@ def main(argv):
     try:
         with open(argv[1]) as handle:
             lines = handle.read().splitlines()
-        merged, islands = eliminate_islands(merge(lines))
-        merged, joined = join_resistors(merged)
-        merged, dropped = drop_small(merged)
+        merged, islands, dropped = reduce(lines)
     except (OSError, NetlistError) as error:
         print(f"merge.py: {error}", file=sys.stderr)
         return 1
@@ -253,8 +211,9 @@ def main(argv):
         handle.write("\n".join(merged) + "\n")
     before = sum(bool(MOS.match(line)) for line in lines)
     after = sum(bool(MOS.match(line)) for line in merged)
+    resistors = sum(bool(RPPD.match(line)) for line in merged)
     print(f"merge.py: {before} transistors into {after}, {islands} floating nodes eliminated, "
-          f"{joined} resistor joints dissolved, {dropped[0]} capacitors under 10 aF "
+          f"{resistors} resistors kept, {dropped[0]} capacitors under 10 aF "
           f"({dropped[1] * 1e15:.3f} fF of {dropped[2] * 1e15:.1f} fF) dropped")
     return 0
 

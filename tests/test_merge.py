@@ -10,6 +10,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "layout"))
 import merge  # noqa: E402
 
 SCRIPT = os.path.join(os.path.dirname(__file__), "..", "layout", "merge.py")
+CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 
 def netlist(*cards):
@@ -32,11 +33,22 @@ def test_fingers_with_swapped_ends_merge():
     (line,) = devices(lines)
     values = fields(line)
     assert line.split()[1:5] == ["a", "g", "s", "vss"]
-    assert values["ng"] == "3" and values["w"] == "6u" and values["l"] == "0.13u"
-    # drain side a: 0.38 + 0.38 (X2's source) + 0.38; source side s: 0.5 + 0.4 + 0.4
-    assert float(values["ad"][:-1]) == pytest.approx(1.14)
-    assert float(values["as"][:-1]) == pytest.approx(1.3)
-    assert float(values["ps"][:-1]) == pytest.approx(7.8)
+    # copies of one finger, never one device of ng fingers (the kit divides cfrw by ng)
+    assert values["m"] == "3" and values["w"] == "2u" and values["l"] == "0.13u"
+    assert "ng" not in values
+    # per finger, drain side a: (0.38 + 0.38 (X2's source) + 0.38) / 3; source side s:
+    # (0.5 + 0.4 + 0.4) / 3
+    assert float(values["ad"][:-1]) == pytest.approx(0.38)
+    assert float(values["as"][:-1]) == pytest.approx(1.3 / 3)
+    assert float(values["ps"][:-1]) == pytest.approx(7.8 / 3)
+
+
+def test_finger_without_junctions_stays_apart():
+    # the kit computes junctions for a finger given none, so it is no copy of the others
+    lines = merge.merge(netlist(
+        "X1 a g s vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.13u",
+        "X2 a g s vss sg13_lv_nmos ad=0.38p pd=2.38u as=0 ps=0 w=2u l=0.13u"))
+    assert len(devices(lines)) == 2
 
 
 def test_different_gate_or_length_stays_apart():
@@ -98,32 +110,6 @@ def test_missing_input_exits_nonzero(tmp_path):
     assert result.returncode == 1 and "No such file" in result.stderr
 
 
-def test_folded_resistor_joins_with_its_node_capacitance():
-    lines, joined = merge.join_resistors(netlist(
-        "X1 a mid1 vss rppd l=10u w=0.5u", "X2 mid1 mid2 vss rppd l=10u w=0.5u",
-        "X3 mid2 b vss rppd l=10u w=0.5u", "Cw0 mid1 vss 2e-15", "Cw1 mid2 g 4e-15"))
-    assert joined == 2
-    (resistor,) = [line for line in lines if merge.RPPD.match(line)]
-    assert sorted(resistor.split()[1:3]) == ["a", "b"] and "l=30u" in resistor
-    assert capacitance(lines, "a", "vss") + capacitance(lines, "b", "vss") == pytest.approx(2e-15)
-    assert capacitance(lines, "a", "g") + capacitance(lines, "b", "g") == pytest.approx(4e-15)
-
-
-def test_port_or_device_node_is_not_dissolved():
-    # b is a port of the subcircuit and s feeds a transistor: both stay
-    lines, joined = merge.join_resistors(netlist(
-        "X1 a b vss rppd l=9u w=0.5u", "X2 b g vss rppd l=9u w=0.5u",
-        "X3 a s vss rppd l=5u w=0.5u", "X4 s vss vss rppd l=5u w=0.5u",
-        "X5 s g vss vss sg13_lv_nmos w=2u l=0.13u"))
-    assert joined == 0
-
-
-def test_other_width_is_not_joined():
-    _, joined = merge.join_resistors(netlist(
-        "X1 a mid vss rppd l=10u w=0.5u", "X2 mid g vss rppd l=10u w=1u"))
-    assert joined == 0
-
-
 def test_small_capacitors_summed_then_dropped():
     lines, (count, dropped, total) = merge.drop_small(netlist(
         "Cw0 a b 6e-18", "Cw1 b a 6e-18", "Cw2 a g 4e-18", "Cw3 g s 1e-15"))
@@ -132,9 +118,36 @@ def test_small_capacitors_summed_then_dropped():
     assert count == 1 and dropped == pytest.approx(4e-18) and total == pytest.approx(1.016e-15)
 
 
-def test_capacitor_between_two_joints_leaves_no_dangling_node():
-    lines, joined = merge.join_resistors(netlist(
+def test_chain_of_resistor_segments_is_kept():
+    # a plate resistor drawn as three segments: every segment, joint and joint capacitor stays
+    lines, islands, _ = merge.reduce(netlist(
         "X1 a mid1 vss rppd l=10u w=0.5u", "X2 mid1 mid2 vss rppd l=10u w=0.5u",
-        "X3 mid2 b vss rppd l=10u w=0.5u", "Cw0 mid1 mid2 2e-15", "Cw1 mid1 vss 1e-15"))
-    assert joined == 2
-    assert not any("mid" in line for line in lines)
+        "X3 mid2 b vss rppd l=10u w=0.5u", "Cw0 mid1 vss 2e-15", "Cw1 mid2 g 4e-15",
+        "Cw2 mid1 body 1e-15", "Cw3 body vss 1e-15", "Rfloat0 body 0 1e15"))
+    resistors = [line.split()[1:3] for line in lines if merge.RPPD.match(line)]
+    assert resistors == [["a", "mid1"], ["mid1", "mid2"], ["mid2", "b"]]
+    assert all("l=10u" in line for line in lines if merge.RPPD.match(line))
+    assert islands == 1
+    assert capacitance(lines, "mid1", "vss") == pytest.approx(2e-15 + 0.5e-15)
+    assert capacitance(lines, "mid2", "g") == pytest.approx(4e-15)
+
+
+def test_plate_chain_case(tmp_path):
+    out = tmp_path / "reduced.spice"
+    result = subprocess.run([sys.executable, SCRIPT, os.path.join(CASES, "plate_chain.spice"),
+                             str(out)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert ("3 transistors into 1, 3 floating nodes eliminated, 3 resistors kept, "
+            "1 capacitors under 10 aF") in result.stdout
+    lines = out.read_text().splitlines()
+    (switch,) = devices(lines)
+    assert fields(switch)["m"] == "2" and fields(switch)["w"] == "2u"
+    resistors = [line.split()[1:3] for line in lines if merge.RPPD.match(line)]
+    assert resistors == [["platep", "mid1"], ["mid1", "mid2"], ["mid2", "platebias"]]
+    # each body's 1 fF to vss in series with its 0.2 fF to each end: 1 * 0.2 / 1.4 fF
+    series = 1e-15 * 2e-16 / 1.4e-15
+    assert capacitance(lines, "platep", "vss") == pytest.approx(series)
+    assert capacitance(lines, "mid1", "vss") == pytest.approx(3e-16 + 2 * series)
+    assert capacitance(lines, "mid1", "mid2") == pytest.approx(2e-16 * 2e-16 / 1.4e-15)
+    assert capacitance(lines, "platep", "platen") == 0
+    assert not any("body" in line for line in lines)
