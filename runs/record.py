@@ -13,12 +13,36 @@ WORKERS = 8
 
 # block, bench: the shortest bench that shows each block working
 CROSSING_BENCHES = [("vco_core", "factor"), ("vco_core", "bands"), ("cml_buffer", "buffer"),
-                    ("cml_latch", "divider"), ("thin oxide", "stress")]
+                    ("cml_latch", "divider")]
+STRESS = ("thin oxide", "stress")
+
+
+def corners(config):
+    with open(config, "rb") as handle:
+        return tomllib.load(handle).get("corner", [])
 
 
 def corner_names(config):
-    with open(config, "rb") as handle:
-        return [corner["name"] for corner in tomllib.load(handle).get("corner", [])]
+    return [corner["name"] for corner in corners(config)]
+
+
+def without_supply(corner):
+    return tuple(corner.get(key) for key in ("process", "temp", "res", "cap", "hbt"))
+
+
+def stress_corners(config, ci_config="signoff/vco.limits.toml"):
+    """One corner for each process, passives and temperature that CI's stress runs miss.
+
+    The stress row runs at both supply ends whatever the corner's own supply, so two
+    crossings that differ only in supply would be the same run.
+    """
+    seen = {without_supply(corner) for corner in corners(ci_config)}
+    names = []
+    for corner in corners(config):
+        if without_supply(corner) not in seen:
+            seen.add(without_supply(corner))
+            names.append(corner["name"])
+    return names
 
 
 def run(config, bench, corner):
@@ -50,22 +74,25 @@ def crossings():
     config = "runs/crossings.toml"
     jobs = [(block, bench, corner) for corner in corner_names(config)
             for block, bench in CROSSING_BENCHES]
+    jobs += [(STRESS[0], STRESS[1], corner) for corner in stress_corners(config)]
     results = run_all(config, jobs)
     out = ["# Crossings", "",
            f"Written by `runs/record.py crossings` (`make crossings`) on {datetime.date.today()}, "
            f"from `signoff sim {config}` runs of each block's shortest bench, one sample each "
            "(ten for the divider), with the core as its extracted netlist (`make extract`) and "
            "the other blocks as schematics. The verdicts are signoff's own lines, which say "
-           "'on the schematic' for every row in a `signoff sim` run. A row limited to "
-           "other corners (amplitude, buffer_swing, supply_current, main_typical) is not judged "
-           "here, and its figure stands without a verdict.", "",
+           "'on the schematic' for every row in a `signoff sim` run. At a crossing signoff "
+           "judges every row of the bench, so amplitude and buffer_swing, which CI sets at "
+           "the slow corners only, are held to their limits here too. The stress bench runs "
+           "both supply ends at every corner, so it runs once for each process, passives and "
+           "temperature that CI's four corners do not already cover.", "",
            "| Corner | Block | Bench | Figures | Rows |", "|---|---|---|---|---|"]
     failures = 0
     for (block, bench, corner), (figures, rows, _, error) in zip(jobs, results):
         failures += missed(rows, error)
         verdict = error or ("<br>".join(rows) if rows else "no row at this corner")
         out.append(f"| {corner} | {block} | `{bench}` | {'; '.join(figures) or '-'} | {verdict} |")
-    out += ["", f"{len(jobs)} runs at {len(jobs) // len(CROSSING_BENCHES)} corners; "
+    out += ["", f"{len(jobs)} runs at {len(corner_names(config))} corners; "
             f"{failures} missed a row or failed."]
     return "doc/crossings.md", out, failures
 
