@@ -97,25 +97,66 @@ def crossings():
     return "doc/crossings.md", out, failures
 
 
+def figure_values(figures, names):
+    """The named figures from signoff's 'NAME=VALUE, NAME=VALUE' lines, each a finite number."""
+    values = {}
+    for line in figures:
+        for item in line.split(", "):
+            name, equals, value = item.partition("=")
+            try:
+                number = float(value)
+            except ValueError:
+                raise ValueError(f"unread figure '{item}'") from None
+            if not equals or number != number or abs(number) == float("inf"):
+                raise ValueError(f"unread figure '{item}'")
+            values[name.strip()] = number
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ValueError(f"no figure {' '.join(missing)}")
+    return values
+
+
 def settle():
     config = "runs/settle.toml"
-    jobs = [("vco", "settle", corner) for corner in corner_names("signoff/vco.limits.toml")]
+    corners_ci = corner_names("signoff/vco.limits.toml")
+    jobs = [("vco", "settle", corner) for corner in corners_ci]
+    # the datasheet's settling bench: time to 0.1% from enable and from band changes
+    timing = [("vco", "settling", corner) for corner in corners_ci]
     results = run_all(config, jobs)
+    timed = run_all("runs/datasheet.toml", timing)
     out = ["# Frequency settling", "",
-           f"Written by `runs/record.py settle` (`make settle`) on {datetime.date.today()}, from "
-           f"`signoff sim {config} settle`, with the core as its extracted netlist and the other "
-           "blocks as schematics. Each frequency bench's "
-           "point is run for 172 ns and read in the bench's own window and again from 150 ns; "
-           "the two must agree within 0.1%.", "",
-           "| Corner | Worst difference | Readings |", "|---|---|---|"]
+           f"Written by `runs/record.py settle` (`make settle`) on {datetime.date.today()}, with "
+           "the core as its extracted netlist and the other blocks as schematics.", "",
+           "## Time to settle", "",
+           "From `signoff sim runs/datasheet.toml settling` (the datasheet's bench): the time "
+           "from the event until every window of ten periods, stepped by one, reads within 0.1% "
+           "of the final frequency (the last 30 ns). Enable: band 100 at Vtune 0.6 V, 1 mV kick. "
+           "Band changes: running at Vtune 0.6 V. The aim from enable is 20 ns.", "",
+           "| Corner | From enable | 100 to 111 | 111 to 000 |", "|---|---|---|---|"]
     failures = 0
+    for (_, _, corner), (figures, _, _, error) in zip(timing, timed):
+        cases = ("settle_enable_ns", "settle_bands_100_111_ns", "settle_bands_111_000_ns")
+        try:
+            values = figure_values(figures, cases)
+        except ValueError as problem:
+            failures += 1
+            out.append(f"| {corner} | {error or problem} | | |")
+            continue
+        out.append(f"| {corner} | " + " | ".join(f"{values[case]:.1f} ns" for case in cases)
+                   + " |")
+    out += ["", "## Each frequency bench's window", "",
+            f"From `signoff sim {config} settle`. Each frequency bench's point is run for 172 ns "
+            "and read in the bench's own window and again from 150 ns; the two must agree "
+            "within 0.1%.", "",
+            "| Corner | Worst difference | Readings |", "|---|---|---|"]
     for (_, _, corner), (figures, _, detail, error) in zip(jobs, results):
         readings = [line.removeprefix("settle: ") for line in detail if " GHz " in line]
         worst = error or "; ".join(figures)
         value = float(figures[0].split("=")[1]) if figures and not error else None
         failures += value is None or value > 0.1
         out.append(f"| {corner} | {worst} | {'<br>'.join(readings)} |")
-    out += ["", f"{len(jobs)} corners; {failures} above 0.1% or failed."]
+    out += ["", f"{len(jobs) + len(timing)} runs at {len(corners_ci)} corners; {failures} "
+            "failed, or read above 0.1% in a bench's window."]
     return "doc/settling.md", out, failures
 
 
