@@ -169,3 +169,24 @@ give the running excess `c_run` and the running bank unit: the capacitance that 
 frequency needs, less what the model gives from the stopped core there. The model's worst error
 over the 24 points then fell to 0.21% at ss_hot (band 000, Vtune 1.0 V; design run of the
 `model` bench, extracted core).
+
+## Reduced core 4.4% above its own extraction
+
+The reducer of "Extracted core ten times slower than the schematic" wrote each set of parallel
+fingers as one device with `ng` fingers and joined the 19 segments of each bank plate resistor
+into one rppd. Both changed the circuit. The kit's MOS model divides its outer fringe
+capacitance (`cfrw`) by `ng`, so the multi-finger form lost most of the fingers' fringe
+capacitance: the disabled core held 13% less differential susceptance at 2.5 GHz than the raw
+extraction (tank admittance deck, tt, band 000). The joined resistor put half of its whole body
+capacitance, about 9 fF, straight on its plate, since the kit's rppd model carries half on each
+terminal (band 000: susceptance 2.3% high, conductance 21% low, same deck).
+
+Fix: parallel fingers become one instance with `m=` their count and every resistor segment is
+kept; the floating rppd bodies are still eliminated exactly, which is right because the model
+carries their capacitance. `tests/test_admittance.py` holds the reduced core's differential
+admittance at 2.5 GHz within 0.1% of the raw extraction in bands 000 and 111 at tt, and runs in
+CI. On the design of the earlier CI run, unchanged otherwise, band 000 at Vtune 0.2 V fell from
+2.8685 to 2.7428 GHz and the peak Kvco from 280.3 to 252.7 MHz/V (`kvco`, ss_hot, extracted
+core, design runs before and after), so every frequency that the earlier documents gave was
+about 4.4% high. The bank and the fixed capacitance were re-centred on the faithful extraction
+(see the varactor entries below).
