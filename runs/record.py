@@ -15,6 +15,8 @@ WORKERS = 8
 CROSSING_BENCHES = [("vco_core", "factor"), ("vco_core", "bands"), ("cml_buffer", "buffer"),
                     ("cml_latch", "divider")]
 STRESS = ("thin oxide", "stress")
+# the band edges keep this much from the specification's limits at every crossing
+EDGE_MARGIN_MHZ = 30
 
 
 def corners(config):
@@ -94,6 +96,21 @@ def crossings():
         out.append(f"| {corner} | {block} | `{bench}` | {'; '.join(figures) or '-'} | {verdict} |")
     out += ["", f"{len(jobs)} runs at {len(corner_names(config))} corners; "
             f"{failures} missed a row or failed."]
+    readings = [(corner, figures) for (_, bench, corner), (figures, _, _, error)
+                in zip(jobs, results) if bench == "bands" and not error]
+    out += ["", "## Band edges", ""]
+    try:
+        (low, low_at), (high, high_at) = edge_margins(readings, band_limits())
+    except ValueError as problem:
+        failures += 1
+        out.append(f"Not read: {problem}.")
+    else:
+        short = sum(margin < EDGE_MARGIN_MHZ for margin in (low, high))
+        failures += short
+        out.append(f"The lowest band edge keeps {low:.1f} MHz below band_low's limit at its "
+                   f"worst ({low_at}), the highest {high:.1f} MHz above band_high's ({high_at}); "
+                   f"the aim is {EDGE_MARGIN_MHZ} MHz at every crossing: "
+                   + ("met." if not short else f"{short} edge(s) short."))
     return "doc/crossings.md", out, failures
 
 
@@ -114,6 +131,30 @@ def figure_values(figures, names):
     if missing:
         raise ValueError(f"no figure {' '.join(missing)}")
     return values
+
+
+def band_limits(config="signoff/vco.limits.toml"):
+    """band_low's max and band_high's min, GHz, from the locked limits."""
+    with open(config, "rb") as handle:
+        specs = {spec["name"]: spec for spec in tomllib.load(handle).get("spec", [])}
+    return specs["band_low"]["max"], specs["band_high"]["min"]
+
+
+def edge_margins(readings, limits):
+    """Least margin of each band edge over the runs, in MHz, with its corner.
+
+    readings: (corner, figure lines) of bands runs; limits: (band_low max, band_high min)
+    in GHz. Returns ((low margin, corner), (high margin, corner)); a margin is positive
+    inside the limit. A run without both edges raises ValueError.
+    """
+    if not readings:
+        raise ValueError("no bands run")
+    low, high = [], []
+    for corner, figures in readings:
+        values = figure_values(figures, ("f_min_ghz", "f_max_ghz"))
+        low.append(((limits[0] - values["f_min_ghz"]) * 1e3, corner))
+        high.append(((values["f_max_ghz"] - limits[1]) * 1e3, corner))
+    return min(low), min(high)
 
 
 def settle():

@@ -35,3 +35,30 @@ def test_figures_garbled_value_fails():
 def test_figures_no_line_fails():
     with pytest.raises(ValueError):
         record.figure_values([], NAMES)
+
+
+LIMITS = (2.35, 2.65)
+
+
+def test_edge_margins_known_answer_either_order():
+    runs = [("a", ["f_min_ghz=2.300, f_max_ghz=2.700"]),
+            ("b", ["f_max_ghz=2.690, f_min_ghz=2.330"])]
+    for order in (runs, runs[::-1]):
+        (low, low_at), (high, high_at) = record.edge_margins(order, LIMITS)
+        assert low == pytest.approx(20.0) and low_at == "b"
+        assert high == pytest.approx(40.0) and high_at == "b"
+
+
+def test_edge_margins_sign_outside_limit():
+    (low, _), (high, _) = record.edge_margins([("a", ["f_min_ghz=2.36, f_max_ghz=2.64"])], LIMITS)
+    assert low == pytest.approx(-10.0) and high == pytest.approx(-10.0)
+
+
+def test_edge_margins_missing_or_garbled_fails():
+    for runs in ([], [("a", ["f_min_ghz=2.3"])], [("a", ["f_min_ghz=low, f_max_ghz=2.7"])]):
+        with pytest.raises(ValueError):
+            record.edge_margins(runs, LIMITS)
+
+
+def test_band_limits_from_the_lock():
+    assert record.band_limits() == (2.35, 2.65)
