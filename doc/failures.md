@@ -190,3 +190,9 @@ CI. On the design of the earlier CI run, unchanged otherwise, band 000 at Vtune 
 core, design runs before and after), so every frequency that the earlier documents gave was
 about 4.4% high. The bank and the fixed capacitance were re-centred on the faithful extraction
 (see the varactor entries below).
+
+The kept segments cost time: a 20 ns transient of the core on its coil took 14.2 s against 7.4 s
+with each plate resistor joined (ss_hot, one thread, design runs). A ladder of five sections per
+plate resistor, each dissolved node's capacitance shared between its section's ends by
+distance, took 10.4 s but left band 000's conductance at 2.5 GHz 6.1% under the raw
+extraction's (ten sections: 1.7%), against the test's 0.1%, so the segments stay.
