@@ -212,3 +212,17 @@ the first cut, when every row was still judged on the schematic.
        device, one label per internal net, symbol pin order). The new netlists were compared
        once with the generator's, line by line after sorting, and are equal; LVS of the drawn
        core passes in CI.
+   * - RV-11
+     - The reducer joined the 19 drawn segments of each bank plate resistor into one rppd,
+       whose model put half its body capacitance straight on the plate, and wrote parallel
+       fingers as one device of ``ng`` fingers, whose model divides its outer fringe
+       capacitance by ``ng``. The reduced core read about 4.4% above its own extraction.
+     - serious
+     - ``layout/merge.py`` keeps every resistor segment and writes parallel fingers as
+       ``m=`` copies; its docstring says why the floating rppd bodies may be eliminated. The
+       bank unit's schematic draws the plate resistor as the same 19 segments. A five-section
+       ladder was tried for speed and dropped (``doc/failures.md``).
+     - ``tests/test_admittance.py`` in CI: the reduced core's differential admittance at
+       2.5 GHz within 0.1% of the raw extraction in bands 000 and 111 at tt, and the joined
+       resistors and the multi-finger form each caught by it; LVS of the drawn core against
+       the segmented schematic in CI (``signoff/vco_core.toml``).
