@@ -412,6 +412,10 @@ def noise(folder):
     noise_in.txt: frequency, inoise, the input-referred current noise (A/rtHz) of tank,
     pairs and bias resistors with the tails on. F is that noise over the tank's own 4kT/Rp.
     The temperature comes from SIGNOFF_TEMP.
+    noise_base.txt and noise_step_NODE.txt: the running oscillator without and with a small
+    step (column step) of a bias input of the core, or of ibias, for df/dx; noise_NODE.txt: frequency, vnoise, the
+    baseband noise of that input at the operating point. pn_total_dbc adds each input's
+    1/2 (K v_n / fm)^2 to the Leeson term.
     """
     f0, amplitude = point(os.path.join(folder, "noise_tran.txt"))
     tank = read_table(os.path.join(folder, "noise_tank.txt"))
@@ -431,9 +435,62 @@ def noise(folder):
     if excess < 1:
         raise BenchError(f"noise factor {excess:.2f} below 1: the tank's own noise is missing")
     power = amplitude ** 2 / (2 * rp)
-    offset = 1e6
-    leeson = 2 * excess * BOLTZMANN * temperature / power * (1 + (f0 / (2 * quality * offset)) ** 2)
-    return {"pn_1mhz_dbc": 10 * math.log10(leeson), "noise_factor": excess, "tank_q": quality}
+    leeson = 2 * excess * BOLTZMANN * temperature / power * (1 + (f0 / (2 * quality * OFFSET)) ** 2)
+    figures = {"pn_1mhz_dbc": 10 * math.log10(leeson), "noise_factor": excess, "tank_q": quality}
+
+    # baseband FM of the core's bias inputs, summed in power with the Leeson term
+    base, _ = point(os.path.join(folder, "noise_base.txt"), FREQUENCY_NS * 1e-9)
+    terms = []
+    for node in BIAS_INPUTS:
+        slope = frequency_slope(folder, node, base)
+        density = bias_noise(folder, node)
+        term = baseband_fm(slope, density)
+        terms.append(term)
+        figures[f"k_{node}_mhz_per_v"] = slope / 1e6
+        figures[f"vn_{node}_nv"] = density * 1e9
+        figures[f"pn_{node}_dbc"] = 10 * math.log10(term)
+    figures["pn_total_dbc"] = 10 * math.log10(leeson + sum(terms))
+    figures["df_dibias_mhz_per_ua"] = frequency_slope(folder, "ibias", base) / 1e12
+    return figures
+
+
+OFFSET = 1e6                               # Hz, the offset of every phase-noise figure
+BIAS_INPUTS = ("nbias", "vbn", "vgb")      # bias inputs of the core, in noise_NODE.txt
+
+
+def baseband_fm(slope, density, offset=OFFSET):
+    """Single-sideband phase noise (1/Hz) of a node with noise `density` (V/rtHz) at the
+    offset that moves the frequency by `slope` (Hz/V): L = 1/2 (K v_n / fm)^2."""
+    if not (math.isfinite(slope) and math.isfinite(density)) or density < 0:
+        raise BenchError(f"bad slope {slope} or noise density {density}")
+    return 0.5 * (slope * density / offset) ** 2
+
+
+def frequency_slope(folder, node, base):
+    """df/dx from the run with a small step of x in noise_step_NODE.txt (column step)
+    against the frequency `base` without it, both read from FREQUENCY_NS on."""
+    path = os.path.join(folder, f"noise_step_{node}.txt")
+    table = read_table(path)
+    steps = column(table, "step", path)
+    step = float(steps[0])
+    if step == 0 or np.ptp(steps) != 0:
+        raise BenchError(f"{path}: step {step}, must be one non-zero value")
+    frequency, _ = point(path, FREQUENCY_NS * 1e-9)
+    if frequency == base:
+        raise BenchError(f"{path}: the step left the frequency exactly unchanged, so it never reached the core")
+    return (frequency - base) / step
+
+
+def bias_noise(folder, node, offset=OFFSET):
+    """Output noise density (V/rtHz) of a bias input at the offset, from noise_NODE.txt."""
+    path = os.path.join(folder, f"noise_{node}.txt")
+    table = read_table(path)
+    freq, density = column(table, "frequency", path), column(table, "vnoise", path)
+    if not freq[0] <= offset <= freq[-1]:
+        raise BenchError(f"{path}: {freq[0]:.3g} to {freq[-1]:.3g} Hz misses {offset:.3g} Hz")
+    if np.any(density <= 0):
+        raise BenchError(f"{path}: noise density not positive, so the node's noise is missing")
+    return float(np.exp(np.interp(math.log(offset), np.log(freq), np.log(density))))
 
 
 def loaded_q(freq, magnitude, f_res):
@@ -535,7 +592,7 @@ BENCHES = {
     "pushing": (pushing, {"mhz_per_v": 9999}),
     "divider": (divider, {"div_ratio": 0}),
     "factor": (factor, {"startup_factor": 0}),
-    "noise": (noise, {"pn_1mhz_dbc": 0}),
+    "noise": (noise, {"pn_1mhz_dbc": 0, "pn_total_dbc": 0}),
     "stress": (stress, {"max_terminal_v": 99}),
     "settle": (settle, {"settle_error_pct": 99}),
 }

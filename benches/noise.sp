@@ -1,12 +1,31 @@
-catchstart-lc-vco noise: Leeson estimate from .noise of tank, pairs and bias resistors
-.include spice/vco.spice
+catchstart-lc-vco noise: Leeson estimate from .noise of tank, pairs and bias resistors, and the bias inputs' baseband FM
 .include spice/cml_divider.spice
 .include spice/coil.spice
 .include benches/fixture.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
+* the top level of spice/vco.spice with a DC offset source in series with each bias input
+* of the core; tests/test_noise_top.py holds the rest equal to spice/vco.spice
+.subckt vco vdd vss vdd_div vtune band0 band1 band2 en ibias divp divn
+xbias vdd vss ibias nbias vbn vgb vco_bias
+voffset_nbias nbias_core nbias dc {offset_nbias}
+voffset_vbn vbn_core vbn dc {offset_vbn}
+voffset_vgb vgb_core vgb dc {offset_vgb}
+xcore vdd vss tankp tankn vtune band0 band1 band2 en nbias_core vbn_core vgb_core vco_core
+xcoil tankp tankn vss coil
+xbuf vdd vss tankp tankn clkp clkn nbias en cml_buffer
+xdiv vdd_div vss clkp clkn divp divn nbias en cml_divider
+
+* wire loads: buffer to divider, bias and enable lines
+xwclkp clkp vss cparasitic c=12f
+xwclkn clkn vss cparasitic c=12f
+xwnbias nbias vss cparasitic c=30f
+xwen en vss cparasitic c=30f
+.ends vco
+
 * band 100 at Vtune 0.6 V; .noise uses the default solver (KLU breaks it)
 .param band2=1 band1=0 band0=0 vtune_v=0.6 kick_charge=0.8p
+.param offset_nbias=0 offset_vbn=0 offset_vgb=0
 
 .control
 set num_threads=1
@@ -20,6 +39,58 @@ save xdut.tankp xdut.tankn
 tran 5p 17n 0 5p
 let vtank = v(xdut.tankp) - v(xdut.tankn)
 wrdata noise_tran.txt vtank
+destroy all
+
+* frequency against each bias input: a small offset in series, read from 25 ns as in kvco
+reset
+save xdut.tankp xdut.tankn
+tran 5p 37n 0 5p
+let vtank = v(xdut.tankp) - v(xdut.tankn)
+wrdata noise_base.txt vtank
+destroy all
+
+let nbias_step = 5m
+alterparam offset_nbias = $&nbias_step
+reset
+save xdut.tankp xdut.tankn
+tran 5p 37n 0 5p
+let vtank = v(xdut.tankp) - v(xdut.tankn)
+let step = 0 * vtank + nbias_step
+wrdata noise_step_nbias.txt vtank step
+destroy all
+alterparam offset_nbias = 0
+
+let vbn_step = 10m
+alterparam offset_vbn = $&vbn_step
+reset
+save xdut.tankp xdut.tankn
+tran 5p 37n 0 5p
+let vtank = v(xdut.tankp) - v(xdut.tankn)
+let step = 0 * vtank + vbn_step
+wrdata noise_step_vbn.txt vtank step
+destroy all
+alterparam offset_vbn = 0
+
+let vgb_step = 10m
+alterparam offset_vgb = $&vgb_step
+reset
+save xdut.tankp xdut.tankn
+tran 5p 37n 0 5p
+let vtank = v(xdut.tankp) - v(xdut.tankn)
+let step = 0 * vtank + vgb_step
+wrdata noise_step_vgb.txt vtank step
+destroy all
+alterparam offset_vgb = 0
+
+* and against the reference current, 1 uA more
+let ibias_step = 1u
+reset
+alter iibias dc = 51u
+save xdut.tankp xdut.tankn
+tran 5p 37n 0 5p
+let vtank = v(xdut.tankp) - v(xdut.tankn)
+let step = 0 * vtank + ibias_step
+wrdata noise_step_ibias.txt vtank step
 destroy all
 
 * tank alone, tails off: Rp and Q
@@ -39,6 +110,30 @@ noise v(xdut.tankp, xdut.tankn) ikick lin 721 1.6G 3.4G
 setplot noise1
 let inoise = inoise_spectrum
 wrdata noise_in.txt inoise
+destroy all
+
+* baseband noise at each bias input of the core; the reference current source is
+* noiseless, since the PLL adds its reference's noise through df/dibias
+reset
+noise v(xdut.nbias_core) ikick dec 10 100k 10Meg
+setplot previous
+let vnoise = onoise_spectrum
+wrdata noise_nbias.txt vnoise
+destroy all
+
+reset
+noise v(xdut.vbn_core) ikick dec 10 100k 10Meg
+setplot previous
+let vnoise = onoise_spectrum
+wrdata noise_vbn.txt vnoise
+destroy all
+
+reset
+noise v(xdut.vgb_core) ikick dec 10 100k 10Meg
+setplot previous
+let vnoise = onoise_spectrum
+wrdata noise_vgb.txt vnoise
+destroy all
 
 * CPU time of this run, for the CI log
 shell sh $ROOT/benches/cpu_seconds.sh cpu_seconds.txt

@@ -2,6 +2,7 @@
 
 import math
 import os
+import shutil
 import sys
 
 import numpy as np
@@ -325,6 +326,8 @@ def test_noise_leeson_known_answer(tmp_path, monkeypatch):
                 {"frequency": freq, "zre": z.real, "zim": z.imag})
     write_table(os.path.join(tmp_path, "noise_in.txt"), {"frequency": freq, "inoise": inoise})
     tank_file(os.path.join(tmp_path, "noise_tran.txt"), f0, 0.6)
+    bias_files(str(tmp_path), {"nbias": 1e6, "vbn": 1e6, "vgb": 1e6, "ibias": 1e9},
+               {"nbias": 1e-9, "vbn": 1e-9, "vgb": 1e-9})
     monkeypatch.setenv("SIGNOFF_TEMP", str(temp_c))
     quality = rp * math.sqrt(c / inductance)
     power = 0.6 ** 2 / (2 * rp)
@@ -343,6 +346,80 @@ def test_noise_without_temperature_fails(tmp_path, monkeypatch):
     write_table(os.path.join(tmp_path, "noise_tank.txt"), {"frequency": freq, "zre": z.real, "zim": z.imag})
     write_table(os.path.join(tmp_path, "noise_in.txt"), {"frequency": freq, "inoise": np.full_like(freq, 1e-11)})
     with pytest.raises(measure.BenchError, match="SIGNOFF_TEMP"):
+        measure.noise(str(tmp_path))
+
+
+# baseband FM of the bias inputs
+
+def test_baseband_fm_known_answer():
+    # 100 MHz/V with 10 nV/rtHz at 1 MHz: 1/2 (1 Hz / 1 MHz)^2
+    assert 10 * math.log10(measure.baseband_fm(100e6, 10e-9)) == pytest.approx(-123.01, abs=0.01)
+    assert 10 * math.log10(measure.baseband_fm(-100e6, 10e-9)) == pytest.approx(-123.01, abs=0.01)
+    two = 2 * measure.baseband_fm(100e6, 10e-9)
+    assert 10 * math.log10(two) == pytest.approx(-123.01 + 3.01, abs=0.01)
+
+
+def noise_folder(folder, slopes, densities, f_base=2.5e9):
+    """Leeson inputs as in test_noise_leeson_known_answer, plus a base run, one step run
+    and one baseband spectrum for each bias input."""
+    rp, c, excess = 470.0, 1.35e-12, 4.0
+    inductance = 1 / ((2 * math.pi * 2.5e9) ** 2 * c)
+    freq = np.linspace(2.0e9, 3.0e9, 2001)
+    z = 1 / (1 / rp + 1j * (2 * math.pi * freq * c - 1 / (2 * math.pi * freq * inductance)))
+    inoise = np.full_like(freq, math.sqrt(excess * 4 * measure.BOLTZMANN * 300.15 / rp))
+    write_table(os.path.join(folder, "noise_tank.txt"), {"frequency": freq, "zre": z.real, "zim": z.imag})
+    write_table(os.path.join(folder, "noise_in.txt"), {"frequency": freq, "inoise": inoise})
+    tank_file(os.path.join(folder, "noise_tran.txt"), 2.5e9, 0.6)
+    bias_files(folder, slopes, densities, f_base)
+
+
+def bias_files(folder, slopes, densities, f_base=2.5e9):
+    tank_file(os.path.join(folder, "noise_base.txt"), f_base, 0.6)
+    baseband = np.logspace(5, 7, 21)
+    for node, step in (("nbias", 5e-3), ("vbn", 10e-3), ("vgb", 10e-3), ("ibias", 1e-6)):
+        tank_file(os.path.join(folder, f"noise_step_{node}.txt"), f_base + slopes[node] * step, 0.6,
+                  step=step)
+        if node != "ibias":
+            # 1/f above a white floor, so that the reading must interpolate at 1 MHz
+            density = densities[node] * np.sqrt(0.5 + 0.5e6 / baseband)
+            write_table(os.path.join(folder, f"noise_{node}.txt"),
+                        {"frequency": baseband, "vnoise": density})
+
+
+def test_noise_total_known_answer(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    slopes = {"nbias": -100e6, "vbn": 100e6, "vgb": 300e6, "ibias": -4.5e12}
+    densities = {"nbias": 10e-9, "vbn": 10e-9, "vgb": 1e-12}
+    noise_folder(str(tmp_path), slopes, densities)
+    figures = measure.noise(str(tmp_path))
+    assert figures["k_nbias_mhz_per_v"] == pytest.approx(-100, rel=1e-2)
+    assert figures["k_vbn_mhz_per_v"] == pytest.approx(100, rel=1e-2)
+    assert figures["k_vgb_mhz_per_v"] == pytest.approx(300, rel=1e-2)
+    assert figures["vn_nbias_nv"] == pytest.approx(10, rel=1e-3)
+    assert figures["pn_nbias_dbc"] == pytest.approx(-123.01, abs=0.1)
+    assert figures["pn_vbn_dbc"] == pytest.approx(-123.01, abs=0.1)
+    assert figures["df_dibias_mhz_per_ua"] == pytest.approx(-4.5, rel=1e-2)
+    leeson = 10 ** (figures["pn_1mhz_dbc"] / 10)
+    expected = 10 * math.log10(leeson + 2 * 0.5 * (100e6 * 10e-9 / 1e6) ** 2)
+    assert figures["pn_total_dbc"] == pytest.approx(expected, abs=0.1)
+    assert figures["pn_total_dbc"] > figures["pn_1mhz_dbc"] + 0.1
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "silent", "no_step", "short_sweep"])
+def test_noise_total_bad_input_fails(tmp_path, monkeypatch, damage):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    slopes = {"nbias": -900e6, "vbn": -80e6, "vgb": 90e6, "ibias": -2e12}
+    noise_folder(str(tmp_path), slopes, {"nbias": 10e-9, "vbn": 50e-9, "vgb": 50e-9})
+    target = os.path.join(tmp_path, "noise_vgb.txt")
+    if damage == "missing":
+        os.remove(target)
+    elif damage in ("garbled", "silent"):
+        shutil.copy(os.path.join(CASES, f"noise_{damage}.txt"), target)
+    elif damage == "no_step":
+        tank_file(os.path.join(tmp_path, "noise_step_vbn.txt"), 2.5e9, 0.6, step=0.0)
+    else:
+        write_table(target, {"frequency": np.logspace(6.1, 7, 5), "vnoise": np.full(5, 1e-8)})
+    with pytest.raises(measure.BenchError):
         measure.noise(str(tmp_path))
 
 
