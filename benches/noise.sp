@@ -7,8 +7,8 @@ catchstart-lc-vco noise: Leeson estimate from .noise of tank, pairs and bias res
 * the top level of spice/vco.spice with a DC offset source in series with each bias input
 * of the core; tests/test_noise_top.py holds the rest equal to spice/vco.spice
 .subckt vco vdd vss vdd_div vtune band0 band1 band2 en ibias divp divn
-xbias vdd vss ibias nbias vbn vgb vco_bias
-voffset_nbias nbias_core nbias dc {offset_nbias}
+xbias vdd vss ibias en nbias ntail vbn vgb vco_bias
+voffset_nbias nbias_core ntail dc {offset_nbias}
 voffset_vbn vbn_core vbn dc {offset_vbn}
 voffset_vgb vgb_core vgb dc {offset_vgb}
 xcore vdd vss tankp tankn vtune band0 band1 band2 en nbias_core vbn_core vgb_core vco_core
@@ -49,38 +49,25 @@ let vtank = v(xdut.tankp) - v(xdut.tankn)
 wrdata noise_base.txt vtank
 destroy all
 
-let nbias_step = 5m
-alterparam offset_nbias = $&nbias_step
-reset
-save xdut.tankp xdut.tankn
-tran 5p 37n 0 5p
-let vtank = v(xdut.tankp) - v(xdut.tankn)
-let step = 0 * vtank + nbias_step
-wrdata noise_step_nbias.txt vtank step
-destroy all
-alterparam offset_nbias = 0
-
-let vbn_step = 10m
-alterparam offset_vbn = $&vbn_step
-reset
-save xdut.tankp xdut.tankn
-tran 5p 37n 0 5p
-let vtank = v(xdut.tankp) - v(xdut.tankn)
-let step = 0 * vtank + vbn_step
-wrdata noise_step_vbn.txt vtank step
-destroy all
-alterparam offset_vbn = 0
-
-let vgb_step = 10m
-alterparam offset_vgb = $&vgb_step
-reset
-save xdut.tankp xdut.tankn
-tran 5p 37n 0 5p
-let vtank = v(xdut.tankp) - v(xdut.tankn)
-let step = 0 * vtank + vgb_step
-wrdata noise_step_vgb.txt vtank step
-destroy all
-alterparam offset_vgb = 0
+* the core's bias inputs: each has an offset source in the top above and an entry here,
+* in the order of benches/measure.py BIAS_INPUTS (tests/test_noise_top.py holds the three equal);
+* the step is a few mV, small against each node's range
+set bias_inputs = ( nbias vbn vgb )
+set bias_steps = ( 5m 10m 10m )
+let index = 1
+repeat $#bias_inputs
+  let step_size = $bias_steps[$&index]
+  alterparam offset_$bias_inputs[$&index] = $&step_size
+  reset
+  save xdut.tankp xdut.tankn
+  tran 5p 37n 0 5p
+  let vtank = v(xdut.tankp) - v(xdut.tankn)
+  let step = 0 * vtank + step_size
+  wrdata noise_step_$bias_inputs[$&index].txt vtank step
+  destroy all
+  alterparam offset_$bias_inputs[$&index] = 0
+  let index = index + 1
+end
 
 * and against the reference current, 1 uA more
 let ibias_step = 1u
@@ -114,26 +101,16 @@ destroy all
 
 * baseband noise at each bias input of the core; the reference current source is
 * noiseless, since the PLL adds its reference's noise through df/dibias
-reset
-noise v(xdut.nbias_core) ikick dec 10 100k 10Meg
-setplot previous
-let vnoise = onoise_spectrum
-wrdata noise_nbias.txt vnoise
-destroy all
-
-reset
-noise v(xdut.vbn_core) ikick dec 10 100k 10Meg
-setplot previous
-let vnoise = onoise_spectrum
-wrdata noise_vbn.txt vnoise
-destroy all
-
-reset
-noise v(xdut.vgb_core) ikick dec 10 100k 10Meg
-setplot previous
-let vnoise = onoise_spectrum
-wrdata noise_vgb.txt vnoise
-destroy all
+let index = 1
+repeat $#bias_inputs
+  reset
+  noise v(xdut.$bias_inputs[$&index]_core) ikick dec 10 100k 10Meg
+  setplot previous
+  let vnoise = onoise_spectrum
+  wrdata noise_$bias_inputs[$&index].txt vnoise
+  destroy all
+  let index = index + 1
+end
 
 * CPU time of this run, for the CI log
 shell sh $ROOT/benches/cpu_seconds.sh cpu_seconds.txt

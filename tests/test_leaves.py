@@ -16,7 +16,7 @@ RCFILE = pathlib.Path(PDK_ROOT) / "ihp-sg13g2" / "libs.tech" / "xschem" / "xsche
 
 # pins in .subckt order with their .PININFO directions; benches and the core's netlist use this order
 PORTS = {
-    "vco_bias": "vdd:B vss:B ibias:I nbias:O vbn:O vgb:O",
+    "vco_bias": "vdd:B vss:B ibias:I en:I nbias:O ntail:O vbn:O vgb:O",
     "cross_pair_n": "tankp:B tankn:B tail:B vbn:I vss:B",
     "cross_pair_p": "vdd:B tankp:B tankn:B",
     "tail_mirror": "tail:B nbias:I en:I vss:B",
@@ -27,8 +27,8 @@ PORTS = {
 }
 LEAVES = list(PORTS)
 SYMBOL_DIR = {"inout": "B", "in": "I", "out": "O"}
-# sg13_lv devices only; cparasitic is a wire's estimated capacitance
-MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "rppd", "rsil", "cparasitic")
+# sg13_lv devices only; rhigh only in the bias filters; cparasitic is a wire's estimated capacitance
+MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "rppd", "rhigh", "rsil", "cparasitic")
 
 # a sizing reason is a layer-4 text whose anchor lies within NEAR of the device's origin
 # (xschem units; the kit's MOS symbol is 60 tall)

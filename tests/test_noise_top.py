@@ -50,3 +50,45 @@ def test_changed_top_is_caught():
 def test_top_without_offsets_fails():
     with pytest.raises(ValueError, match="offset"):
         without_offsets(subcircuit(read("spice/vco.spice")))
+
+
+def deck_list(text, name):
+    match = re.search(rf"^set {name} = \(([^)]*)\)", text, re.M)
+    if not match:
+        raise ValueError(f"no list {name}")
+    return match.group(1).split()
+
+
+def bias_inputs_of(text):
+    """The deck's bias inputs, each checked for its offset source, parameter and step."""
+    inputs = deck_list(text, "bias_inputs")
+    steps = deck_list(text, "bias_steps")
+    if len(steps) != len(inputs):
+        raise ValueError(f"{len(inputs)} bias inputs but {len(steps)} steps")
+    sources = {fields[0].lower(): fields[1:] for fields in map(str.split, subcircuit(text))}
+    for node in inputs:
+        if sources.get(f"voffset_{node}", [None])[0] != f"{node}_core":
+            raise ValueError(f"no offset source into {node}_core")
+        if not re.search(rf"^\.param .*\boffset_{node}=0\b", text, re.M):
+            raise ValueError(f"no parameter offset_{node}")
+    return inputs
+
+
+def test_bias_inputs_match_the_reader():
+    import sys
+    sys.path.insert(0, os.path.join(ROOT, "benches"))
+    import measure
+    assert bias_inputs_of(read("benches/noise.sp")) == list(measure.BIAS_INPUTS)
+
+
+def test_bias_input_without_offset_source_fails():
+    text = read("benches/noise.sp").replace("( nbias vbn", "( nbias vgx vbn", 1)
+    text = text.replace("( 5m 10m", "( 5m 10m 10m", 1)
+    with pytest.raises(ValueError, match="vgx_core"):
+        bias_inputs_of(text)
+
+
+def test_bias_input_without_step_fails():
+    text = read("benches/noise.sp").replace("( 5m 10m", "( 5m", 1)
+    with pytest.raises(ValueError, match="steps"):
+        bias_inputs_of(text)

@@ -6,14 +6,15 @@ S {}
 E {}
 T {vco_bias} -300 -640 0 0 0.6 0.6 {}
 T {core bias: the nbias reference diode from ibias with its bypass, the vbn replica for the NMOS pair's gates,
-the vgb follower (about 0.32 V) for the second varactor section's gates. It has no enable: the switch copies'
-gates sit at vdd, so every bias stays up while en is low.} -300 -590 0 0 0.3 0.3 {}
+the vgb follower (about 0.32 V) for the second varactor section's gates. The switch copies' gates sit at vdd,
+so every bias stays up while en is low. Each bias that feeds the core leaves through a low-pass filter
+(ntail for the tail mirror's gate; the buffer and divider take nbias), bypassed while en is low and for
+about 40 ns after it rises; en switches no mirror gate. DT and the kick MIMs KB, KG give the enable step's charge.} -300 -590 0 0 0.3 0.3 {}
 C {iopin.sym} -300 -420 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -300 180 0 1 {name=p2 lab=vss}
 C {ipin.sym} -300 -260 0 0 {name=p3 lab=ibias}
+C {ipin.sym} -1800 750 0 0 {name=p7 lab=en}
 C {opin.sym} 300 -60 0 0 {name=p4 lab=nbias}
-C {opin.sym} 820 -260 0 0 {name=p5 lab=vbn}
-C {opin.sym} 2200 -130 0 0 {name=p6 lab=vgb}
 T {reference: 50 uA unit under a replica of the pair} -300 240 0 0 0.25 0.25 {}
 T {vbn: 200 uA through a pair replica} 440 240 0 0 0.25 0.25 {}
 T {PMOS mirror} 900 240 0 0 0.25 0.25 {}
@@ -220,8 +221,7 @@ N -300 180 2100 180 {lab=vss}
 N -300 -260 120 -260 {lab=ibias}
 N -20 -260 -20 -230 {lab=ibias}
 N 120 -260 120 -210 {lab=ibias}
-N 20 -200 60 -200 {lab=vbn}
-C {lab_pin.sym} 60 -200 0 1 {name=l1 sig_type=std_logic lab=vbn}
+N 20 -200 60 -200 {lab=vbnsrc}
 N -20 -170 -20 -90 {lab=refdrain}
 C {lab_wire.sym} -20 -130 0 0 {name=l2 sig_type=std_logic lab=refdrain}
 N -20 -30 -20 50 {lab=refsource}
@@ -241,11 +241,11 @@ N 600 -370 600 -420 {lab=vdd}
 N 600 -340 520 -340 {lab=vdd}
 N 520 -340 520 -420 {lab=vdd}
 N 640 -340 980 -340 {lab=pgate}
-N 600 -310 600 -230 {lab=vbn}
-N 640 -200 660 -200 {lab=vbn}
-N 660 -200 660 -260 {lab=vbn}
-N 600 -260 820 -260 {lab=vbn}
-N 740 -260 740 -220 {lab=vbn}
+N 600 -310 600 -230 {lab=vbnsrc}
+N 640 -200 660 -200 {lab=vbnsrc}
+N 660 -200 660 -260 {lab=vbnsrc}
+N 600 -260 820 -260 {lab=vbnsrc}
+N 740 -260 740 -220 {lab=vbnsrc}
 N 740 -160 740 -130 {lab=vss}
 C {lab_pin.sym} 740 -130 3 0 {name=l5 sig_type=std_logic lab=vss}
 N 600 -170 600 -90 {lab=replicatail}
@@ -297,9 +297,9 @@ N 1420 -30 1420 180 {lab=vss}
 N 1820 -230 1820 -420 {lab=vdd}
 N 1820 -200 1860 -200 {lab=vss}
 C {lab_pin.sym} 1860 -200 0 1 {name=l16 sig_type=std_logic lab=vss}
-N 1820 -170 1820 -90 {lab=vgb}
-N 1820 -130 2200 -130 {lab=vgb}
-N 2100 -130 2100 -70 {lab=vgb}
+N 1820 -170 1820 -90 {lab=vgbsrc}
+N 1820 -130 2200 -130 {lab=vgbsrc}
+N 2100 -130 2100 -70 {lab=vgbsrc}
 N 2100 -10 2100 180 {lab=vss}
 N 1780 -60 1740 -60 {lab=nbias}
 C {lab_pin.sym} 1740 -60 0 0 {name=l17 sig_type=std_logic lab=nbias}
@@ -311,3 +311,334 @@ N 1820 110 1820 180 {lab=vss}
 N 1820 -60 1900 -60 {lab=vss}
 N 1820 80 1900 80 {lab=vss}
 N 1900 -60 1900 180 {lab=vss}
+N 60 -200 60 -380 {lab=}
+N 60 -380 820 -380 {lab=}
+N 820 -380 820 -260 {lab=}
+C {lab_wire.sym} 400 -380 0 0 {name=l303 sig_type=std_logic lab=vbnsrc}
+C {sg13g2_pr/rhigh.sym} 300 900 0 0 {name=RFT
+w=0.5u
+l=2000u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+T {5.9 Mohm: its noise above the pole, i_n/(wC), under 0.7 nV/rtHz at 1 MHz} 320 910 0 0 0.22 0.22 {layer=4}
+N 300 870 300 800 {lab=}
+C {lab_pin.sym} 300 800 0 0 {name=l307 sig_type=std_logic lab=nbias}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 900 0 0 {name=SFT
+l=0.13u
+w=20u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+T {bypass while en is low and for 40 ns after it rises} 260 920 0 0 0.22 0.22 {layer=4}
+N 220 870 300 870 {lab=}
+N 220 930 300 930 {lab=}
+N 220 900 240 900 {lab=}
+C {lab_pin.sym} 240 900 0 1 {name=l313 sig_type=std_logic lab=vss}
+N 180 900 180 460 {lab=}
+N 300 930 300 1000 {lab=}
+N 300 1000 450 1000 {lab=}
+C {opin.sym} 450 1000 0 0 {name=p8 lab=ntail}
+C {sg13g2_pr/cap_cmim.sym} 300 1030 0 0 {name=CFT
+model=cap_cmim
+w=30u
+l=30u
+m=8
+spiceprefix=X
+}
+T {10.9 pF: pole 2.5 kHz} 320 1040 0 0 0.22 0.22 {layer=4}
+N 300 1060 300 1090 {lab=}
+C {lab_pin.sym} 300 1090 0 1 {name=l321 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1150 0 0 {name=DT
+l=0.5u
+w=200u
+ng=40
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+T {dummy tail gate: its channel goes as en rises and gives ntail the charge that the tail takes} 460 1170 0 0 0.22 0.22 {layer=4}
+N 380 1150 380 1000 {lab=}
+N 420 1120 460 1120 {lab=}
+N 460 1120 460 1300 {lab=}
+N 420 1180 460 1180 {lab=}
+N 420 1150 440 1150 {lab=}
+C {lab_pin.sym} 440 1150 0 1 {name=l329 sig_type=std_logic lab=vss}
+N 820 -260 820 870 {lab=}
+C {sg13g2_pr/rhigh.sym} 820 900 0 0 {name=RFB
+w=0.5u
+l=700u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+T {2.1 Mohm: pole 14 kHz on 5.4 pF} 840 910 0 0 0.22 0.22 {layer=4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 900 0 0 {name=SBB
+l=0.13u
+w=20u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+T {pmos at 0.91 V; bypass as SFT} 780 840 0 0 0.22 0.22 {layer=4}
+N 740 870 820 870 {lab=}
+N 740 930 820 930 {lab=}
+N 740 900 760 900 {lab=}
+C {lab_pin.sym} 760 900 0 1 {name=l338 sig_type=std_logic lab=vdd}
+N 700 900 700 500 {lab=}
+N 820 930 820 1000 {lab=}
+N 820 1000 970 1000 {lab=}
+C {opin.sym} 970 1000 0 0 {name=p5 lab=vbn}
+N 940 1000 940 1150 {lab=vbn}
+C {sg13g2_pr/cap_cmim.sym} 940 1180 0 0 {name=CFB
+model=cap_cmim
+w=30u
+l=30u
+m=4
+spiceprefix=X
+}
+T {5.4 pF holds vbn} 960 1190 0 0 0.22 0.22 {layer=4}
+N 940 1210 940 1240 {lab=}
+C {lab_pin.sym} 940 1240 0 1 {name=l354 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 620 720 0 0 {name=RKB
+w=0.5u
+l=8.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+T {NMOS gates' rppd over 2} 640 730 0 0 0.22 0.22 {layer=4}
+N 620 690 820 690 {lab=}
+C {sg13g2_pr/cap_cmim.sym} 620 800 0 0 {name=KB
+model=cap_cmim
+w=24.5u
+l=24.5u
+m=1
+spiceprefix=X
+}
+T {half the NMOS gates' coupling: their charge as the tank common mode falls} 640 810 0 0 0.22 0.22 {layer=4}
+N 620 750 620 770 {lab=}
+C {lab_wire.sym} 620 760 0 0 {name=l361 sig_type=std_logic lab=kb}
+N 620 830 620 1300 {lab=}
+N 2200 -130 2200 870 {lab=}
+C {lab_wire.sym} 2200 300 0 0 {name=l364 sig_type=std_logic lab=vgbsrc}
+C {sg13g2_pr/rhigh.sym} 2200 900 0 0 {name=RFG
+w=0.5u
+l=700u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+T {2.1 Mohm: pole 14 kHz on 5.4 pF} 2220 910 0 0 0.22 0.22 {layer=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 900 0 0 {name=SBG
+l=0.13u
+w=10u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+T {bypass as SFT} 2160 920 0 0 0.22 0.22 {layer=4}
+N 2120 870 2200 870 {lab=}
+N 2120 930 2200 930 {lab=}
+N 2120 900 2140 900 {lab=}
+C {lab_pin.sym} 2140 900 0 1 {name=l372 sig_type=std_logic lab=vss}
+N 2080 900 2080 460 {lab=}
+N 2200 930 2200 1000 {lab=}
+N 2200 1000 2350 1000 {lab=}
+C {opin.sym} 2350 1000 0 0 {name=p6 lab=vgb}
+N 2320 1000 2320 1150 {lab=vgb}
+C {sg13g2_pr/cap_cmim.sym} 2320 1180 0 0 {name=CFG
+model=cap_cmim
+w=30u
+l=30u
+m=4
+spiceprefix=X
+}
+T {5.4 pF holds vgb} 2340 1190 0 0 0.22 0.22 {layer=4}
+N 2320 1210 2320 1240 {lab=}
+C {lab_pin.sym} 2320 1240 0 1 {name=l388 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 2000 720 0 0 {name=RKG
+w=0.5u
+l=6.3u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+T {varactor gates' rppd, scaled} 2020 730 0 0 0.22 0.22 {layer=4}
+N 2000 690 2200 690 {lab=}
+C {sg13g2_pr/cap_cmim.sym} 2000 800 0 0 {name=KG
+model=cap_cmim
+w=26u
+l=26u
+m=1
+spiceprefix=X
+}
+T {the varactor gates' coupling, scaled: their charge as the tank common mode falls} 2020 810 0 0 0.22 0.22 {layer=4}
+N 2000 750 2000 770 {lab=}
+C {lab_wire.sym} 2000 760 0 0 {name=l395 sig_type=std_logic lab=kg}
+N 2000 830 2000 1300 {lab=}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1700 700 0 0 {name=I1P
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+T {en inverted} -1640 640 0 0 0.22 0.22 {layer=4}
+T {1 um: en's inverter pulls enb down} -1640 830 0 0 0.22 0.22 {layer=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1700 800 0 0 {name=I1N
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N -1680 730 -1680 770 {lab=}
+N -1720 700 -1720 800 {lab=}
+C {lab_pin.sym} -1680 670 0 1 {name=l402 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1680 830 0 1 {name=l403 sig_type=std_logic lab=vss}
+N -1680 700 -1660 700 {lab=}
+C {lab_pin.sym} -1660 700 0 1 {name=l405 sig_type=std_logic lab=vdd}
+N -1680 800 -1660 800 {lab=}
+C {lab_pin.sym} -1660 800 0 1 {name=l407 sig_type=std_logic lab=vss}
+N -1760 750 -1720 750 {lab=}
+C {lab_pin.sym} -1760 750 0 0 {name=l409 sig_type=std_logic lab=en}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1500 850 0 0 {name=I4P
+l=0.13u
+w=8u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+T {enf: en again, 8 um against DT's and the kick MIMs' load} -1440 790 0 0 0.22 0.22 {layer=4}
+T {4 um: pulls enf down as en falls} -1440 980 0 0 0.22 0.22 {layer=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1500 950 0 0 {name=I4N
+l=0.13u
+w=4u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N -1480 880 -1480 920 {lab=}
+N -1520 850 -1520 950 {lab=}
+C {lab_pin.sym} -1480 820 0 1 {name=l415 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1480 980 0 1 {name=l416 sig_type=std_logic lab=vss}
+N -1480 850 -1460 850 {lab=}
+C {lab_pin.sym} -1460 850 0 1 {name=l418 sig_type=std_logic lab=vdd}
+N -1480 950 -1460 950 {lab=}
+C {lab_pin.sym} -1460 950 0 1 {name=l420 sig_type=std_logic lab=vss}
+N -1680 750 -1400 750 {lab=}
+C {lab_wire.sym} -1450 750 0 0 {name=l422 sig_type=std_logic lab=enb}
+N -1520 900 -1520 750 {lab=}
+N -1480 900 -1430 900 {lab=}
+N -1430 900 -1430 1300 {lab=}
+N -1430 1300 2000 1300 {lab=}
+C {lab_wire.sym} -1000 1300 0 0 {name=l427 sig_type=std_logic lab=enf}
+C {sg13g2_pr/rhigh.sym} -1400 800 0 0 {name=RD
+w=0.5u
+l=68u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+T {200 kohm on CD: about 40 ns at tt} -1380 810 0 0 0.22 0.22 {layer=4}
+N -1400 750 -1400 770 {lab=}
+C {sg13g2_pr/cap_cmim.sym} -1300 900 0 0 {name=CD
+model=cap_cmim
+w=14u
+l=14u
+m=1
+spiceprefix=X
+}
+T {300 fF: with RD, the window's length} -1280 910 0 0 0.22 0.22 {layer=4}
+N -1400 830 -1400 860 {lab=}
+N -1400 860 -1300 860 {lab=}
+N -1300 860 -1300 870 {lab=}
+C {lab_wire.sym} -1350 860 0 0 {name=l436 sig_type=std_logic lab=endly}
+N -1300 930 -1300 960 {lab=}
+C {lab_pin.sym} -1300 960 0 1 {name=l438 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1150 800 0 0 {name=I2P
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+T {end: en delayed} -1090 740 0 0 0.22 0.22 {layer=4}
+T {1 um: end's pull-down} -1090 930 0 0 0.22 0.22 {layer=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1150 900 0 0 {name=I2N
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N -1130 830 -1130 870 {lab=}
+N -1170 800 -1170 900 {lab=}
+C {lab_pin.sym} -1130 770 0 1 {name=l444 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -1130 930 0 1 {name=l445 sig_type=std_logic lab=vss}
+N -1130 800 -1110 800 {lab=}
+C {lab_pin.sym} -1110 800 0 1 {name=l447 sig_type=std_logic lab=vdd}
+N -1130 900 -1110 900 {lab=}
+C {lab_pin.sym} -1110 900 0 1 {name=l449 sig_type=std_logic lab=vss}
+N -1300 860 -1300 850 {lab=}
+N -1300 850 -1170 850 {lab=}
+C {sg13g2_pr/sg13_lv_pmos.sym} -950 250 0 0 {name=I3P
+l=0.13u
+w=8u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+T {byp: closes SFT, SBG} -890 190 0 0 0.22 0.22 {layer=4}
+T {4 um: pulls byp down, opening SFT and SBG} -890 380 0 0 0.22 0.22 {layer=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} -950 350 0 0 {name=I3N
+l=0.13u
+w=4u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N -930 280 -930 320 {lab=}
+N -970 250 -970 350 {lab=}
+C {lab_pin.sym} -930 220 0 1 {name=l457 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -930 380 0 1 {name=l458 sig_type=std_logic lab=vss}
+N -930 250 -910 250 {lab=}
+C {lab_pin.sym} -910 250 0 1 {name=l460 sig_type=std_logic lab=vdd}
+N -930 350 -910 350 {lab=}
+C {lab_pin.sym} -910 350 0 1 {name=l462 sig_type=std_logic lab=vss}
+N -1130 850 -1100 850 {lab=}
+N -1100 850 -1100 500 {lab=}
+N -1100 500 700 500 {lab=}
+C {lab_wire.sym} -1000 500 0 0 {name=l466 sig_type=std_logic lab=end}
+N -970 300 -970 500 {lab=}
+N -930 300 -880 300 {lab=}
+N -880 300 -880 460 {lab=}
+N -880 460 2080 460 {lab=}
+C {lab_wire.sym} -800 460 0 0 {name=l471 sig_type=std_logic lab=byp}
+T {enable window: SFT, SBB and SBG bypass the filters while en is low and until end rises} -1700 350 0 0 0.22 0.22 {layer=4}
