@@ -4,8 +4,8 @@ catchstart-lc-vco core: start-up factor of the core alone on its coil, from .ac
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param band=1 vtune_v=1.0 en_start=1
 
-xbias vdd 0 ibias nbias vbn vgb vco_bias
-xcore vdd 0 tankp tankn vtune band0 band1 band2 en nbias vbn vgb vco_core
+xbias vdd 0 ibias nbias vbn vgb vgh vco_bias
+xcore vdd 0 tankp tankn vtune band0 band1 band2 en nbias vbn vgb vgh vco_core
 xcoil tankp tankn 0 coil
 
 * supplies, reference current and Vtune through 1 kohm

@@ -451,25 +451,48 @@ def loaded_q(freq, magnitude, f_res):
     return f_res / (freq[high] - freq[low])
 
 
-def stress(folder):
-    """Largest voltage between any two terminals of the listed devices; files stress_CODE.txt.
+STRESS_RAILS = ("vtune0", "vtunevdd")   # Vtune at 0 and at VDD
+STRESS_CODES = ("000", "111")
+RAIL_TOLERANCE = 0.020                   # V, mean Vtune off its rail
 
-    Each device has the node voltages NAME_g, NAME_d, NAME_s and NAME_b.
+
+def stress(folder):
+    """Largest voltage between any two terminals of the listed devices.
+
+    Files stress_RAIL_CODE.txt, one for each Vtune rail and band code, with the columns
+    vtune and vdd and, for each device, the node voltages NAME_g, NAME_d, NAME_s and NAME_b.
     """
+    paths = bench_files(folder, "stress_*.txt", len(STRESS_RAILS) * len(STRESS_CODES))
+    found = {os.path.basename(path)[7:-4]: path for path in paths}
+    wanted = [f"{rail}_{code}" for rail in STRESS_RAILS for code in STRESS_CODES]
+    if sorted(found) != sorted(wanted):
+        raise BenchError(f"{folder}: stress files {' '.join(sorted(found))}, "
+                         f"expected {' '.join(wanted)}")
     worst, where = None, None
-    for path in bench_files(folder, "stress_*.txt", 2):
+    for case in wanted:
+        path = found[case]
         table = read_table(path)
+        # Vtune must sit on the rail that the file names
+        vtune, vdd = column(table, "vtune", path), column(table, "vdd", path)
+        rail = 0.0 if case.startswith("vtune0_") else float(np.mean(vdd))
+        if abs(float(np.mean(vtune)) - rail) > RAIL_TOLERANCE:
+            raise BenchError(f"{path}: Vtune averages {np.mean(vtune):.3f} V, not {rail:.3f} V")
         names = sorted({key[:-2] for key in table if key.endswith("_g")})
         if not names:
             raise BenchError(f"{path}: no device columns")
+        case_worst, case_where = None, None
         for name in names:
             # a varactor's drain, source and bulk share one net, so only its gate must move
             nodes = {"g": varying(table, f"{name}_g", path)}
             nodes.update({part: column(table, f"{name}_{part}", path) for part in "dsb"})
             for first, second in ("gs", "gd", "gb", "ds", "db", "sb"):
                 peak = float(np.abs(nodes[first] - nodes[second]).max())
-                if worst is None or peak > worst:
-                    worst, where = peak, f"{os.path.basename(path)} {name} {first}{second}"
+                if case_worst is None or peak > case_worst:
+                    case_worst, case_where = peak, f"{name} {first}{second}"
+        print(f"stress: {os.path.basename(path)} worst {case_worst:.4f} V at {case_where}",
+              file=sys.stderr)
+        if worst is None or case_worst > worst:
+            worst, where = case_worst, f"{os.path.basename(path)} {case_where}"
     print(f"stress: worst at {where}", file=sys.stderr)
     return {"max_terminal_v": worst}
 

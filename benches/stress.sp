@@ -1,12 +1,13 @@
-catchstart-lc-vco stress: terminal voltages of the AC-coupled and tank devices through the enable edge, Vtune 1.0 V
+catchstart-lc-vco stress: terminal voltages of the AC-coupled and tank devices through the enable edge, Vtune at 0 and at VDD
 .include spice/vco.spice
 .include spice/cml_divider.spice
 .include spice/coil.spice
 .include benches/fixture.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* tails off until 2 ns, then the enable edge with a 1 mV kick
-.param vtune_v=1.0 t_enable=2n t_kick=2n en_start=1 kick_charge=1.4f
+* tails off until 2 ns, then the enable edge with a 1 mV kick; Vtune railed low or high,
+* as a charge pump leaves it
+.param vtune_rail=0 vtune_v={vtune_rail*vdd} t_enable=2n t_kick=2n en_start=1 kick_charge=1.4f
 
 .control
 set num_threads=1
@@ -22,15 +23,20 @@ set drains = ( vtune vtune vtune vtune xdut.tankp xdut.tankn xdut.tankp xdut.tan
 set sources = ( vtune vtune vtune vtune xdut.xcore.tail xdut.xcore.tail vdd vdd xdut.xcore.xbank0_platen xdut.xbuf.tail xdut.xbuf.tail )
 set bulks = ( vtune vtune vtune vtune ground ground vdd vdd ground ground ground )
 
-foreach bit 0 1
+* Vtune at 0 and at VDD, bands 000 and 111: files stress_RAIL_CODE.txt
+foreach rail 0 1
+ foreach bit 0 1
+  alterparam vtune_rail = $rail
   alterparam band0 = $bit
   alterparam band1 = $bit
   alterparam band2 = $bit
   reset
-  save $gates $drains $sources vdd
-  tran 5p 30n 0 5p
+  save $gates $drains $sources vdd vtune
+  tran 5p 25n 0 5p
   let ground = 0 * v(vdd)
-  set columns = ( )
+  let vtune = v(vtune)
+  let vdd = v(vdd)
+  set columns = ( vtune vdd )
   let index = 1
   repeat 11
     set name = $names[$&index]
@@ -41,8 +47,14 @@ foreach bit 0 1
     set columns = ( $columns {$name}_g {$name}_d {$name}_s {$name}_b )
     let index = index + 1
   end
-  wrdata stress_{$bit}{$bit}{$bit}.txt $columns
+  if $rail = 0
+    set tag = vtune0
+  else
+    set tag = vtunevdd
+  end
+  wrdata stress_{$tag}_{$bit}{$bit}{$bit}.txt $columns
   destroy all
+ end
 end
 
 * CPU time of this run, for the CI log

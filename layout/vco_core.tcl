@@ -625,7 +625,7 @@ set top(decouple)  20    ;# vtune decoupling MIMs, four in a row
 set top(trim)      7.9   ;# fixed band trim MIM, tankp to tankn, matches xtrim
 
 # Metal4 signal lines: net and the x of its left edge
-set top(left)  {vtune -80 vgb -84 band2 -88 band1 -92 band0 -96}
+set top(left)  {vtune -80 vgb -84 band2 -88 band1 -92 band0 -96 vgh -100}
 set top(right) {vbn 74 nbias 78 en 82}
 
 # a Metal3 jog from an edge pin to its Metal4 line, with the via on the line
@@ -683,8 +683,8 @@ proc draw_vco_core {} {
         xbank0 bank_unit {bit band0} xbank1 bank_unit {bit band1} xbank2 bank_unit {bit band1}
         xbank3 bank_unit {bit band2} xbank4 bank_unit {bit band2} xbank5 bank_unit {bit band2}
         xbank6 bank_unit {bit band2}
-        xvar1 varactor_pair {vtune vtune vgate vgb}
-        xvar0 varactor_pair {vtune vtune vgate vss}
+        xvar1 varactor_pair {vtune vtune vgate vgh}
+        xvar0 varactor_pair {vtune vtune vgate vgb}
         xpairp cross_pair_p {}
     }
 

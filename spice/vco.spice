@@ -1,7 +1,7 @@
 * catchstart-lc-vco top level
 .subckt vco vdd vss vdd_div vtune band0 band1 band2 en ibias divp divn
-xbias vdd vss ibias nbias vbn vgb vco_bias
-xcore vdd vss tankp tankn vtune band0 band1 band2 en nbias vbn vgb vco_core
+xbias vdd vss ibias nbias vbn vgb vgh vco_bias
+xcore vdd vss tankp tankn vtune band0 band1 band2 en nbias vbn vgb vgh vco_core
 xcoil tankp tankn vss coil
 xbuf vdd vss tankp tankn clkp clkn nbias en cml_buffer
 xdiv vdd_div vss clkp clkn divp divn nbias en cml_divider

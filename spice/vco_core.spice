@@ -1,15 +1,16 @@
 * vco_core: LC VCO core of catchstart-lc-vco
 
-.subckt vco_core vdd vss tankp tankn vtune band0 band1 band2 en nbias vbn vgb
+.subckt vco_core vdd vss tankp tankn vtune band0 band1 band2 en nbias vbn vgb vgh
 
 * pairs and tail
 xpairn tankp tankn tail vbn vss cross_pair_n
 xpairp vdd tankp tankn cross_pair_p
 xtail tail nbias en vss tail_mirror
 
-* varactor sections, C-V steps 0.25 V apart
-xvar0 tankp tankn vtune vss vdd vss varactor_pair
-xvar1 tankp tankn vtune vgb vdd vss varactor_pair
+* varactor sections: gates on vgb and vgh, about 0.3 V apart, so that the C-V steps lie
+* near 0.65 and 0.95 V of Vtune and no gate sits more than 1.6 V from a railed Vtune
+xvar0 tankp tankn vtune vgb vdd vss varactor_pair
+xvar1 tankp tankn vtune vgh vdd vss varactor_pair
 
 * band bank, binary weighted
 xbank0 tankp tankn band0 vdd vss bank_unit

@@ -113,7 +113,7 @@ def test_fingers_as_one_device_are_caught(tmp_path, raw):
 
 def test_known_admittance(tmp_path):
     # 1 kohm and 1 pF between the tank nodes: G = 1 mS, B = 2 pi 2.5 GHz 1 pF
-    core = [".subckt vco_core vdd vss tankp tankn vtune band0 band1 band2 en nbias vbn vgb",
+    core = [".subckt vco_core vdd vss tankp tankn vtune band0 band1 band2 en nbias vbn vgb vgh",
             "R1 tankp tankn 1k", "C1 tankp tankn 1p", ".ends vco_core"]
     figure = admittance(tmp_path / "run", core)
     for band in BANDS:

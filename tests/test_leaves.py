@@ -16,7 +16,7 @@ RCFILE = pathlib.Path(PDK_ROOT) / "ihp-sg13g2" / "libs.tech" / "xschem" / "xsche
 
 # pins in .subckt order with their .PININFO directions; benches and the core's netlist use this order
 PORTS = {
-    "vco_bias": "vdd:B vss:B ibias:I nbias:O vbn:O vgb:O",
+    "vco_bias": "vdd:B vss:B ibias:I nbias:O vbn:O vgb:O vgh:O",
     "cross_pair_n": "tankp:B tankn:B tail:B vbn:I vss:B",
     "cross_pair_p": "vdd:B tankp:B tankn:B",
     "tail_mirror": "tail:B nbias:I en:I vss:B",

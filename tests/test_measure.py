@@ -350,41 +350,115 @@ def stress_columns(name, gate, drain, source, bulk):
     return {f"{name}_g": gate, f"{name}_d": drain, f"{name}_s": source, f"{name}_b": bulk}
 
 
+STRESS_CASES = [(rail, code) for rail in ("vtune0", "vtunevdd") for code in ("000", "111")]
+
+
+def stress_file(folder, rail, code, devices, vdd=1.32, vtune=None):
+    """One stress table; devices maps a name to its (gate, drain, source, bulk) arrays."""
+    time = np.arange(0, 10e-9, STEP)
+    if vtune is None:
+        vtune = 0.0 if rail == "vtune0" else vdd
+    columns = {"time": time, "vtune": np.full_like(time, vtune), "vdd": np.full_like(time, vdd)}
+    for name, (gate, drain, source, bulk) in devices.items():
+        columns.update(stress_columns(name, gate, drain, source, bulk))
+    write_table(os.path.join(folder, f"stress_{rail}_{code}.txt"), columns)
+
+
+def mild(time):
+    """A device well inside the limit: 0.8 V at most between any two terminals."""
+    source = np.full_like(time, 0.1)
+    return (source + 0.5 + 0.2 * np.sin(2 * math.pi * 2.5e9 * time), source + 0.3, source,
+            np.zeros_like(time))
+
+
 @pytest.mark.parametrize("hot", ["var0p", "pairnn"])
-def test_stress_worst_pair_both_orders(tmp_path, hot):
+@pytest.mark.parametrize("case", STRESS_CASES)
+def test_stress_worst_device_case_and_pair(tmp_path, capsys, hot, case):
+    # one device in one file has its source 0.9 V below its bulk (drain 0.6 V below);
+    # every other pair, file and device stays at 0.8 V or less
     time = np.arange(0, 10e-9, STEP)
-    for code in ("000", "111"):
-        columns = {"time": time}
-        for name in ("var0p", "pairnn"):
-            source = np.full_like(time, 0.1 if name != hot or code != "111" else -0.9)
-            gate = source + 0.5 + 0.2 * np.sin(2 * math.pi * 2.5e9 * time)
-            columns.update(stress_columns(name, gate, source + 0.3, source, np.zeros_like(time)))
-        write_table(os.path.join(tmp_path, f"stress_{code}.txt"), columns)
-    # the hot device's source sits 0.9 V below its bulk in band 111, and its drain 0.6 V;
-    # every other pair stays at 0.8 V or less
+    for rail, code in STRESS_CASES:
+        devices = {name: mild(time) for name in ("var0p", "pairnn")}
+        if (rail, code) == case:
+            gate, _, _, bulk = devices[hot]
+            source = np.full_like(time, -0.9)
+            devices[hot] = (source + 0.5 + 0.2 * np.sin(2 * math.pi * 2.5e9 * time),
+                            source + 0.3, source, bulk)
+        stress_file(str(tmp_path), rail, code, devices)
     assert measure.stress(str(tmp_path))["max_terminal_v"] == pytest.approx(0.9, abs=2e-3)
+    worst = [line for line in capsys.readouterr().err.splitlines() if "worst at" in line]
+    assert worst == [f"stress: worst at stress_{case[0]}_{case[1]}.txt {hot} sb"]
 
 
-def test_stress_gate_to_drain(tmp_path):
+def test_stress_gate_to_drain(tmp_path, capsys):
+    # a varactor-like gate swinging -1.3 to 0.5 V against a drain at 0.6 V: 1.9 V gate to drain
     time = np.arange(0, 10e-9, STEP)
-    gate = -0.4 + 0.9 * np.sin(2 * math.pi * 2.5e9 * time)
     zero = np.zeros_like(time)
-    for code in ("000", "111"):
-        write_table(os.path.join(tmp_path, f"stress_{code}.txt"),
-                    {"time": time, **stress_columns("dev", gate, zero + 0.6, zero, zero)})
-    # gate to drain reaches -1.3 - 0.6 = -1.9 V
+    gate = -0.4 + 0.9 * np.sin(2 * math.pi * 2.5e9 * time)
+    for rail, code in STRESS_CASES:
+        stress_file(str(tmp_path), rail, code, {"dev": (gate, zero + 0.6, zero, zero)})
     assert measure.stress(str(tmp_path))["max_terminal_v"] == pytest.approx(1.9, abs=2e-3)
+    assert "dev gd" in capsys.readouterr().err
+
+
+def test_stress_vtune_high_gate_low(tmp_path, capsys):
+    # gate at 0.3 V swinging 0.5 V under a channel at Vtune = VDD = 1.32 V: 1.52 V, only at
+    # the high rail; at Vtune 0 the same gate reaches 0.8 V
+    time = np.arange(0, 10e-9, STEP)
+    gate = 0.3 + 0.5 * np.sin(2 * math.pi * 2.5e9 * time)
+    for rail, code in STRESS_CASES:
+        channel = np.full_like(time, 0.0 if rail == "vtune0" else 1.32)
+        stress_file(str(tmp_path), rail, code, {"var0p": (gate, channel, channel, channel)})
+    assert measure.stress(str(tmp_path))["max_terminal_v"] == pytest.approx(1.52, abs=2e-3)
+    assert "worst at stress_vtunevdd_" in capsys.readouterr().err
+
+
+def test_stress_missing_rail_fails(tmp_path):
+    # the Vtune = VDD runs are missing: four files all the same, but two rails short
+    time = np.arange(0, 10e-9, STEP)
+    for code in ("000", "111", "001", "110"):
+        stress_file(str(tmp_path), "vtune0", code, {"dev": mild(time)})
+    with pytest.raises(measure.BenchError, match="expected"):
+        measure.stress(str(tmp_path))
+
+
+def test_stress_too_few_files_fails(tmp_path):
+    time = np.arange(0, 10e-9, STEP)
+    for code in ("000", "111"):
+        stress_file(str(tmp_path), "vtune0", code, {"dev": mild(time)})
+    with pytest.raises(measure.BenchError, match="files match"):
+        measure.stress(str(tmp_path))
+
+
+def test_stress_vtune_off_its_rail_fails(tmp_path):
+    # Vtune left at 1.0 V in a file that claims VDD
+    time = np.arange(0, 10e-9, STEP)
+    for rail, code in STRESS_CASES:
+        stress_file(str(tmp_path), rail, code, {"dev": mild(time)},
+                    vtune=1.0 if rail == "vtunevdd" else None)
+    with pytest.raises(measure.BenchError, match="averages"):
+        measure.stress(str(tmp_path))
 
 
 def test_constant_gate_column_fails(tmp_path):
     # a gate that never moves was not saved through the run
     time = np.arange(0, 10e-9, STEP)
-    for code in ("000", "111"):
-        write_table(os.path.join(tmp_path, f"stress_{code}.txt"), {
-            "time": time, **stress_columns("dev", np.full_like(time, 0.6),
-                                           0.6 + 0.1 * np.sin(2 * math.pi * 1e9 * time),
-                                           np.zeros_like(time), np.zeros_like(time))})
+    for rail, code in STRESS_CASES:
+        stress_file(str(tmp_path), rail, code, {"dev": (
+            np.full_like(time, 0.6), 0.6 + 0.1 * np.sin(2 * math.pi * 1e9 * time),
+            np.zeros_like(time), np.zeros_like(time))})
     with pytest.raises(measure.BenchError, match="constant"):
+        measure.stress(str(tmp_path))
+
+
+def test_stress_garbled_table_fails(tmp_path):
+    time = np.arange(0, 10e-9, STEP)
+    for rail, code in STRESS_CASES:
+        stress_file(str(tmp_path), rail, code, {"dev": mild(time)})
+    path = os.path.join(tmp_path, "stress_vtunevdd_111.txt")
+    with open(path, "a") as handle:
+        handle.write("1e-8 0.1 nan\n")
+    with pytest.raises(measure.BenchError):
         measure.stress(str(tmp_path))
 
 

@@ -6,7 +6,8 @@ S {}
 E {}
 T {vco_bias} -300 -640 0 0 0.6 0.6 {}
 T {core bias: the nbias reference diode from ibias with its bypass, the vbn replica for the NMOS pair's gates,
-the vgb follower (about 0.32 V) for the second varactor section's gates. It has no enable: the switch copies'
+the vgb follower (about 0.32 V) for the first varactor section's gates and the vgh follower (about 0.62 V)
+for the second section's. It has no enable: the switch copies'
 gates sit at vdd, so every bias stays up while en is low.} -300 -590 0 0 0.3 0.3 {}
 C {iopin.sym} -300 -420 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -300 180 0 1 {name=p2 lab=vss}
@@ -14,6 +15,7 @@ C {ipin.sym} -300 -260 0 0 {name=p3 lab=ibias}
 C {opin.sym} 300 -60 0 0 {name=p4 lab=nbias}
 C {opin.sym} 820 -260 0 0 {name=p5 lab=vbn}
 C {opin.sym} 2200 -130 0 0 {name=p6 lab=vgb}
+C {opin.sym} 3300 -130 0 0 {name=p7 lab=vgh}
 T {reference: 50 uA unit under a replica of the pair} -300 240 0 0 0.25 0.25 {}
 T {vbn: 200 uA through a pair replica} 440 240 0 0 0.25 0.25 {}
 T {PMOS mirror} 900 240 0 0 0.25 0.25 {}
@@ -311,3 +313,112 @@ N 1820 110 1820 180 {lab=vss}
 N 1820 -60 1900 -60 {lab=vss}
 N 1820 80 1900 80 {lab=vss}
 N 1900 -60 1900 180 {lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -340 0 0 {name=M14
+l=0.5u
+w=80u
+ng=16
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+T {50 uA into the
+vgh reference} 2610 -410 0 0 0.22 0.22 {layer=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -200 0 0 {name=M15
+l=0.5u
+w=20u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+T {matches M16's Vgs} 2610 -210 0 0 0.22 0.22 {layer=4}
+C {sg13g2_pr/rppd.sym} 2520 -60 0 0 {name=R4
+w=0.5u
+l=18.6u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+T {sets vgh near 0.62 V
+at 50 uA} 2535 -15 0 0 0.22 0.22 {layer=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -200 0 0 {name=M16
+l=0.5u
+w=20u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+T {follower: 1 kohm against
+varactor pumping} 2970 -270 0 0 0.22 0.22 {layer=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -60 0 0 {name=M17
+l=0.5u
+w=5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+T {follower bias,
+50 uA} 3010 -50 0 0 0.22 0.22 {layer=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 80 0 0 {name=M18
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+T {switch copy} 3010 70 0 0 0.22 0.22 {layer=4}
+C {sg13g2_pr/cap_cmim.sym} 3200 -40 0 0 {name=C4
+model=cap_cmim
+w=45u
+l=45u
+m=1
+spiceprefix=X
+}
+T {3 pF: vgh holds
+through the enable step} 3215 5 0 0 0.22 0.22 {layer=4}
+N 2520 -370 2520 -420 {lab=vdd}
+N 2520 -340 2600 -340 {lab=vdd}
+N 2600 -340 2600 -420 {lab=vdd}
+N 2440 -290 2440 -340 {lab=pgate}
+N 2440 -340 2480 -340 {lab=pgate}
+N 2520 -310 2520 -230 {lab=vghref}
+N 2480 -200 2460 -200 {lab=vghref}
+N 2460 -200 2460 -260 {lab=vghref}
+N 2460 -260 2520 -260 {lab=vghref}
+N 2520 -260 2840 -260 {lab=vghref}
+C {lab_wire.sym} 2700 -260 0 0 {name=l20 sig_type=std_logic lab=vghref}
+N 2840 -260 2840 -200 {lab=vghref}
+N 2840 -200 2880 -200 {lab=vghref}
+N 2520 -200 2560 -200 {lab=vss}
+C {lab_pin.sym} 2560 -200 0 1 {name=l21 sig_type=std_logic lab=vss}
+N 2520 -170 2520 -90 {lab=vghsource}
+C {lab_wire.sym} 2520 -130 0 0 {name=l22 sig_type=std_logic lab=vghsource}
+N 2520 -30 2520 180 {lab=vss}
+N 2920 -230 2920 -420 {lab=vdd}
+N 2920 -200 2960 -200 {lab=vss}
+C {lab_pin.sym} 2960 -200 0 1 {name=l23 sig_type=std_logic lab=vss}
+N 2920 -170 2920 -90 {lab=vgh}
+N 2920 -130 3300 -130 {lab=vgh}
+N 3200 -130 3200 -70 {lab=vgh}
+N 3200 -10 3200 180 {lab=vss}
+N 2880 -60 2840 -60 {lab=nbias}
+C {lab_pin.sym} 2840 -60 0 0 {name=l24 sig_type=std_logic lab=nbias}
+N 2920 -30 2920 50 {lab=source17}
+C {lab_wire.sym} 2920 10 0 0 {name=l25 sig_type=std_logic lab=source17}
+N 2880 80 2840 80 {lab=vdd}
+C {lab_pin.sym} 2840 80 0 0 {name=l26 sig_type=std_logic lab=vdd}
+N 2920 110 2920 180 {lab=vss}
+N 2920 -60 3000 -60 {lab=vss}
+N 2920 80 3000 80 {lab=vss}
+N 3000 -60 3000 180 {lab=vss}
+N 1340 -290 2440 -290 {lab=pgate}
+N 2520 -420 2920 -420 {lab=vdd}
+C {lab_pin.sym} 2520 -420 0 0 {name=l28 sig_type=std_logic lab=vdd}
+N 2520 180 3200 180 {lab=vss}
+C {lab_pin.sym} 2520 180 0 0 {name=l29 sig_type=std_logic lab=vss}
+T {vgh: follower from a matched diode} 2480 240 0 0 0.25 0.25 {}

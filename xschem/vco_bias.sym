@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -100 -20 100 -20 {}
-L 4 -100 60 100 60 {}
-L 4 -100 -20 -100 60 {}
-L 4 100 -20 100 60 {}
+L 4 -100 80 100 80 {}
+L 4 -100 -20 -100 80 {}
+L 4 100 -20 100 80 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=vdd dir=inout}
 L 4 -120 0 -100 0 {}
 T {vdd} -95 -6 0 0 0.2 0.2 {}
@@ -29,5 +29,8 @@ T {vbn} 95 14 0 1 0.2 0.2 {}
 B 5 117.5 37.5 122.5 42.5 {name=vgb dir=out}
 L 4 100 40 120 40 {}
 T {vgb} 95 34 0 1 0.2 0.2 {}
-T {@symname} -40 65 0 0 0.2 0.2 {}
+B 5 117.5 57.5 122.5 62.5 {name=vgh dir=out}
+L 4 100 60 120 60 {}
+T {vgh} 95 54 0 1 0.2 0.2 {}
+T {@symname} -40 85 0 0 0.2 0.2 {}
 T {@name} -40 -40 0 0 0.2 0.2 {}

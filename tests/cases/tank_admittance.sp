@@ -5,7 +5,7 @@ catchstart-lc-vco tank admittance: differential Y of the core between tankp and 
 .include core.spice
 .param vdd=1.2 band=0
 
-xcore vdd 0 tankp tankn vtune band0 band1 band2 en nbias vbn vgb vco_core
+xcore vdd 0 tankp tankn vtune band0 band1 band2 en nbias vbn vgb vgh vco_core
 
 * other ports at DC; tails off, so the tank sits at vdd as in the disabled core
 vdd vdd 0 {vdd}
@@ -14,6 +14,7 @@ vtune vtune 0 0.6
 vnbias nbias 0 0.464
 vvbn vbn 0 0.914
 vvgb vgb 0 0.323
+vvgh vgh 0 0.62
 vband0 band0 0 {vdd*band}
 vband1 band1 0 {vdd*band}
 vband2 band2 0 {vdd*band}
