@@ -7,11 +7,12 @@ catchstart-lc-vco noise: Leeson estimate from .noise of tank, pairs and bias res
 * the top level of spice/vco.spice with a DC offset source in series with each bias input
 * of the core; tests/test_noise_top.py holds the rest equal to spice/vco.spice
 .subckt vco vdd vss vdd_div vtune band0 band1 band2 en ibias divp divn
-xbias vdd vss ibias en nbias ntail vbn vgb vco_bias
+xbias vdd vss ibias en nbias ntail vbn vgb vgh vco_bias
 voffset_nbias nbias_core ntail dc {offset_nbias}
 voffset_vbn vbn_core vbn dc {offset_vbn}
 voffset_vgb vgb_core vgb dc {offset_vgb}
-xcore vdd vss tankp tankn vtune band0 band1 band2 en nbias_core vbn_core vgb_core vco_core
+voffset_vgh vgh_core vgh dc {offset_vgh}
+xcore vdd vss tankp tankn vtune band0 band1 band2 en nbias_core vbn_core vgb_core vgh_core vco_core
 xcoil tankp tankn vss coil
 xbuf vdd vss tankp tankn clkp clkn nbias en cml_buffer
 xdiv vdd_div vss clkp clkn divp divn nbias en cml_divider
@@ -25,7 +26,7 @@ xwen en vss cparasitic c=30f
 
 * band 100 at Vtune 0.6 V; .noise uses the default solver (KLU breaks it)
 .param band2=1 band1=0 band0=0 vtune_v=0.6 kick_charge=0.8p
-.param offset_nbias=0 offset_vbn=0 offset_vgb=0
+.param offset_nbias=0 offset_vbn=0 offset_vgb=0 offset_vgh=0
 
 .control
 set num_threads=1
@@ -52,8 +53,8 @@ destroy all
 * the core's bias inputs: each has an offset source in the top above and an entry here,
 * in the order of benches/measure.py BIAS_INPUTS (tests/test_noise_top.py holds the three equal);
 * the step is a few mV, small against each node's range
-set bias_inputs = ( nbias vbn vgb )
-set bias_steps = ( 5m 10m 10m )
+set bias_inputs = ( nbias vbn vgb vgh )
+set bias_steps = ( 5m 10m 10m 10m )
 let index = 1
 repeat $#bias_inputs
   let step_size = $bias_steps[$&index]

@@ -6,7 +6,8 @@ S {}
 E {}
 T {vco_bias} -300 -640 0 0 0.6 0.6 {}
 T {core bias: the nbias reference diode from ibias with its bypass, the vbn replica for the NMOS pair's gates,
-the vgb follower (about 0.32 V) for the second varactor section's gates. The switch copies' gates sit at vdd,
+the vgb follower (about 0.32 V) for the first varactor section's gates and the vgh follower (about 0.62 V)
+for the second section's. The switch copies' gates sit at vdd,
 so every bias stays up while en is low. Each bias that feeds the core leaves through a low-pass filter
 (ntail for the tail mirror's gate; the buffer and divider take nbias), bypassed while en is low and for
 about 40 ns after it rises; en switches no mirror gate. DT and the kick MIMs KB, KG give the enable step's charge.} -300 -590 0 0 0.3 0.3 {}
@@ -329,13 +330,13 @@ N 300 870 300 800 {lab=}
 C {lab_pin.sym} 300 800 0 0 {name=l307 sig_type=std_logic lab=nbias}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 900 0 0 {name=SFT
 l=0.13u
-w=20u
-ng=4
+w=5u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-T {bypass while en is low and for 40 ns after it rises} 260 920 0 0 0.22 0.22 {layer=4}
+T {bypass while en is low and for 40 ns after it rises; 5 um: 1.6 mV of charge on ntail as it opens, 20 um left 2.4} 260 920 0 0 0.22 0.22 {layer=4}
 N 220 870 300 870 {lab=}
 N 220 930 300 930 {lab=}
 N 220 900 240 900 {lab=}
@@ -551,7 +552,7 @@ C {lab_wire.sym} -1450 750 0 0 {name=l422 sig_type=std_logic lab=enb}
 N -1520 900 -1520 750 {lab=}
 N -1480 900 -1430 900 {lab=}
 N -1430 900 -1430 1300 {lab=}
-N -1430 1300 2000 1300 {lab=}
+N -1430 1300 3100 1300 {lab=}
 C {lab_wire.sym} -1000 1300 0 0 {name=l427 sig_type=std_logic lab=enf}
 C {sg13g2_pr/rhigh.sym} -1400 800 0 0 {name=RD
 w=0.5u
@@ -639,6 +640,177 @@ C {lab_wire.sym} -1000 500 0 0 {name=l466 sig_type=std_logic lab=end}
 N -970 300 -970 500 {lab=}
 N -930 300 -880 300 {lab=}
 N -880 300 -880 460 {lab=}
-N -880 460 2080 460 {lab=}
+N -880 460 3180 460 {lab=}
 C {lab_wire.sym} -800 460 0 0 {name=l471 sig_type=std_logic lab=byp}
 T {enable window: SFT, SBB and SBG bypass the filters while en is low and until end rises} -1700 350 0 0 0.22 0.22 {layer=4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -340 0 0 {name=M14
+l=0.5u
+w=80u
+ng=16
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+T {50 uA into the
+vgh reference} 2610 -410 0 0 0.22 0.22 {layer=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -200 0 0 {name=M15
+l=0.5u
+w=20u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+T {matches M16's Vgs} 2610 -210 0 0 0.22 0.22 {layer=4}
+C {sg13g2_pr/rppd.sym} 2520 -60 0 0 {name=R4
+w=0.5u
+l=18.6u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+T {sets vgh near 0.62 V
+at 50 uA} 2535 -15 0 0 0.22 0.22 {layer=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -200 0 0 {name=M16
+l=0.5u
+w=20u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+T {follower: 1 kohm against
+varactor pumping} 2970 -270 0 0 0.22 0.22 {layer=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -60 0 0 {name=M17
+l=0.5u
+w=5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+T {follower bias,
+50 uA} 3010 -50 0 0 0.22 0.22 {layer=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 80 0 0 {name=M18
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+T {switch copy} 3010 70 0 0 0.22 0.22 {layer=4}
+C {sg13g2_pr/cap_cmim.sym} 3200 -40 0 0 {name=C4
+model=cap_cmim
+w=45u
+l=45u
+m=1
+spiceprefix=X
+}
+T {3 pF: vgh holds
+through the enable step} 3215 5 0 0 0.22 0.22 {layer=4}
+N 2520 -370 2520 -420 {lab=vdd}
+N 2520 -340 2600 -340 {lab=vdd}
+N 2600 -340 2600 -420 {lab=vdd}
+N 2440 -290 2440 -340 {lab=pgate}
+N 2440 -340 2480 -340 {lab=pgate}
+N 2520 -310 2520 -230 {lab=vghref}
+N 2480 -200 2460 -200 {lab=vghref}
+N 2460 -200 2460 -260 {lab=vghref}
+N 2460 -260 2520 -260 {lab=vghref}
+N 2520 -260 2840 -260 {lab=vghref}
+C {lab_wire.sym} 2700 -260 0 0 {name=l20 sig_type=std_logic lab=vghref}
+N 2840 -260 2840 -200 {lab=vghref}
+N 2840 -200 2880 -200 {lab=vghref}
+N 2520 -200 2560 -200 {lab=vss}
+C {lab_pin.sym} 2560 -200 0 1 {name=l21 sig_type=std_logic lab=vss}
+N 2520 -170 2520 -90 {lab=vghsource}
+C {lab_wire.sym} 2520 -130 0 0 {name=l22 sig_type=std_logic lab=vghsource}
+N 2520 -30 2520 180 {lab=vss}
+N 2920 -230 2920 -420 {lab=vdd}
+N 2920 -200 2960 -200 {lab=vss}
+C {lab_pin.sym} 2960 -200 0 1 {name=l23 sig_type=std_logic lab=vss}
+N 2920 -170 2920 -90 {lab=vghsrc}
+N 2920 -130 3300 -130 {lab=vghsrc}
+N 3200 -130 3200 -70 {lab=vghsrc}
+N 3200 -10 3200 180 {lab=vss}
+N 2880 -60 2840 -60 {lab=nbias}
+C {lab_pin.sym} 2840 -60 0 0 {name=l24 sig_type=std_logic lab=nbias}
+N 2920 -30 2920 50 {lab=source17}
+C {lab_wire.sym} 2920 10 0 0 {name=l25 sig_type=std_logic lab=source17}
+N 2880 80 2840 80 {lab=vdd}
+C {lab_pin.sym} 2840 80 0 0 {name=l26 sig_type=std_logic lab=vdd}
+N 2920 110 2920 180 {lab=vss}
+N 2920 -60 3000 -60 {lab=vss}
+N 2920 80 3000 80 {lab=vss}
+N 3000 -60 3000 180 {lab=vss}
+N 1340 -290 2440 -290 {lab=pgate}
+N 2520 -420 2920 -420 {lab=vdd}
+C {lab_pin.sym} 2520 -420 0 0 {name=l28 sig_type=std_logic lab=vdd}
+N 2520 180 3200 180 {lab=vss}
+C {lab_pin.sym} 2520 180 0 0 {name=l29 sig_type=std_logic lab=vss}
+T {vgh: follower from a matched diode} 2480 240 0 0 0.25 0.25 {}
+N 3300 -130 3300 870 {lab=}
+C {lab_wire.sym} 3300 300 0 0 {name=l464 sig_type=std_logic lab=vghsrc}
+C {sg13g2_pr/rhigh.sym} 3300 900 0 0 {name=RFH
+w=0.5u
+l=700u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+T {2.1 Mohm: pole 14 kHz on 5.4 pF, as vgb's} 3320 910 0 0 0.22 0.22 {layer=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 900 0 0 {name=SBH
+l=0.13u
+w=10u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+T {bypass as SFT, as SBG} 3260 920 0 0 0.22 0.22 {layer=4}
+N 3220 870 3300 870 {lab=}
+N 3220 930 3300 930 {lab=}
+N 3220 900 3240 900 {lab=}
+C {lab_pin.sym} 3240 900 0 1 {name=l472 sig_type=std_logic lab=vss}
+N 3180 900 3180 460 {lab=}
+N 3300 930 3300 1000 {lab=}
+N 3300 1000 3450 1000 {lab=}
+C {opin.sym} 3450 1000 0 0 {name=p9 lab=vgh}
+N 3420 1000 3420 1150 {lab=vgh}
+C {sg13g2_pr/cap_cmim.sym} 3420 1180 0 0 {name=CFH
+model=cap_cmim
+w=30u
+l=30u
+m=4
+spiceprefix=X
+}
+T {5.4 pF holds vgh} 3440 1190 0 0 0.22 0.22 {layer=4}
+N 3420 1210 3420 1240 {lab=}
+C {lab_pin.sym} 3420 1240 0 1 {name=l488 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 3100 720 0 0 {name=RKH
+w=0.5u
+l=6.3u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+T {varactor gates' rppd, scaled} 3120 730 0 0 0.22 0.22 {layer=4}
+N 3100 690 3300 690 {lab=}
+C {sg13g2_pr/cap_cmim.sym} 3100 800 0 0 {name=KH
+model=cap_cmim
+w=26u
+l=26u
+m=1
+spiceprefix=X
+}
+T {the varactor gates' coupling, scaled: their charge as the tank common mode falls} 3120 810 0 0 0.22 0.22 {layer=4}
+N 3100 750 3100 770 {lab=}
+C {lab_wire.sym} 3100 760 0 0 {name=l495 sig_type=std_logic lab=kh}
+N 3100 830 3100 1300 {lab=}
