@@ -15,14 +15,16 @@ set wr_vecnames
 foreach vt 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0
   alterparam vtune_v = $vt
   reset
-  save xdut.tankp xdut.tankn xdut.vgb xdut.vbn xdut.nbias vtune
+  save xdut.tankp xdut.tankn xdut.vgb xdut.vgh xdut.vbn xdut.nbias xdut.ntail vtune
   tran 5p 37n 0 5p
   let vtank = v(xdut.tankp) - v(xdut.tankn)
   let vgb = v(xdut.vgb)
   let vbn = v(xdut.vbn)
   let nbias = v(xdut.nbias)
+  let vgh = v(xdut.vgh)
+  let ntail = v(xdut.ntail)
   let vtune_node = v(vtune)
-  wrdata kvco_{$vt}.txt vtank vgb vbn nbias vtune_node
+  wrdata kvco_{$vt}.txt vtank vgb vgh vbn nbias ntail vtune_node
   destroy all
 end
 

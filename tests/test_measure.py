@@ -2,6 +2,7 @@
 
 import math
 import os
+import shutil
 import sys
 
 import numpy as np
@@ -177,7 +178,7 @@ def test_kvco_peak_both_orders(tmp_path, steep_first):
     assert measure.kvco(str(tmp_path))["peak_mhz_per_v"] == pytest.approx(320, rel=2e-3)
 
 
-SETTLED = {"vgb": 0.25, "vbn": 0.6, "nbias": 0.55, "vtune_node": 0.6}
+SETTLED = {"vgb": 0.25, "vgh": 0.55, "vbn": 0.6, "nbias": 0.55, "ntail": 0.55, "vtune_node": 0.6}
 
 
 def kvco_bias_files(folder, node, drift):
@@ -190,7 +191,7 @@ def kvco_bias_files(folder, node, drift):
         frequency -= 20e6
 
 
-@pytest.mark.parametrize("node", ["vgb", "vbn"])
+@pytest.mark.parametrize("node", ["vgb", "vgh", "vbn", "ntail"])
 def test_kvco_bias_shift_inside_window(tmp_path, node):
     # 40 mV above the operating point, relaxing with 100 ns: about 36 mV left at 10 ns
     start = SETTLED[node]
@@ -217,7 +218,7 @@ def test_kvco_bias_shift_before_window_ignored(tmp_path):
 
 def test_kvco_missing_bias_column_fails(tmp_path):
     kvco_bias_files(str(tmp_path), "vgb", 0.25)
-    tank_file(os.path.join(tmp_path, "kvco_0.3.txt"), 2.8e9, vgb=0.25, vbn=0.6)
+    tank_file(os.path.join(tmp_path, "kvco_0.3.txt"), 2.8e9, vgb=0.25, vgh=0.55, vbn=0.6)
     with pytest.raises(measure.BenchError, match="no column nbias"):
         measure.kvco(str(tmp_path))
 
@@ -325,6 +326,8 @@ def test_noise_leeson_known_answer(tmp_path, monkeypatch):
                 {"frequency": freq, "zre": z.real, "zim": z.imag})
     write_table(os.path.join(tmp_path, "noise_in.txt"), {"frequency": freq, "inoise": inoise})
     tank_file(os.path.join(tmp_path, "noise_tran.txt"), f0, 0.6)
+    bias_files(str(tmp_path), {"nbias": 1e6, "vbn": 1e6, "vgb": 1e6, "vgh": 1e6, "ibias": 1e9},
+               {"nbias": 1e-9, "vbn": 1e-9, "vgb": 1e-9, "vgh": 1e-9})
     monkeypatch.setenv("SIGNOFF_TEMP", str(temp_c))
     quality = rp * math.sqrt(c / inductance)
     power = 0.6 ** 2 / (2 * rp)
@@ -346,45 +349,199 @@ def test_noise_without_temperature_fails(tmp_path, monkeypatch):
         measure.noise(str(tmp_path))
 
 
+# baseband FM of the bias inputs
+
+def test_baseband_fm_known_answer():
+    # 100 MHz/V with 10 nV/rtHz at 1 MHz: 1/2 (1 Hz / 1 MHz)^2
+    assert 10 * math.log10(measure.baseband_fm(100e6, 10e-9)) == pytest.approx(-123.01, abs=0.01)
+    assert 10 * math.log10(measure.baseband_fm(-100e6, 10e-9)) == pytest.approx(-123.01, abs=0.01)
+    two = 2 * measure.baseband_fm(100e6, 10e-9)
+    assert 10 * math.log10(two) == pytest.approx(-123.01 + 3.01, abs=0.01)
+
+
+def noise_folder(folder, slopes, densities, f_base=2.5e9):
+    """Leeson inputs as in test_noise_leeson_known_answer, plus a base run, one step run
+    and one baseband spectrum for each bias input."""
+    rp, c, excess = 470.0, 1.35e-12, 4.0
+    inductance = 1 / ((2 * math.pi * 2.5e9) ** 2 * c)
+    freq = np.linspace(2.0e9, 3.0e9, 2001)
+    z = 1 / (1 / rp + 1j * (2 * math.pi * freq * c - 1 / (2 * math.pi * freq * inductance)))
+    inoise = np.full_like(freq, math.sqrt(excess * 4 * measure.BOLTZMANN * 300.15 / rp))
+    write_table(os.path.join(folder, "noise_tank.txt"), {"frequency": freq, "zre": z.real, "zim": z.imag})
+    write_table(os.path.join(folder, "noise_in.txt"), {"frequency": freq, "inoise": inoise})
+    tank_file(os.path.join(folder, "noise_tran.txt"), 2.5e9, 0.6)
+    bias_files(folder, slopes, densities, f_base)
+
+
+def bias_files(folder, slopes, densities, f_base=2.5e9):
+    tank_file(os.path.join(folder, "noise_base.txt"), f_base, 0.6)
+    baseband = np.logspace(5, 7, 21)
+    for node, step in (("nbias", 5e-3), ("vbn", 10e-3), ("vgb", 10e-3), ("vgh", 10e-3), ("ibias", 1e-6)):
+        tank_file(os.path.join(folder, f"noise_step_{node}.txt"), f_base + slopes[node] * step, 0.6,
+                  step=step)
+        if node != "ibias":
+            # 1/f above a white floor, so that the reading must interpolate at 1 MHz
+            density = densities[node] * np.sqrt(0.5 + 0.5e6 / baseband)
+            write_table(os.path.join(folder, f"noise_{node}.txt"),
+                        {"frequency": baseband, "vnoise": density})
+
+
+def test_noise_total_known_answer(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    # vgh moves the frequency twice as much as nbias and vbn with the same noise: 6 dB more
+    slopes = {"nbias": -100e6, "vbn": 100e6, "vgb": 300e6, "vgh": -200e6, "ibias": -4.5e12}
+    densities = {"nbias": 10e-9, "vbn": 10e-9, "vgb": 1e-12, "vgh": 10e-9}
+    noise_folder(str(tmp_path), slopes, densities)
+    figures = measure.noise(str(tmp_path))
+    assert figures["k_nbias_mhz_per_v"] == pytest.approx(-100, rel=1e-2)
+    assert figures["k_vbn_mhz_per_v"] == pytest.approx(100, rel=1e-2)
+    assert figures["k_vgb_mhz_per_v"] == pytest.approx(300, rel=1e-2)
+    assert figures["vn_nbias_nv"] == pytest.approx(10, rel=1e-3)
+    assert figures["pn_nbias_dbc"] == pytest.approx(-123.01, abs=0.1)
+    assert figures["pn_vbn_dbc"] == pytest.approx(-123.01, abs=0.1)
+    assert figures["k_vgh_mhz_per_v"] == pytest.approx(-200, rel=1e-2)
+    assert figures["vn_vgh_nv"] == pytest.approx(10, rel=1e-3)
+    assert figures["pn_vgh_dbc"] == pytest.approx(-123.01 + 6.02, abs=0.1)
+    assert figures["df_dibias_mhz_per_ua"] == pytest.approx(-4.5, rel=1e-2)
+    leeson = 10 ** (figures["pn_1mhz_dbc"] / 10)
+    expected = 10 * math.log10(leeson + (2 + 4) * 0.5 * (100e6 * 10e-9 / 1e6) ** 2)
+    assert figures["pn_total_dbc"] == pytest.approx(expected, abs=0.1)
+    assert figures["pn_total_dbc"] > figures["pn_1mhz_dbc"] + 0.1
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "silent", "no_step", "short_sweep", "no_vgh"])
+def test_noise_total_bad_input_fails(tmp_path, monkeypatch, damage):
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    slopes = {"nbias": -900e6, "vbn": -80e6, "vgb": 90e6, "vgh": 90e6, "ibias": -2e12}
+    noise_folder(str(tmp_path), slopes, {"nbias": 10e-9, "vbn": 50e-9, "vgb": 50e-9, "vgh": 50e-9})
+    target = os.path.join(tmp_path, "noise_vgb.txt")
+    if damage == "missing":
+        os.remove(target)
+    elif damage in ("garbled", "silent"):
+        shutil.copy(os.path.join(CASES, f"noise_{damage}.txt"), target)
+    elif damage == "no_step":
+        tank_file(os.path.join(tmp_path, "noise_step_vbn.txt"), 2.5e9, 0.6, step=0.0)
+    elif damage == "no_vgh":
+        os.remove(os.path.join(tmp_path, "noise_vgh.txt"))
+    else:
+        write_table(target, {"frequency": np.logspace(6.1, 7, 5), "vnoise": np.full(5, 1e-8)})
+    with pytest.raises(measure.BenchError):
+        measure.noise(str(tmp_path))
+
+
 def stress_columns(name, gate, drain, source, bulk):
     return {f"{name}_g": gate, f"{name}_d": drain, f"{name}_s": source, f"{name}_b": bulk}
 
 
+STRESS_CASES = [(rail, code) for rail in ("vtune0", "vtunevdd") for code in ("000", "111")]
+
+
+def stress_file(folder, rail, code, devices, vdd=1.32, vtune=None):
+    """One stress table; devices maps a name to its (gate, drain, source, bulk) arrays."""
+    time = np.arange(0, 10e-9, STEP)
+    if vtune is None:
+        vtune = 0.0 if rail == "vtune0" else vdd
+    columns = {"time": time, "vtune": np.full_like(time, vtune), "vdd": np.full_like(time, vdd)}
+    for name, (gate, drain, source, bulk) in devices.items():
+        columns.update(stress_columns(name, gate, drain, source, bulk))
+    write_table(os.path.join(folder, f"stress_{rail}_{code}.txt"), columns)
+
+
+def mild(time):
+    """A device well inside the limit: 0.8 V at most between any two terminals."""
+    source = np.full_like(time, 0.1)
+    return (source + 0.5 + 0.2 * np.sin(2 * math.pi * 2.5e9 * time), source + 0.3, source,
+            np.zeros_like(time))
+
+
 @pytest.mark.parametrize("hot", ["var0p", "pairnn"])
-def test_stress_worst_pair_both_orders(tmp_path, hot):
+@pytest.mark.parametrize("case", STRESS_CASES)
+def test_stress_worst_device_case_and_pair(tmp_path, capsys, hot, case):
+    # one device in one file has its source 0.9 V below its bulk (drain 0.6 V below);
+    # every other pair, file and device stays at 0.8 V or less
     time = np.arange(0, 10e-9, STEP)
-    for code in ("000", "111"):
-        columns = {"time": time}
-        for name in ("var0p", "pairnn"):
-            source = np.full_like(time, 0.1 if name != hot or code != "111" else -0.9)
-            gate = source + 0.5 + 0.2 * np.sin(2 * math.pi * 2.5e9 * time)
-            columns.update(stress_columns(name, gate, source + 0.3, source, np.zeros_like(time)))
-        write_table(os.path.join(tmp_path, f"stress_{code}.txt"), columns)
-    # the hot device's source sits 0.9 V below its bulk in band 111, and its drain 0.6 V;
-    # every other pair stays at 0.8 V or less
+    for rail, code in STRESS_CASES:
+        devices = {name: mild(time) for name in ("var0p", "pairnn")}
+        if (rail, code) == case:
+            gate, _, _, bulk = devices[hot]
+            source = np.full_like(time, -0.9)
+            devices[hot] = (source + 0.5 + 0.2 * np.sin(2 * math.pi * 2.5e9 * time),
+                            source + 0.3, source, bulk)
+        stress_file(str(tmp_path), rail, code, devices)
     assert measure.stress(str(tmp_path))["max_terminal_v"] == pytest.approx(0.9, abs=2e-3)
+    worst = [line for line in capsys.readouterr().err.splitlines() if "worst at" in line]
+    assert worst == [f"stress: worst at stress_{case[0]}_{case[1]}.txt {hot} sb"]
 
 
-def test_stress_gate_to_drain(tmp_path):
+def test_stress_gate_to_drain(tmp_path, capsys):
+    # a varactor-like gate swinging -1.3 to 0.5 V against a drain at 0.6 V: 1.9 V gate to drain
     time = np.arange(0, 10e-9, STEP)
-    gate = -0.4 + 0.9 * np.sin(2 * math.pi * 2.5e9 * time)
     zero = np.zeros_like(time)
-    for code in ("000", "111"):
-        write_table(os.path.join(tmp_path, f"stress_{code}.txt"),
-                    {"time": time, **stress_columns("dev", gate, zero + 0.6, zero, zero)})
-    # gate to drain reaches -1.3 - 0.6 = -1.9 V
+    gate = -0.4 + 0.9 * np.sin(2 * math.pi * 2.5e9 * time)
+    for rail, code in STRESS_CASES:
+        stress_file(str(tmp_path), rail, code, {"dev": (gate, zero + 0.6, zero, zero)})
     assert measure.stress(str(tmp_path))["max_terminal_v"] == pytest.approx(1.9, abs=2e-3)
+    assert "dev gd" in capsys.readouterr().err
+
+
+def test_stress_vtune_high_gate_low(tmp_path, capsys):
+    # gate at 0.3 V swinging 0.5 V under a channel at Vtune = VDD = 1.32 V: 1.52 V, only at
+    # the high rail; at Vtune 0 the same gate reaches 0.8 V
+    time = np.arange(0, 10e-9, STEP)
+    gate = 0.3 + 0.5 * np.sin(2 * math.pi * 2.5e9 * time)
+    for rail, code in STRESS_CASES:
+        channel = np.full_like(time, 0.0 if rail == "vtune0" else 1.32)
+        stress_file(str(tmp_path), rail, code, {"var0p": (gate, channel, channel, channel)})
+    assert measure.stress(str(tmp_path))["max_terminal_v"] == pytest.approx(1.52, abs=2e-3)
+    assert "worst at stress_vtunevdd_" in capsys.readouterr().err
+
+
+def test_stress_missing_rail_fails(tmp_path):
+    # the Vtune = VDD runs are missing: four files all the same, but two rails short
+    time = np.arange(0, 10e-9, STEP)
+    for code in ("000", "111", "001", "110"):
+        stress_file(str(tmp_path), "vtune0", code, {"dev": mild(time)})
+    with pytest.raises(measure.BenchError, match="expected"):
+        measure.stress(str(tmp_path))
+
+
+def test_stress_too_few_files_fails(tmp_path):
+    time = np.arange(0, 10e-9, STEP)
+    for code in ("000", "111"):
+        stress_file(str(tmp_path), "vtune0", code, {"dev": mild(time)})
+    with pytest.raises(measure.BenchError, match="files match"):
+        measure.stress(str(tmp_path))
+
+
+def test_stress_vtune_off_its_rail_fails(tmp_path):
+    # Vtune left at 1.0 V in a file that claims VDD
+    time = np.arange(0, 10e-9, STEP)
+    for rail, code in STRESS_CASES:
+        stress_file(str(tmp_path), rail, code, {"dev": mild(time)},
+                    vtune=1.0 if rail == "vtunevdd" else None)
+    with pytest.raises(measure.BenchError, match="averages"):
+        measure.stress(str(tmp_path))
 
 
 def test_constant_gate_column_fails(tmp_path):
     # a gate that never moves was not saved through the run
     time = np.arange(0, 10e-9, STEP)
-    for code in ("000", "111"):
-        write_table(os.path.join(tmp_path, f"stress_{code}.txt"), {
-            "time": time, **stress_columns("dev", np.full_like(time, 0.6),
-                                           0.6 + 0.1 * np.sin(2 * math.pi * 1e9 * time),
-                                           np.zeros_like(time), np.zeros_like(time))})
+    for rail, code in STRESS_CASES:
+        stress_file(str(tmp_path), rail, code, {"dev": (
+            np.full_like(time, 0.6), 0.6 + 0.1 * np.sin(2 * math.pi * 1e9 * time),
+            np.zeros_like(time), np.zeros_like(time))})
     with pytest.raises(measure.BenchError, match="constant"):
+        measure.stress(str(tmp_path))
+
+
+def test_stress_garbled_table_fails(tmp_path):
+    time = np.arange(0, 10e-9, STEP)
+    for rail, code in STRESS_CASES:
+        stress_file(str(tmp_path), rail, code, {"dev": mild(time)})
+    path = os.path.join(tmp_path, "stress_vtunevdd_111.txt")
+    with open(path, "a") as handle:
+        handle.write("1e-8 0.1 nan\n")
+    with pytest.raises(measure.BenchError):
         measure.stress(str(tmp_path))
 
 
