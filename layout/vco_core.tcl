@@ -352,14 +352,14 @@ proc draw_tail_mirror {} {
 }
 
 # varactor section
-set tank(varactor_finger)   4.0   ;# 32 x 4 um = 128 um a side, span >= 117 fF at every corner
+set tank(varactor_finger)   5.4   ;# 32 x 5.4 um = 172.8 um a side, against the smaller coupling MIM
 set tank(varactor_fingers)  32
 set tank(varactor_length)   0.3   ;# longer than minimum for a wider inversion-mode swing
-set tank(varactor_mim)      28.3  ;# 1.2 pF coupling, large against the varactor
+set tank(varactor_mim)      22.9  ;# 0.79 pF coupling: gate swing about 0.56 of the tank's
 set tank(varactor_bias)     5.4   ;# rppd 0.5 um wide, 2.8 kohm gate bias from vgate
 
 # switched bank unit
-set tank(bank_mim)          11.25 ;# two in series give the 78 fF step
+set tank(bank_mim)          11.65 ;# two in series; sets the band step against the varactors' span
 set tank(switch_finger)     2.0   ;# 2 x 10 fingers = 40 um, Ron for unit Q near 40
 set tank(switch_fingers)    10    ;# per half; halves stacked with opposite end nets
 set tank(plate_segments)    19    ;# rppd 19 x 10 um in series = 190 um, 99 kohm plate bias
@@ -420,9 +420,10 @@ proc draw_varactor_pair {} {
     set height [expr {$s + 1.8}]
     set xc [expr {-(2.4 + $s / 2.0)}]            ;# MIM and varactor centre, tankp side
     set yc [expr {$height / 2.0}]
-    set yv 4.9                                   ;# varactor origin
+    set fw $tank(varactor_finger)
+    set yv [expr {2.9 + $fw / 2.0}]               ;# varactor origin, its diffusion from y 2.9
     set xr [expr {$xc - $half - 2.1}]            ;# bias resistor, outside the well
-    set yr 4.45
+    set yr [expr {0.45 + $fw}]                   ;# top end level with the gate strap
     set width 64.0
     set w [expr {$width / 2.0}]
 
@@ -440,7 +441,7 @@ proc draw_varactor_pair {} {
     # vtune: well tie under the varactor, joined to every source and drain
     set x1 [expr {$xc - $half}]
     set x2 [expr {$xc + $half}]
-    mrect nwell [expr {$x1 - 0.46}] 1.4 [expr {$x2 + 0.46}] [expr {$yv + 2.2}]
+    mrect nwell [expr {$x1 - 0.46}] 1.4 [expr {$x2 + 0.46}] [expr {$yv + $fw / 2.0 + 0.2}]
     mrect nsd [expr {$x1 - 0.07}] 1.78 [expr {$x2 + 0.07}] 2.44
     mrect nsc $x1 1.85 $x2 2.37
     mrect m1 [expr {$x1 - 0.15}] 1.8 [expr {$x2 + 0.15}] 2.45
@@ -449,17 +450,17 @@ proc draw_varactor_pair {} {
     mrect via2 $x1 1.85 $x2 2.4
     for {set k 0} {$k <= $nf} {incr k} {
         set x [expr {$x1 + $k * $pitch}]
-        mrect m1 [expr {$x - 0.15}] 2.45 [expr {$x + 0.15}] [expr {$yv - 2.025}]
-        mrect m2 [expr {$x - 0.1}] 2.45 [expr {$x + 0.1}] [expr {$yv - 2.065}]
+        mrect m1 [expr {$x - 0.15}] 2.45 [expr {$x + 0.15}] [expr {$yv - $fw / 2.0 - 0.025}]
+        mrect m2 [expr {$x - 0.1}] 2.45 [expr {$x + 0.1}] [expr {$yv - $fw / 2.0 - 0.065}]
     }
 
     # gate strap on metal1, five short stacks up to the MIM bottom plate;
     # a full-length stack would add about 5 fF from each gate to ground
-    mrect m1 $x1 [expr {$yv + 2.045}] $x2 [expr {$yv + 2.75}]
+    mrect m1 $x1 [expr {$yv + $fw / 2.0 + 0.045}] $x2 [expr {$yv + $fw / 2.0 + 0.75}]
     foreach dx {-9 -4.5 0 4.5 9} {
         set x [expr {$xc + $dx}]
-        pair_stack 1 4 [expr {$x - 0.5}] [expr {$yv + 2.1}] [expr {$x + 0.5}] [expr {$yv + 2.75}]
-        mrect via4 [expr {$x - 0.45}] [expr {$yv + 2.15}] [expr {$x + 0.45}] [expr {$yv + 2.7}]
+        pair_stack 1 4 [expr {$x - 0.5}] [expr {$yv + $fw / 2.0 + 0.1}] [expr {$x + 0.5}] [expr {$yv + $fw / 2.0 + 0.75}]
+        mrect via4 [expr {$x - 0.45}] [expr {$yv + $fw / 2.0 + 0.15}] [expr {$x + 0.45}] [expr {$yv + $fw / 2.0 + 0.7}]
     }
 
     # bias resistor: top end to the gate strap, bottom end to vgate
@@ -622,7 +623,6 @@ set top(vdd_x)     66    ;# Metal2 vdd strap, right of every row
 set top(strap)     4     ;# strap width
 set top(line)      2     ;# Metal4 signal line width
 set top(decouple)  20    ;# vtune decoupling MIMs, four in a row
-set top(trim)      7.9   ;# fixed band trim MIM, tankp to tankn, matches xtrim
 
 # Metal4 signal lines: net and the x of its left edge
 set top(left)  {vtune -80 vgb -84 band2 -88 band1 -92 band0 -96 vgh -100}
@@ -673,13 +673,11 @@ proc draw_vco_core {} {
     foreach leaf {cross_pair_p cross_pair_n tail_mirror varactor_pair bank_unit} { draw_$leaf }
     load vco_core -silent
     set decouple [device cap_cmim w $top(decouple) l $top(decouple)]
-    set trim [device cap_cmim w $top(trim) l $top(trim)]
 
     # rows from the bottom: instance, leaf; the pins each joins to a line
     set rows {
         xtail tail_mirror {nbias nbias en en}
         xpairn cross_pair_n {vbn vbn}
-        trim - {}
         xbank0 bank_unit {bit band0} xbank1 bank_unit {bit band1} xbank2 bank_unit {bit band1}
         xbank3 bank_unit {bit band2} xbank4 bank_unit {bit band2} xbank5 bank_unit {bit band2}
         xbank6 bank_unit {bit band2}
@@ -697,19 +695,6 @@ proc draw_vco_core {} {
     set y [expr {2 * $d + 1.5 + $top(gap)}]
     set bottom_of_bus ""
     foreach {name leaf joins} $rows {
-        if {$leaf eq "-"} {
-            # trim MIM: top plate under the tankp bus, bottom plate to a TopMetal1 island under tankn
-            set s [expr {$top(trim) / 2.0 + 0.6}]
-            set yc [expr {$y + $s}]
-            inst $trim -7.5 $yc
-            rect m5 -7.5 [expr {$yc - $s}] 11 [expr {$yc + $s}]
-            rect via5 4.5 [expr {$yc - $s + 0.6}] 10.5 [expr {$yc + $s - 0.6}]
-            rect m6 4 [expr {$yc - $s}] 11 [expr {$yc + $s}]
-            rect via6 -10.5 [expr {$yc - $s + 1.0}] -4.5 [expr {$yc + $s - 1.0}]
-            rect via6 4.5 [expr {$yc - $s + 1.0}] 10.5 [expr {$yc + $s - 1.0}]
-            set y [expr {$yc + $s + $top(gap)}]
-            continue
-        }
         lassign [dict get $::size $leaf] x1 y1 x2 y2
         area 0 $y 0 $y
         getcell $leaf child 0 0 parent 0 [grid $y]um

@@ -7,8 +7,9 @@ xpairn tankp tankn tail vbn vss cross_pair_n
 xpairp vdd tankp tankn cross_pair_p
 xtail tail nbias en vss tail_mirror
 
-* varactor sections: gates on vgb and vgh, about 0.3 V apart, so that the C-V steps lie
-* near 0.65 and 0.95 V of Vtune and no gate sits more than 1.6 V from a railed Vtune
+* varactor sections: gates on vgb and vgh, about 0.2 and 0.38 V while running; each section's
+* 22.9 um coupling MIM against 172.8 um of varactor holds its gate swing near 0.56 of the
+* tank's, so that no gate sits more than 1.6 V from a railed Vtune
 xvar0 tankp tankn vtune vgb vdd vss varactor_pair
 xvar1 tankp tankn vtune vgh vdd vss varactor_pair
 
@@ -20,9 +21,6 @@ xbank3 tankp tankn band2 vdd vss bank_unit
 xbank4 tankp tankn band2 vdd vss bank_unit
 xbank5 tankp tankn band2 vdd vss bank_unit
 xbank6 tankp tankn band2 vdd vss bank_unit
-
-* band trim: band 111 reaches 2.34 GHz at slow MOS with bcs passives, 1.32 V, 85 C
-xtrim tankp tankn cap_cmim w=7.9u l=7.9u m=1
 
 * vtune decoupling, 2.4 pF against the varactors' 2f charge, in four pieces under the
 * generator's 30 um limit

@@ -54,16 +54,16 @@ T {bleed, fixes
 the off level} 400 175 0 0 0.22 0.22 {layer=4}
 C {sg13g2_pr/cap_cmim.sym} 700 -120 0 0 {name=C1
 model=cap_cmim
-w=11.25u
-l=11.25u
+w=11.65u
+l=11.65u
 m=1
 spiceprefix=X
 }
-T {78 fF step} 685 -140 0 1 0.22 0.22 {layer=4}
+T {84 fF step} 685 -140 0 1 0.22 0.22 {layer=4}
 C {sg13g2_pr/cap_cmim.sym} 1400 -120 0 1 {name=C2
 model=cap_cmim
-w=11.25u
-l=11.25u
+w=11.65u
+l=11.65u
 m=1
 spiceprefix=X
 }

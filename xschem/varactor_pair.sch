@@ -16,42 +16,42 @@ C {iopin.sym} -300 300 0 1 {name=p6 lab=vss}
 T {vdd, vss: supply ports of the section; the rppd bodies are at vss} -260 290 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 1 {name=M1
 l=0.3u
-w=128u
+w=172.8u
 ng=32
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-T {half the span
-per side} -30 -110 0 1 0.25 0.25 {layer=4}
+T {160 um: large against
+the 22.9 um MIM} -30 -110 0 1 0.25 0.25 {layer=4}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M2
 l=0.3u
-w=128u
+w=172.8u
 ng=32
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-T {half the span
-per side} 630 -110 0 0 0.25 0.25 {layer=4}
+T {160 um: large against
+the 22.9 um MIM} 630 -110 0 0 0.25 0.25 {layer=4}
 C {sg13g2_pr/cap_cmim.sym} 160 -80 0 1 {name=C1
 model=cap_cmim
-w=28.3u
-l=28.3u
+w=22.9u
+l=22.9u
 m=1
 spiceprefix=X
 }
-T {span against
-gate swing} 175 -110 0 0 0.25 0.25 {layer=4}
+T {0.79 pF: gate swing
+near 0.56 of the tank's} 175 -110 0 0 0.25 0.25 {layer=4}
 C {sg13g2_pr/cap_cmim.sym} 440 -80 0 0 {name=C2
 model=cap_cmim
-w=28.3u
-l=28.3u
+w=22.9u
+l=22.9u
 m=1
 spiceprefix=X
 }
-T {span against
-gate swing} 425 -110 0 1 0.25 0.25 {layer=4}
+T {0.79 pF: gate swing
+near 0.56 of the tank's} 425 -110 0 1 0.25 0.25 {layer=4}
 C {sg13g2_pr/rppd.sym} 160 80 0 1 {name=R1
 w=0.5u
 l=5.4u
