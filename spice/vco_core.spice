@@ -7,9 +7,10 @@ xpairn tankp tankn tail vbn vss cross_pair_n
 xpairp vdd tankp tankn cross_pair_p
 xtail tail nbias en vss tail_mirror
 
-* varactor sections: gates on vgb and vgh, about 0.2 and 0.38 V while running; each section's
+* varactor sections: gates on vgb and vgh, about 0.2 and 0.4 V while running; each section's
 * 22.9 um coupling MIM against 172.8 um of varactor holds its gate swing near 0.56 of the
-* tank's, so that no gate sits more than 1.6 V from a railed Vtune
+* tank's, so that a gate sits at most 1.50 V from a railed Vtune (stress, ss_cold, 1.32 V,
+* Vtune 1.32 V, extracted core)
 xvar0 tankp tankn vtune vgb vdd vss varactor_pair
 xvar1 tankp tankn vtune vgh vdd vss varactor_pair
 

@@ -87,7 +87,7 @@ each parameter comes from, and its figures.
 
 `layout/vco_core.tcl` draws the core in Magic from the kit's device generators: 52 596 um² (180
 by 292 um). One column holds from the bottom the `vtune` decoupling MIMs, the tail (mirror
-units interleaved with their enable switches), the NMOS pair, the trim MIM, the seven bank
+units interleaved with their enable switches), the NMOS pair, the seven bank
 units, the two varactor sections and the PMOS pair, each mirror-symmetric about the tank's
 centre line; both pairs are common-centroid with dummies. The tank runs on two TopMetal2 buses
 either side of the centre line, the controls come in on Metal4 from the left and the bias lines
