@@ -14,7 +14,8 @@ from a replica, which leaves the tail its headroom at 1.08 V while both pairs st
 
 ```
  ibias ──► ┌──────────┐
-           │ vco_bias │  nbias, vbn, vgb stay biased while en is low
+           │ vco_bias │  biases stay up while en is low; ntail, vbn, vgb and vgh
+           │          │  reach the core through low-passes below 15 kHz
            └────┬─────┘
                 └───────────┬─────────────────┬─────────────────┐
  en ─────────────────────── │ ─────────────── │ ─────────────── │   tail switches
