@@ -8,14 +8,21 @@ T {vco_bias} -300 -640 0 0 0.6 0.6 {}
 T {core bias: the nbias reference diode from ibias with its bypass, the vbn replica for the NMOS pair's gates,
 the vgb follower (about 0.32 V) for the first varactor section's gates and the vgh follower (about 0.62 V)
 for the second section's. The switch copies' gates sit at vdd,
-so every bias stays up while en is low. Each bias that feeds the core leaves through a low-pass filter
-(ntail for the tail mirror's gate; the buffer and divider take nbias), bypassed while en is low and for
-about 40 ns after it rises; en switches no mirror gate. DT and the kick MIMs KB, KG give the enable step's charge.} -300 -590 0 0 0.3 0.3 {}
+so every bias stays up while en is low. The reference chain's noise is low-passed (14 kHz) at the gates that
+drive the core's bias nodes: M6's gate for the vbn replica, M11's and M16's for the followers, so that vbn, vgb
+and vgh stay low-impedance nodes that return the varactors' and pair gates' charge within nanoseconds. The tail
+mirror's gate ntail is nbias through 5.9 Mohm and 10.9 pF, bypassed by SFT while en is low and for about 40 ns
+after it rises; DT gives back the charge that the tail's gate takes at enable, and the kick MIMs KB, KG, KH
+give vbn, vgb and vgh the charge that the pair's and varactors' gates take. en switches no mirror gate.} -300 -590 0 0 0.3 0.3 {}
 C {iopin.sym} -300 -420 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -300 180 0 1 {name=p2 lab=vss}
 C {ipin.sym} -300 -260 0 0 {name=p3 lab=ibias}
 C {ipin.sym} -1800 750 0 0 {name=p7 lab=en}
 C {opin.sym} 300 -60 0 0 {name=p4 lab=nbias}
+C {opin.sym} 450 1000 0 0 {name=p8 lab=ntail}
+C {opin.sym} 760 -260 0 0 {name=p5 lab=vbn}
+C {opin.sym} 2100 -130 0 0 {name=p6 lab=vgb}
+C {opin.sym} 3200 -130 0 0 {name=p9 lab=vgh}
 T {reference: 50 uA unit under a replica of the pair} -300 240 0 0 0.25 0.25 {}
 T {vbn: 200 uA through a pair replica} 440 240 0 0 0.25 0.25 {}
 T {PMOS mirror} 900 240 0 0 0.25 0.25 {}
@@ -241,11 +248,15 @@ N 220 30 220 180 {lab=vss}
 N 600 -370 600 -420 {lab=vdd}
 N 600 -340 520 -340 {lab=vdd}
 N 520 -340 520 -420 {lab=vdd}
-N 640 -340 980 -340 {lab=pgate}
+N 740 -340 980 -340 {lab=pgate}
+N 640 -340 700 -340 {lab=pgate6}
+N 700 -340 700 1000 {lab=pgate6}
+N 700 1000 820 1000 {lab=pgate6}
+C {lab_wire.sym} 700 300 0 0 {name=l501 sig_type=std_logic lab=pgate6}
 N 600 -310 600 -230 {lab=vbnsrc}
 N 640 -200 660 -200 {lab=vbnsrc}
 N 660 -200 660 -260 {lab=vbnsrc}
-N 600 -260 820 -260 {lab=vbnsrc}
+N 600 -260 760 -260 {lab=vbn}
 N 740 -260 740 -220 {lab=vbnsrc}
 N 740 -160 740 -130 {lab=vss}
 C {lab_pin.sym} 740 -130 3 0 {name=l5 sig_type=std_logic lab=vss}
@@ -288,8 +299,11 @@ N 1360 -200 1360 -260 {lab=vgbref}
 N 1360 -260 1420 -260 {lab=vgbref}
 N 1420 -260 1740 -260 {lab=vgbref}
 C {lab_wire.sym} 1600 -260 0 0 {name=l13 sig_type=std_logic lab=vgbref}
-N 1740 -260 1740 -200 {lab=vgbref}
-N 1740 -200 1780 -200 {lab=vgbref}
+N 1740 -260 2200 -260 {lab=vgbref}
+N 1760 -200 1780 -200 {lab=vgbg}
+N 1760 -200 1760 1000 {lab=vgbg}
+N 1760 1000 2200 1000 {lab=vgbg}
+C {lab_wire.sym} 1760 300 0 0 {name=l502 sig_type=std_logic lab=vgbg}
 N 1420 -200 1460 -200 {lab=vss}
 C {lab_pin.sym} 1460 -200 0 1 {name=l14 sig_type=std_logic lab=vss}
 N 1420 -170 1420 -90 {lab=vgbsource}
@@ -298,9 +312,9 @@ N 1420 -30 1420 180 {lab=vss}
 N 1820 -230 1820 -420 {lab=vdd}
 N 1820 -200 1860 -200 {lab=vss}
 C {lab_pin.sym} 1860 -200 0 1 {name=l16 sig_type=std_logic lab=vss}
-N 1820 -170 1820 -90 {lab=vgbsrc}
-N 1820 -130 2200 -130 {lab=vgbsrc}
-N 2100 -130 2100 -70 {lab=vgbsrc}
+N 1820 -170 1820 -90 {lab=vgb}
+N 1820 -130 2100 -130 {lab=vgb}
+N 2100 -130 2100 -70 {lab=vgb}
 N 2100 -10 2100 180 {lab=vss}
 N 1780 -60 1740 -60 {lab=nbias}
 C {lab_pin.sym} 1740 -60 0 0 {name=l17 sig_type=std_logic lab=nbias}
@@ -313,9 +327,9 @@ N 1820 -60 1900 -60 {lab=vss}
 N 1820 80 1900 80 {lab=vss}
 N 1900 -60 1900 180 {lab=vss}
 N 60 -200 60 -380 {lab=}
-N 60 -380 820 -380 {lab=}
-N 820 -380 820 -260 {lab=}
-C {lab_wire.sym} 400 -380 0 0 {name=l303 sig_type=std_logic lab=vbnsrc}
+N 60 -380 760 -380 {lab=vbn}
+N 760 -380 760 -260 {lab=vbn}
+C {lab_wire.sym} 400 -380 0 0 {name=l303 sig_type=std_logic lab=vbn}
 C {sg13g2_pr/rhigh.sym} 300 900 0 0 {name=RFT
 w=0.5u
 l=2000u
@@ -344,7 +358,6 @@ C {lab_pin.sym} 240 900 0 1 {name=l313 sig_type=std_logic lab=vss}
 N 180 900 180 460 {lab=}
 N 300 930 300 1000 {lab=}
 N 300 1000 450 1000 {lab=}
-C {opin.sym} 450 1000 0 0 {name=p8 lab=ntail}
 C {sg13g2_pr/cap_cmim.sym} 300 1030 0 0 {name=CFT
 model=cap_cmim
 w=30u
@@ -370,7 +383,7 @@ N 460 1120 460 1300 {lab=}
 N 420 1180 460 1180 {lab=}
 N 420 1150 440 1150 {lab=}
 C {lab_pin.sym} 440 1150 0 1 {name=l329 sig_type=std_logic lab=vss}
-N 820 -260 820 870 {lab=}
+N 820 -340 820 870 {lab=pgate}
 C {sg13g2_pr/rhigh.sym} 820 900 0 0 {name=RFB
 w=0.5u
 l=700u
@@ -380,25 +393,10 @@ spiceprefix=X
 b=0
 m=1
 }
-T {2.1 Mohm: pole 14 kHz on 5.4 pF} 840 910 0 0 0.22 0.22 {layer=4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 900 0 0 {name=SBB
-l=0.13u
-w=20u
-ng=4
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-T {pmos at 0.91 V; bypass as SFT} 780 840 0 0 0.22 0.22 {layer=4}
-N 740 870 820 870 {lab=}
-N 740 930 820 930 {lab=}
-N 740 900 760 900 {lab=}
-C {lab_pin.sym} 760 900 0 1 {name=l338 sig_type=std_logic lab=vdd}
-N 700 900 700 500 {lab=}
+T {2.1 Mohm into M6's gate: pole 14 kHz on 5.4 pF} 840 910 0 0 0.22 0.22 {layer=4}
 N 820 930 820 1000 {lab=}
-N 820 1000 970 1000 {lab=}
-C {opin.sym} 970 1000 0 0 {name=p5 lab=vbn}
-N 940 1000 940 1150 {lab=vbn}
+N 820 1000 970 1000 {lab=pgate6}
+N 940 1000 940 1150 {lab=pgate6}
 C {sg13g2_pr/cap_cmim.sym} 940 1180 0 0 {name=CFB
 model=cap_cmim
 w=30u
@@ -406,33 +404,10 @@ l=30u
 m=4
 spiceprefix=X
 }
-T {5.4 pF holds vbn} 960 1190 0 0 0.22 0.22 {layer=4}
+T {5.4 pF to vdd holds M6's gate} 960 1190 0 0 0.22 0.22 {layer=4}
 N 940 1210 940 1240 {lab=}
-C {lab_pin.sym} 940 1240 0 1 {name=l354 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 620 720 0 0 {name=RKB
-w=0.5u
-l=8.5u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-}
-T {NMOS gates' rppd over 2} 640 730 0 0 0.22 0.22 {layer=4}
-N 620 690 820 690 {lab=}
-C {sg13g2_pr/cap_cmim.sym} 620 800 0 0 {name=KB
-model=cap_cmim
-w=24.5u
-l=24.5u
-m=1
-spiceprefix=X
-}
-T {half the NMOS gates' coupling: their charge as the tank common mode falls} 640 810 0 0 0.22 0.22 {layer=4}
-N 620 750 620 770 {lab=}
-C {lab_wire.sym} 620 760 0 0 {name=l361 sig_type=std_logic lab=kb}
-N 620 830 620 1300 {lab=}
-N 2200 -130 2200 870 {lab=}
-C {lab_wire.sym} 2200 300 0 0 {name=l364 sig_type=std_logic lab=vgbsrc}
+C {lab_pin.sym} 940 1240 0 1 {name=l354 sig_type=std_logic lab=vdd}
+N 2200 -260 2200 870 {lab=vgbref}
 C {sg13g2_pr/rhigh.sym} 2200 900 0 0 {name=RFG
 w=0.5u
 l=700u
@@ -442,25 +417,10 @@ spiceprefix=X
 b=0
 m=1
 }
-T {2.1 Mohm: pole 14 kHz on 5.4 pF} 2220 910 0 0 0.22 0.22 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 900 0 0 {name=SBG
-l=0.13u
-w=10u
-ng=2
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-T {bypass as SFT} 2160 920 0 0 0.22 0.22 {layer=4}
-N 2120 870 2200 870 {lab=}
-N 2120 930 2200 930 {lab=}
-N 2120 900 2140 900 {lab=}
-C {lab_pin.sym} 2140 900 0 1 {name=l372 sig_type=std_logic lab=vss}
-N 2080 900 2080 460 {lab=}
+T {2.1 Mohm into M11's gate: pole 14 kHz on 5.4 pF} 2220 910 0 0 0.22 0.22 {layer=4}
 N 2200 930 2200 1000 {lab=}
-N 2200 1000 2350 1000 {lab=}
-C {opin.sym} 2350 1000 0 0 {name=p6 lab=vgb}
-N 2320 1000 2320 1150 {lab=vgb}
+N 2200 1000 2350 1000 {lab=vgbg}
+N 2320 1000 2320 1150 {lab=vgbg}
 C {sg13g2_pr/cap_cmim.sym} 2320 1180 0 0 {name=CFG
 model=cap_cmim
 w=30u
@@ -468,31 +428,9 @@ l=30u
 m=4
 spiceprefix=X
 }
-T {5.4 pF holds vgb} 2340 1190 0 0 0.22 0.22 {layer=4}
+T {5.4 pF holds M11's gate} 2340 1190 0 0 0.22 0.22 {layer=4}
 N 2320 1210 2320 1240 {lab=}
 C {lab_pin.sym} 2320 1240 0 1 {name=l388 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 2000 720 0 0 {name=RKG
-w=0.5u
-l=6.3u
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-}
-T {varactor gates' rppd, scaled} 2020 730 0 0 0.22 0.22 {layer=4}
-N 2000 690 2200 690 {lab=}
-C {sg13g2_pr/cap_cmim.sym} 2000 800 0 0 {name=KG
-model=cap_cmim
-w=26u
-l=26u
-m=1
-spiceprefix=X
-}
-T {the varactor gates' coupling, scaled: their charge as the tank common mode falls} 2020 810 0 0 0.22 0.22 {layer=4}
-N 2000 750 2000 770 {lab=}
-C {lab_wire.sym} 2000 760 0 0 {name=l395 sig_type=std_logic lab=kg}
-N 2000 830 2000 1300 {lab=}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1700 700 0 0 {name=I1P
 l=0.13u
 w=2u
@@ -529,7 +467,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-T {enf: en again, 8 um against DT's and the kick MIMs' load} -1440 790 0 0 0.22 0.22 {layer=4}
+T {enf: en again, 8 um against DT's channel and the kick MIMs} -1440 790 0 0 0.22 0.22 {layer=4}
 T {4 um: pulls enf down as en falls} -1440 980 0 0 0.22 0.22 {layer=4}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1500 950 0 0 {name=I4N
 l=0.13u
@@ -552,7 +490,7 @@ C {lab_wire.sym} -1450 750 0 0 {name=l422 sig_type=std_logic lab=enb}
 N -1520 900 -1520 750 {lab=}
 N -1480 900 -1430 900 {lab=}
 N -1430 900 -1430 1300 {lab=}
-N -1430 1300 3100 1300 {lab=}
+N -1430 1300 3100 1300 {lab=enf}
 C {lab_wire.sym} -1000 1300 0 0 {name=l427 sig_type=std_logic lab=enf}
 C {sg13g2_pr/rhigh.sym} -1400 800 0 0 {name=RD
 w=0.5u
@@ -615,8 +553,8 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-T {byp: closes SFT, SBG} -890 190 0 0 0.22 0.22 {layer=4}
-T {4 um: pulls byp down, opening SFT and SBG} -890 380 0 0 0.22 0.22 {layer=4}
+T {byp: closes SFT} -890 190 0 0 0.22 0.22 {layer=4}
+T {4 um: pulls byp down, opening SFT} -890 380 0 0 0.22 0.22 {layer=4}
 C {sg13g2_pr/sg13_lv_nmos.sym} -950 350 0 0 {name=I3N
 l=0.13u
 w=4u
@@ -635,14 +573,14 @@ N -930 350 -910 350 {lab=}
 C {lab_pin.sym} -910 350 0 1 {name=l462 sig_type=std_logic lab=vss}
 N -1130 850 -1100 850 {lab=}
 N -1100 850 -1100 500 {lab=}
-N -1100 500 700 500 {lab=}
+N -1100 500 -970 500 {lab=}
 C {lab_wire.sym} -1000 500 0 0 {name=l466 sig_type=std_logic lab=end}
 N -970 300 -970 500 {lab=}
 N -930 300 -880 300 {lab=}
 N -880 300 -880 460 {lab=}
-N -880 460 3180 460 {lab=}
+N -880 460 180 460 {lab=}
 C {lab_wire.sym} -800 460 0 0 {name=l471 sig_type=std_logic lab=byp}
-T {enable window: SFT, SBB and SBG bypass the filters while en is low and until end rises} -1700 350 0 0 0.22 0.22 {layer=4}
+T {enable window: SFT bypasses ntail's filter while en is low and until end rises} -1700 350 0 0 0.22 0.22 {layer=4}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -340 0 0 {name=M14
 l=0.5u
 w=80u
@@ -720,10 +658,13 @@ N 2520 -310 2520 -230 {lab=vghref}
 N 2480 -200 2460 -200 {lab=vghref}
 N 2460 -200 2460 -260 {lab=vghref}
 N 2460 -260 2520 -260 {lab=vghref}
-N 2520 -260 2840 -260 {lab=vghref}
+N 2520 -260 3300 -260 {lab=vghref}
 C {lab_wire.sym} 2700 -260 0 0 {name=l20 sig_type=std_logic lab=vghref}
 N 2840 -260 2840 -200 {lab=vghref}
-N 2840 -200 2880 -200 {lab=vghref}
+N 2860 -200 2880 -200 {lab=vghg}
+N 2860 -200 2860 1000 {lab=vghg}
+N 2860 1000 3300 1000 {lab=vghg}
+C {lab_wire.sym} 2860 300 0 0 {name=l503 sig_type=std_logic lab=vghg}
 N 2520 -200 2560 -200 {lab=vss}
 C {lab_pin.sym} 2560 -200 0 1 {name=l21 sig_type=std_logic lab=vss}
 N 2520 -170 2520 -90 {lab=vghsource}
@@ -732,9 +673,9 @@ N 2520 -30 2520 180 {lab=vss}
 N 2920 -230 2920 -420 {lab=vdd}
 N 2920 -200 2960 -200 {lab=vss}
 C {lab_pin.sym} 2960 -200 0 1 {name=l23 sig_type=std_logic lab=vss}
-N 2920 -170 2920 -90 {lab=vghsrc}
-N 2920 -130 3300 -130 {lab=vghsrc}
-N 3200 -130 3200 -70 {lab=vghsrc}
+N 2920 -170 2920 -90 {lab=vgh}
+N 2920 -130 3200 -130 {lab=vgh}
+N 3200 -130 3200 -70 {lab=vgh}
 N 3200 -10 3200 180 {lab=vss}
 N 2880 -60 2840 -60 {lab=nbias}
 C {lab_pin.sym} 2840 -60 0 0 {name=l24 sig_type=std_logic lab=nbias}
@@ -752,8 +693,7 @@ C {lab_pin.sym} 2520 -420 0 0 {name=l28 sig_type=std_logic lab=vdd}
 N 2520 180 3200 180 {lab=vss}
 C {lab_pin.sym} 2520 180 0 0 {name=l29 sig_type=std_logic lab=vss}
 T {vgh: follower from a matched diode} 2480 240 0 0 0.25 0.25 {}
-N 3300 -130 3300 870 {lab=}
-C {lab_wire.sym} 3300 300 0 0 {name=l464 sig_type=std_logic lab=vghsrc}
+N 3300 -260 3300 870 {lab=vghref}
 C {sg13g2_pr/rhigh.sym} 3300 900 0 0 {name=RFH
 w=0.5u
 l=700u
@@ -763,25 +703,10 @@ spiceprefix=X
 b=0
 m=1
 }
-T {2.1 Mohm: pole 14 kHz on 5.4 pF, as vgb's} 3320 910 0 0 0.22 0.22 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 900 0 0 {name=SBH
-l=0.13u
-w=10u
-ng=2
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-T {bypass as SFT, as SBG} 3260 920 0 0 0.22 0.22 {layer=4}
-N 3220 870 3300 870 {lab=}
-N 3220 930 3300 930 {lab=}
-N 3220 900 3240 900 {lab=}
-C {lab_pin.sym} 3240 900 0 1 {name=l472 sig_type=std_logic lab=vss}
-N 3180 900 3180 460 {lab=}
+T {2.1 Mohm into M16's gate: pole 14 kHz on 5.4 pF, as vgb's} 3320 910 0 0 0.22 0.22 {layer=4}
 N 3300 930 3300 1000 {lab=}
-N 3300 1000 3450 1000 {lab=}
-C {opin.sym} 3450 1000 0 0 {name=p9 lab=vgh}
-N 3420 1000 3420 1150 {lab=vgh}
+N 3300 1000 3450 1000 {lab=vghg}
+N 3420 1000 3420 1150 {lab=vghg}
 C {sg13g2_pr/cap_cmim.sym} 3420 1180 0 0 {name=CFH
 model=cap_cmim
 w=30u
@@ -789,9 +714,56 @@ l=30u
 m=4
 spiceprefix=X
 }
-T {5.4 pF holds vgh} 3440 1190 0 0 0.22 0.22 {layer=4}
+T {5.4 pF holds M16's gate} 3440 1190 0 0 0.22 0.22 {layer=4}
 N 3420 1210 3420 1240 {lab=}
 C {lab_pin.sym} 3420 1240 0 1 {name=l488 sig_type=std_logic lab=vss}
+N 760 -260 760 690 {lab=}
+C {sg13g2_pr/rppd.sym} 760 720 0 0 {name=RKB
+w=0.5u
+l=8.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+T {NMOS gates' rppd over 2} 780 730 0 0 0.22 0.22 {layer=4}
+N 760 750 760 770 {lab=kb}
+C {lab_wire.sym} 760 760 0 0 {name=l511 sig_type=std_logic lab=kb}
+C {sg13g2_pr/cap_cmim.sym} 760 800 0 0 {name=KB
+model=cap_cmim
+w=24.5u
+l=24.5u
+m=1
+spiceprefix=X
+}
+T {half the NMOS gates' coupling: their charge as the tank common mode falls at enable} 780 810 0 0 0.22 0.22 {layer=4}
+N 760 830 760 1300 {lab=enf}
+N 1960 -130 1960 690 {lab=}
+N 1960 690 2000 690 {lab=}
+C {sg13g2_pr/rppd.sym} 2000 720 0 0 {name=RKG
+w=0.5u
+l=6.3u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+T {varactor gates' rppd, scaled} 2020 730 0 0 0.22 0.22 {layer=4}
+N 2000 750 2000 770 {lab=kg}
+C {lab_wire.sym} 2000 760 0 0 {name=l512 sig_type=std_logic lab=kg}
+C {sg13g2_pr/cap_cmim.sym} 2000 800 0 0 {name=KG
+model=cap_cmim
+w=26u
+l=26u
+m=1
+spiceprefix=X
+}
+T {the varactor gates' coupling, scaled: their charge as the tank common mode falls at enable} 2020 810 0 0 0.22 0.22 {layer=4}
+N 2000 830 2000 1300 {lab=enf}
+N 3060 -130 3060 690 {lab=}
+N 3060 690 3100 690 {lab=}
 C {sg13g2_pr/rppd.sym} 3100 720 0 0 {name=RKH
 w=0.5u
 l=6.3u
@@ -801,8 +773,9 @@ spiceprefix=X
 b=0
 m=1
 }
-T {varactor gates' rppd, scaled} 3120 730 0 0 0.22 0.22 {layer=4}
-N 3100 690 3300 690 {lab=}
+T {varactor gates' rppd, scaled, as vgb's} 3120 730 0 0 0.22 0.22 {layer=4}
+N 3100 750 3100 770 {lab=kh}
+C {lab_wire.sym} 3100 760 0 0 {name=l513 sig_type=std_logic lab=kh}
 C {sg13g2_pr/cap_cmim.sym} 3100 800 0 0 {name=KH
 model=cap_cmim
 w=26u
@@ -810,7 +783,5 @@ l=26u
 m=1
 spiceprefix=X
 }
-T {the varactor gates' coupling, scaled: their charge as the tank common mode falls} 3120 810 0 0 0.22 0.22 {layer=4}
-N 3100 750 3100 770 {lab=}
-C {lab_wire.sym} 3100 760 0 0 {name=l495 sig_type=std_logic lab=kh}
-N 3100 830 3100 1300 {lab=}
+T {as KG, for the second section's gates} 3120 810 0 0 0.22 0.22 {layer=4}
+N 3100 830 3100 1300 {lab=enf}
