@@ -196,3 +196,62 @@ with each plate resistor joined (ss_hot, one thread, design runs). A ladder of f
 plate resistor, each dissolved node's capacitance shared between its section's ends by
 distance, took 10.4 s but left band 000's conductance at 2.5 GHz 6.1% under the raw
 extraction's (ten sections: 1.7%), against the test's 0.1%, so the segments stay.
+
+## Varactor gate oxide at 1.91 V with Vtune railed
+
+With the wells and channels at `vtune`, section 0's gates biased at `vss` saw 1.911 V between
+gate and channel at ss, 1.32 V, -40 C with Vtune 1.32 V, on every cycle; `gate_stress` ran only
+at Vtune 1.0 V and missed it. A charge pump rails `vtune` in acquisition, so the port must take
+0 to VDD.
+
+Tried, on one varactor pair alone driven by a 0.66 V peak differential sine at 2.5 GHz (ss,
+-40 C, gate bias 0.2 V; "span" is the section's capacitance change from Vtune 0.2 to 1.0 V,
+"swing" the gate's negative excursion at Vtune 1.32 V; design runs of a deck not kept):
+
+| Section | Swing | Gate to channel | Span | Outcome |
+|---|---|---|---|---|
+| 28.3 um coupling MIM, 4 um fingers (the fault) | 0.478 V | 1.597 V | reference | |
+| the same, bias raised to 0.3 V | 0.478 V | 1.498 V | -8% | dropped: the overlap was already near 17 MHz |
+| a 15 um MIM from gate to `vss` | 0.397 V | 1.516 V | -26% | dropped: overlap |
+| 20 um MIM, 6 um fingers | 0.307 V | 1.427 V | -10% | dropped: overlap |
+| 24 um MIM, 6 um fingers | 0.367 V | | +13% | dropped: Kvco near 350 MHz/V once re-centred |
+| 22 um MIM, 5 um fingers | 0.368 V | 1.488 V | -6% | kept, then scaled to 22.9 um and 5.4 um |
+
+Fix: section 0's gates on `vgb` and section 1's on `vgh`, each from its own NMOS follower in
+`vco_bias`; a coupling MIM of 22.9 um square against 32 fingers of 5.4 um, so that the gate
+follows the tank by about 0.56 instead of 0.75. The bands were re-centred: the fixed trim MIM
+went and the bank MIM grew from 11.25 to 11.65 um. `stress` now rails Vtune to 0 and to VDD in
+bands 000 and 111 at both supply ends. A tank amplitude held against supply was not tried: the
+start-up factor has about 4% margin at ss_hot.
+
+## Bias-node noise 17 dB above the Leeson term
+
+At review the bias nodes' baseband noise frequency-modulated the tank: about -102 dBc/Hz at
+1 MHz against the Leeson term's -119.4 (tt), which the `noise` bench could not see.
+
+Tried (design runs, `noise` and the datasheet's `settling`, extracted core):
+- RC low-passes on the outputs `ntail`, `vbn`, `vgb` (2.1 to 5.9 Mohm rhigh on 5.4 to 10.9 pF),
+  bypassed for 40 ns after enable: the total estimate reached -116.5 to -119.1 dBc/Hz over the
+  four corners, but `kvco_bias_settled` read 32.1 mV at ss_hot: as the oscillation starts the
+  pair and varactor gates' charge moved `vgb`, `vgh` and `vbn` by 20 to 32 mV, and behind
+  2.1 Mohm they need microseconds to return. Dropped.
+- Variants of that first cut at tt, enable only: without the hold switches and kick MIMs
+  26.8 ns from enable to 0.1%; also without the dummy tail gate 38.9 ns (`ntail` left 7.9 mV
+  low); without the kick MIMs 28.9 ns; without the hold switches 13.7 ns (kept so: eight
+  devices fewer).
+- Filters at the followers' gates without kick MIMs: 39.4 ns from enable at ss_hot (`vbn`
+  dipped 94 mV, `vgb` 73 mV).
+
+Fix: the low-passes sit on the gates of the devices that drive `vbn`, `vgb` and `vgh`, so those
+nodes stay low-impedance; kick MIMs from the enable edge supply the charge that the enable
+step draws; `ntail`, the tail mirror's gate, is filtered by 5.9 Mohm and 10.9 pF with a switch
+that bypasses the resistor while `en` is low and for about 40 ns after it rises, and a dummy
+tail gate returns the charge the tail takes at enable.
+
+## A false operating point at ss_cold
+
+With the filtered bias, one `kvco` point (ss_cold, Vtune 0.5 V) started from an operating point
+with `ibias` at 6.3 V and `vbn` at 0.32 V: ngspice's dynamic gmin stepping failed at the default
+100 iterations, source stepping followed, and it stopped on a solution that only an ideal
+current source allows. With 500 iterations (`itl1`) the dynamic gmin stepping completes and
+the same point starts from `nbias` 0.539 V, `vbn` 0.963 V, as its neighbours do.
