@@ -11,7 +11,8 @@ Block simulations at that corner give every parameter of model/vco.sv:
   C_run and C_unit, running             the same running points: the capacitance that their
                                         frequency needs, less what the model gives from the
                                         stopped core at those points
-  phase noise at 1 MHz                  the noise bench's deck (a Leeson estimate)
+  phase noise at 1 MHz                  the noise bench's deck: the total estimate, Leeson plus
+                                        the baseband FM of the core's bias inputs
 None of them is one of the 24 points that the model is judged on: every band at Vtune 0.2, 0.6
 and 1.0 V, read like the bands bench. The model's equations live in model/vco.sv alone: the
 running capacitances come from the model's own frequency at the two running points. It prints
@@ -126,7 +127,7 @@ def capacitance_for(frequency, inductance, resistance):
 # the model
 
 PARAM_NAMES = ("vdd", "temp", "l_coil", "r_coil", "c_run", "c_unit", "gate_amp", "gate_shift",
-               "amp_off", "amp_on", "pn_1mhz_dbc")
+               "amp_off", "amp_on", "pn_total_1mhz_dbc")
 
 
 def write_params(path, values, cv, source):
@@ -263,7 +264,7 @@ def main():
                       gate_amp=float(np.mean([run[2] for run in running])),
                       gate_shift=float(np.mean([run[3] for run in running])),
                       amp_off=running[0][1], amp_on=running[1][1],
-                      pn_1mhz_dbc=noise(folder)["pn_1mhz_dbc"])
+                      pn_total_1mhz_dbc=noise(folder)["pn_total_dbc"])
         cv = cv_table(folder, inductance, resistance)
         source = f"corner {corner}, {vdd:g} V, {temp:g} C, extracted core"
         # the stopped core alone at the running points, then what running adds

@@ -3,7 +3,8 @@
 //   f         = 1 / (2 pi sqrt(L C)) * sqrt(1 - R^2 C / L)
 //   C         = C_run + C_swing(Vtune) + sum_i band[i] * 2^i * C_unit
 //   C_swing   = (1/pi) * integral over a cycle of C_ss(Vtune - dVg - a sin(th)) * cos(th)^2 dth
-//   sigma_T^2 = L(df) * df^2 / f^3          (period jitter from the phase noise, L as a ratio)
+//   sigma_T^2 = L(df) * df^2 / f^3          (period jitter from the total phase noise at df = 1 MHz,
+//                                            Leeson plus the bias inputs' FM, L as a ratio)
 //
 // L and R are the coil's winding (R at the set's temperature). C_ss(Vtune) is the small-signal
 // capacitance across the tank of the stopped core with every bank unit off: the fixed part
@@ -43,7 +44,7 @@ module vco #(
     real c_run;                     // F, running over stopped, bank off
     real gate_amp, gate_shift;      // V
     real amp_off, amp_on;           // V, tank amplitude with every bank unit off and on
-    real pn_1mhz_dbc;               // dBc/Hz at 1 MHz offset
+    real pn_total_1mhz_dbc;         // dBc/Hz at 1 MHz offset: Leeson plus the bias inputs' FM
     real cv_v[MAX_CV], cv_c[MAX_CV];
     int  cv_n;
     bit  loaded = 0;
@@ -84,7 +85,7 @@ module vco #(
             else if (key == "gate_amp")    begin gate_amp = value;    seen |= 1 << 5;  end
             else if (key == "gate_shift")  begin gate_shift = value;  seen |= 1 << 6;  end
             else if (key == "amp_off")     begin amp_off = value;     seen |= 1 << 7;  end
-            else if (key == "pn_1mhz_dbc") begin pn_1mhz_dbc = value; seen |= 1 << 8;  end
+            else if (key == "pn_total_1mhz_dbc") begin pn_total_1mhz_dbc = value; seen |= 1 << 8; end
             else if (key == "c_run")       begin c_run = value;       seen |= 1 << 9;  end
             else if (key == "amp_on")      begin amp_on = value;      seen |= 1 << 10; end
             else fail({"unknown parameter: ", key});
@@ -136,7 +137,7 @@ module vco #(
 
     // period jitter: sigma_T^2 = L(df) df^2 / f^3, at df = 1 MHz
     function automatic real period_jitter(input real f);
-        return $sqrt(10.0 ** (pn_1mhz_dbc / 10.0) * 1.0e12 / (f * f * f));
+        return $sqrt(10.0 ** (pn_total_1mhz_dbc / 10.0) * 1.0e12 / (f * f * f));
     endfunction
 
     initial load();

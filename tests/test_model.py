@@ -128,7 +128,7 @@ def test_agreement_different_points_fail():
 
 def params(tmp_path, cv, **change):
     values = dict(vdd=1.2, temp=27, l_coil=L, r_coil=0.0, c_run=0.0, c_unit=80e-15, gate_amp=0.0,
-                  gate_shift=0.0, amp_off=1.0, amp_on=0.8, pn_1mhz_dbc=-110.0)
+                  gate_shift=0.0, amp_off=1.0, amp_on=0.8, pn_total_1mhz_dbc=-110.0)
     values.update(change)
     path = tmp_path / "params.txt"
     model.write_params(path, values, cv, "test set")
@@ -188,7 +188,7 @@ def test_model_refuses_a_damaged_set(tmp_path, damage):
 
 
 def test_model_period_jitter_known(tmp_path):
-    path = params(tmp_path, FLAT, pn_1mhz_dbc=-110.0)
+    path = params(tmp_path, FLAT, pn_total_1mhz_dbc=-110.0)
     listing = tmp_path / "points.txt"
     listing.write_text("0 0.6\n")
     import subprocess

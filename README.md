@@ -79,9 +79,9 @@ within 0.094% of the same point after 150 ns (ss_hot, worst of the four corners;
 `model/vco.sv` is a real-number SystemVerilog model that reads like its equations: frequency
 from the coil's L and R and the tank capacitance, which adds the bank, the stopped core's C-V
 averaged over the varactor gates' swing, and what the running core holds beyond the stopped
-one; amplitude; and period jitter from the Leeson estimate. The `model` bench makes its
-parameters from block runs of the extracted core at each corner and judges it on 24 transistor
-points that give none of them. The datasheet (`doc/datasheet.md`) gives its equations, where
+one; amplitude; and period jitter from the total phase-noise estimate (Leeson plus the bias
+inputs' FM). The `model` bench makes its parameters from block runs of the extracted core at
+each corner and judges it on 24 transistor points that give none of them. The datasheet (`doc/datasheet.md`) gives its equations, where
 each parameter comes from, and its figures.
 
 ## Layout

@@ -181,9 +181,10 @@ swing a and mean shift dVg, taken from two running points (band 000 and band 111
 0.4 V). The same two points give C_run, what the running core holds beyond the stopped one
 (about 90 fF at ss_hot), and the running bank unit C_unit: each is the capacitance that the
 point's frequency needs, less what the model gives from the stopped core there. The stopped
-bank unit (every unit on minus off, over seven) is the start for C_unit. L(1 MHz) is the Leeson
-estimate of the `noise` bench's deck at that corner; it is an estimate, since ngspice has no
-periodic noise analysis. Supply and temperature enter through the parameter set: each set is
+bank unit (every unit on minus off, over seven) is the start for C_unit. L(1 MHz) is the total
+estimate of the `noise` bench's deck at that corner (`pn_total_dbc`: the Leeson term plus the
+baseband FM of the core's bias inputs), the parameter `pn_total_1mhz_dbc`; it is an estimate,
+since ngspice has no periodic noise analysis. Supply and temperature enter through the parameter set: each set is
 simulated at one supply and temperature, and the model refuses any other.
 
 The `model` bench (`benches/model.py`, a command bench of `signoff/vco.toml`) makes the set at
