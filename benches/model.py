@@ -213,10 +213,12 @@ def simulate(folder, header, netlist):
              compose(os.path.join(HERE, "noise.sp"), header, netlist,
                      os.path.join(folder, "model_noise.sp"),
                      [("cpu_seconds.txt", "cpu_seconds_noise.txt")])]
+    # the 24 points in four processes, one for each band[2] and band[1], to halve the wall time
     for band2 in (0, 1):
-        decks.append(compose(os.path.join(HERE, "model_points.sp"), header, netlist,
-                             os.path.join(folder, f"model_points_{band2}.sp"),
-                             [("BAND2", str(band2))]))
+        for band1 in (0, 1):
+            decks.append(compose(os.path.join(HERE, "model_points.sp"), header, netlist,
+                                 os.path.join(folder, f"model_points_{band2}{band1}.sp"),
+                                 [("BAND2", str(band2)), ("BAND1", str(band1))]))
     env = dict(os.environ, ROOT=ROOT)
     runs = []
     for deck in decks:

@@ -1,7 +1,7 @@
 catchstart-lc-vco model points: the transistor frequencies that the model is judged on
 * The model bench (benches/model.py) puts the corner's header, the core's netlist and the
 * schematic bias, buffer and latch first, and runs this deck once for each value of band[2]
-* (BAND2 below).
+* and band[1] (BAND2 and BAND1 below), four processes side by side.
 .include spice/vco.spice
 .include spice/cml_divider.spice
 .include spice/coil.spice
@@ -16,7 +16,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 foreach b2 BAND2
-  foreach b1 0 1
+  foreach b1 BAND1
     foreach b0 0 1
       foreach vt 0.2 0.6 1.0
         alterparam band0 = $b0
@@ -35,6 +35,6 @@ foreach b2 BAND2
 end
 
 * CPU time of this run, for the CI log
-shell sh $ROOT/benches/cpu_seconds.sh cpu_seconds_points_BAND2.txt
+shell sh $ROOT/benches/cpu_seconds.sh cpu_seconds_points_BAND2BAND1.txt
 .endc
 .end

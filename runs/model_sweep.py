@@ -19,7 +19,7 @@ from model import run_model  # noqa: E402
 
 CONFIG = "runs/sweep.toml"
 OUT = "build/sweep"
-WORKERS = 2                     # the model bench runs four ngspice processes at once
+WORKERS = 1                     # the model bench runs six ngspice processes at once
 VTUNES = [round(0.2 + 0.05 * step, 2) for step in range(17)]
 LOW, HIGH = 2.35e9, 2.65e9
 
