@@ -175,6 +175,20 @@ def point(path, start=None):
         raise type(error)(f"{path}: {error}") from None
 
 
+def window_point(path, first, last):
+    """Frequency and amplitude of the differential tank voltage between `first` and `last` (s)
+    of one table, which must run at least until `last`."""
+    table = read_table(path)
+    time = column(table, "time", path)
+    if time[-1] < last * (1 - 1e-6):
+        raise BenchError(f"{path}: ends at {time[-1] * 1e9:.2f} ns, before {last * 1e9:.2f} ns")
+    keep = time <= last * (1 + 1e-6)
+    try:
+        return oscillation(time[keep], column(table, "vtank", path)[keep], first)
+    except BenchError as error:
+        raise type(error)(f"{path}: {error}") from None
+
+
 def bench_files(folder, pattern, count):
     paths = sorted(glob.glob(os.path.join(folder, pattern)))
     if len(paths) != count:
@@ -407,17 +421,19 @@ def resonance(freq, susceptance):
 def noise(folder):
     """Leeson estimate at 1 MHz from .noise at the operating point (an estimate).
 
-    noise_tran.txt: the running oscillator (vtank), for f0 and the amplitude;
+    noise_base.txt: the running oscillator (vtank) from its start; f0 and the amplitude come
+    from LEESON_NS (from SETTLE_NS after the kick to 17 ns), and the base frequency of df/dx from
+    FREQUENCY_NS to its end;
     noise_tank.txt: frequency, zre, zim of the tank alone (tails off), for Rp and Q;
     noise_in.txt: frequency, inoise, the input-referred current noise (A/rtHz) of tank,
     pairs and bias resistors with the tails on. F is that noise over the tank's own 4kT/Rp.
     The temperature comes from SIGNOFF_TEMP.
-    noise_base.txt and noise_step_NODE.txt: the running oscillator without and with a small
-    step (column step) of a bias input of the core, or of ibias, for df/dx; noise_NODE.txt: frequency, vnoise, the
+    noise_step_NODE.txt: the running oscillator with a small step (column step) of a bias
+    input of the core, or of ibias, against noise_base.txt for df/dx; noise_NODE.txt: frequency, vnoise, the
     baseband noise of that input at the operating point. pn_total_dbc adds each input's
     1/2 (K v_n / fm)^2 to the Leeson term.
     """
-    f0, amplitude = point(os.path.join(folder, "noise_tran.txt"))
+    f0, amplitude = window_point(os.path.join(folder, "noise_base.txt"), *LEESON_NS)
     tank = read_table(os.path.join(folder, "noise_tank.txt"))
     freq = column(tank, "frequency")
     z = column(tank, "zre") + 1j * column(tank, "zim")
@@ -455,6 +471,7 @@ def noise(folder):
 
 
 OFFSET = 1e6                               # Hz, the offset of every phase-noise figure
+LEESON_NS = (SETTLE_NS * 1e-9, 17e-9)      # s, the window of f0 and amplitude in the base run
 BIAS_INPUTS = ("nbias", "vbn", "vgb", "vgh")   # bias inputs of the core, in noise_NODE.txt;
                                               # benches/noise.sp lists the same
 

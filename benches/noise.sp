@@ -33,16 +33,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* running oscillator: f0 and amplitude
+* running oscillator: f0 and amplitude from 5 to 17 ns, and the base frequency of the offset
+* runs below, read from 25 ns as in kvco
 alterparam en_start = 0
-reset
-save xdut.tankp xdut.tankn
-tran 5p 17n 0 5p
-let vtank = v(xdut.tankp) - v(xdut.tankn)
-wrdata noise_tran.txt vtank
-destroy all
-
-* frequency against each bias input: a small offset in series, read from 25 ns as in kvco
 reset
 save xdut.tankp xdut.tankn
 tran 5p 37n 0 5p

@@ -325,7 +325,6 @@ def test_noise_leeson_known_answer(tmp_path, monkeypatch):
     write_table(os.path.join(tmp_path, "noise_tank.txt"),
                 {"frequency": freq, "zre": z.real, "zim": z.imag})
     write_table(os.path.join(tmp_path, "noise_in.txt"), {"frequency": freq, "inoise": inoise})
-    tank_file(os.path.join(tmp_path, "noise_tran.txt"), f0, 0.6)
     bias_files(str(tmp_path), {"nbias": 1e6, "vbn": 1e6, "vgb": 1e6, "vgh": 1e6, "ibias": 1e9},
                {"nbias": 1e-9, "vbn": 1e-9, "vgb": 1e-9, "vgh": 1e-9})
     monkeypatch.setenv("SIGNOFF_TEMP", str(temp_c))
@@ -340,13 +339,37 @@ def test_noise_leeson_known_answer(tmp_path, monkeypatch):
 
 def test_noise_without_temperature_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
-    tank_file(os.path.join(tmp_path, "noise_tran.txt"), 2.5e9, 0.6)
+    tank_file(os.path.join(tmp_path, "noise_base.txt"), 2.5e9, 0.6)
     freq = np.linspace(2.0e9, 3.0e9, 201)
     z = 1 / (1 / 470 + 1j * (2 * math.pi * freq * 1.35e-12 - 1 / (2 * math.pi * freq * 3.0e-9)))
     write_table(os.path.join(tmp_path, "noise_tank.txt"), {"frequency": freq, "zre": z.real, "zim": z.imag})
     write_table(os.path.join(tmp_path, "noise_in.txt"), {"frequency": freq, "inoise": np.full_like(freq, 1e-11)})
     with pytest.raises(measure.BenchError, match="SIGNOFF_TEMP"):
         measure.noise(str(tmp_path))
+
+
+def test_noise_leeson_window_known_answer(tmp_path):
+    # 2.4 GHz at 0.5 V until 17 ns, then 2.6 GHz at 0.7 V: f0 and amplitude from the first part only
+    time = np.linspace(0, 37e-9, 18501)
+    early = time <= 17e-9
+    phase = np.where(early, 2 * math.pi * 2.4e9 * time,
+                     2 * math.pi * 2.4e9 * 17e-9 + 2 * math.pi * 2.6e9 * (time - 17e-9))
+    vtank = np.where(early, 0.5, 0.7) * np.sin(phase)
+    path = os.path.join(tmp_path, "noise_base.txt")
+    write_table(path, {"time": time, "vtank": vtank})
+    frequency, amplitude = measure.window_point(path, *measure.LEESON_NS)
+    assert frequency == pytest.approx(2.4e9, rel=1e-3)
+    assert amplitude == pytest.approx(0.5, rel=1e-2)
+    late, _ = measure.window_point(path, 20e-9, 37e-9)
+    assert late == pytest.approx(2.6e9, rel=1e-3)
+
+
+def test_noise_leeson_window_short_run_fails(tmp_path):
+    time, vtank = sine(2.5e9, 0.6, stop=15e-9)
+    path = os.path.join(tmp_path, "noise_base.txt")
+    write_table(path, {"time": time, "vtank": vtank})
+    with pytest.raises(measure.BenchError, match="before 17"):
+        measure.window_point(path, *measure.LEESON_NS)
 
 
 # baseband FM of the bias inputs
@@ -369,7 +392,6 @@ def noise_folder(folder, slopes, densities, f_base=2.5e9):
     inoise = np.full_like(freq, math.sqrt(excess * 4 * measure.BOLTZMANN * 300.15 / rp))
     write_table(os.path.join(folder, "noise_tank.txt"), {"frequency": freq, "zre": z.real, "zim": z.imag})
     write_table(os.path.join(folder, "noise_in.txt"), {"frequency": freq, "inoise": inoise})
-    tank_file(os.path.join(folder, "noise_tran.txt"), 2.5e9, 0.6)
     bias_files(folder, slopes, densities, f_base)
 
 
