@@ -45,7 +45,13 @@ destroy all
 
 * the core's bias inputs: each has an offset source in the top above and an entry here,
 * in the order of benches/measure.py BIAS_INPUTS (tests/test_noise_top.py holds the three equal);
-* the step is a few mV, small against each node's range
+* the step is a few mV, small against each node's range. Each offset has its own run from its
+* own operating point: stepped one after another into one running transient (tried at tt on the
+* extracted core: 8 ns to settle, then 12 ns read), the offsets read K nbias -894, vbn -17.1,
+* vgb 81.9 and vgh 59.5 MHz/V against -943, -16.3, 100.3 and 53.6 from separate runs, since
+* a step of nbias pulls ntail down 0.65 mV through the tail mirror's gate capacitance, which the
+* bias filter holds, and vgb and vgh reach the varactor gates through their rppd feeds, so the
+* frequency was still moving 20 ns after the vgb step
 set bias_inputs = ( nbias vbn vgb vgh )
 set bias_steps = ( 5m 10m 10m 10m )
 let index = 1
