@@ -200,7 +200,9 @@ made the results table:
 | ff_cold | 0.39 % | 7.9 fs rms | 1217 mV |
 
 The period jitter is the largest over the 24 points and the amplitude the least; both are the
-model's figures. `make model-sweep` made sets at typical process for 1.08, 1.2 and 1.32 V at
+model's figures. The jitter column came from the Leeson term alone; from the total estimate,
+the `model` bench at ss_hot (core extracted, rest schematic) gives 22.6 fs rms, with the
+largest error 0.113 %, until the table is made again. `make model-sweep` made sets at typical process for 1.08, 1.2 and 1.32 V at
 -40, 27 and 85 C: the model covers 2.35 to 2.65 GHz at all nine with at least 45 MHz of band
 overlap, and agrees with the transistors within 0.46 % (Model sweep).
 
