@@ -121,7 +121,8 @@ def merge(lines):
 
 
 SMALLEST = 10e-18
-RPPD = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+rppd\s+(.*)$")
+# the kit's poly resistors: rppd, and rhigh for the bank's plate bias
+RESISTOR = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(rppd|rhigh)\s+(.*)$")
 CAP = re.compile(r"^(C\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 FLOAT = re.compile(r"^R\S*\s+(\S+)\s+0\s+1e15\s*$")
 
@@ -211,7 +212,7 @@ def main(argv):
         handle.write("\n".join(merged) + "\n")
     before = sum(bool(MOS.match(line)) for line in lines)
     after = sum(bool(MOS.match(line)) for line in merged)
-    resistors = sum(bool(RPPD.match(line)) for line in merged)
+    resistors = sum(bool(RESISTOR.match(line)) for line in merged)
     print(f"merge.py: {before} transistors into {after}, {islands} floating nodes eliminated, "
           f"{resistors} resistors kept, {dropped[0]} capacitors under 10 aF "
           f"({dropped[1] * 1e15:.3f} fF of {dropped[2] * 1e15:.1f} fF) dropped")

@@ -362,7 +362,7 @@ set tank(varactor_bias)     5.4   ;# rppd 0.5 um wide, 2.8 kohm gate bias from v
 set tank(bank_mim)          11.65 ;# two in series; sets the band step against the varactors' span
 set tank(switch_finger)     2.0   ;# 2 x 10 fingers = 40 um, Ron for unit Q near 40
 set tank(switch_fingers)    10    ;# per half; halves stacked with opposite end nets
-set tank(plate_segments)    19    ;# rppd 19 x 10 um in series = 190 um, 99 kohm plate bias
+set tank(plate_segments)    3     ;# rhigh 3 x 10 um in series, 98 kohm plate bias, 15 um2 of body
 set tank(plate_segment)     10.0
 set tank(clamp_width)       0.5   ;# holds the plate at vss when bit is on
 set tank(inverter_pmos)     1.0
@@ -504,7 +504,7 @@ proc draw_bank_unit {} {
     set mim [device cap_cmim w $tank(bank_mim) l $tank(bank_mim)]
     set switch [device sg13_lv_nmos w $tank(switch_finger) nf $tank(switch_fingers) l 0.13 \
         conn_gates 1 viagate 0 viasrc 0 viadrn 0]
-    set res [device rppd w 0.5 l $tank(plate_segment) nx $n bar 0 guard 0]
+    set res [device rhigh w 0.5 l $tank(plate_segment) nx $n bar 0 guard 0]
     set small {l 0.13 nf 1 viagate 0}
     set clampp [device sg13_lv_nmos w $tank(clamp_width) {*}$small topc 1 botc 0 viadrn 0]
     set clampn [device sg13_lv_nmos w $tank(clamp_width) {*}$small topc 1 botc 0 viasrc 0]
