@@ -99,8 +99,8 @@ def test_reduced_holds_the_admittance(tmp_path, raw):
 def test_joined_plate_resistors_are_caught(tmp_path, raw):
     lines, _, _ = merge.reduce(netlist(RAW))
     joined = join_resistors(lines)
-    # the seven units' two plate resistors, 19 segments of 10 um each
-    assert sum(bool(merge.RPPD.match(line)) and "l=190u" in line for line in joined) == 14
+    # the seven units' two plate resistors, rhigh of 3 segments of 10 um each
+    assert sum(bool(merge.RESISTOR.match(line)) and " rhigh l=30u " in line for line in joined) == 14
     figure = admittance(tmp_path / "run", joined)
     band = {key: value for key, value in raw.items() if key[0] == "000"}
     assert deviation(figure, band) > TOLERANCE
@@ -132,15 +132,15 @@ def test_missing_or_garbled_figures_fail(text):
 
 
 def join_resistors(lines):
-    """Each series chain of rppd joined into one of their summed length, as the reducer once did:
-    a joint touches two rppd and nothing else but capacitors, and its capacitors go half to
-    each end of its chain."""
+    """Each series chain of one resistor model joined into one of their summed length, as the
+    reducer once did: a joint touches two resistors and nothing else but capacitors, and its
+    capacitors go half to each end of its chain."""
     resistors = {}
     for line in lines:
-        match = merge.RPPD.match(line)
+        match = merge.RESISTOR.match(line)
         if match:
-            name, a, b, body, rest = match.groups()
-            resistors[name] = [a, b, body, merge.parameters(rest)]
+            name, a, b, body, model, rest = match.groups()
+            resistors[name] = [a, b, body, merge.parameters(rest), model]
     ends = {}
     for name, (a, b, *_) in resistors.items():
         ends.setdefault(a, []).append(name)
@@ -149,7 +149,7 @@ def join_resistors(lines):
     for line in lines:
         if line.lower().startswith(".subckt"):
             used.update(line.split()[2:])
-        elif line[:1] == "X" and not merge.RPPD.match(line):
+        elif line[:1] == "X" and not merge.RESISTOR.match(line):
             used.update(line.split()[1:])
     joints = {node for node, names in ends.items() if len(names) == 2 and node not in used}
 
@@ -177,13 +177,15 @@ def join_resistors(lines):
             for node in resistors[name][:2]:
                 if node in joints:
                     where[node] = (first, last)
-        a, b, body, values = resistors[chain[0]]
+        a, b, body, values, model = resistors[chain[0]]
+        if any(resistors[name][4] != model for name in chain):
+            raise AssertionError(f"chain of {chain[0]} mixes resistor models")
         length = sum(merge.number(resistors[name][3]["l"]) for name in chain)
-        cards.append(f"{chain[0]} {first} {last} {body} rppd l={length * 1e6:.6g}u w={values['w']}")
+        cards.append(f"{chain[0]} {first} {last} {body} {model} l={length * 1e6:.6g}u w={values['w']}")
 
     out, count = [], 0
     for line in lines:
-        if merge.RPPD.match(line):
+        if merge.RESISTOR.match(line):
             continue
         match = merge.CAP.match(line)
         if line.lower().startswith(".ends"):

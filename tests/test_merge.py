@@ -118,15 +118,16 @@ def test_small_capacitors_summed_then_dropped():
     assert count == 1 and dropped == pytest.approx(4e-18) and total == pytest.approx(1.016e-15)
 
 
-def test_chain_of_resistor_segments_is_kept():
+@pytest.mark.parametrize("model", ["rppd", "rhigh"])
+def test_chain_of_resistor_segments_is_kept(model):
     # a plate resistor drawn as three segments: every segment, joint and joint capacitor stays
     lines, islands, _ = merge.reduce(netlist(
-        "X1 a mid1 vss rppd l=10u w=0.5u", "X2 mid1 mid2 vss rppd l=10u w=0.5u",
-        "X3 mid2 b vss rppd l=10u w=0.5u", "Cw0 mid1 vss 2e-15", "Cw1 mid2 g 4e-15",
+        f"X1 a mid1 vss {model} l=10u w=0.5u", f"X2 mid1 mid2 vss {model} l=10u w=0.5u",
+        f"X3 mid2 b vss {model} l=10u w=0.5u", "Cw0 mid1 vss 2e-15", "Cw1 mid2 g 4e-15",
         "Cw2 mid1 body 1e-15", "Cw3 body vss 1e-15", "Rfloat0 body 0 1e15"))
-    resistors = [line.split()[1:3] for line in lines if merge.RPPD.match(line)]
+    resistors = [line.split()[1:3] for line in lines if merge.RESISTOR.match(line)]
     assert resistors == [["a", "mid1"], ["mid1", "mid2"], ["mid2", "b"]]
-    assert all("l=10u" in line for line in lines if merge.RPPD.match(line))
+    assert all(f" {model} l=10u" in line for line in lines if merge.RESISTOR.match(line))
     assert islands == 1
     assert capacitance(lines, "mid1", "vss") == pytest.approx(2e-15 + 0.5e-15)
     assert capacitance(lines, "mid2", "g") == pytest.approx(4e-15)
@@ -142,8 +143,9 @@ def test_plate_chain_case(tmp_path):
     lines = out.read_text().splitlines()
     (switch,) = devices(lines)
     assert fields(switch)["m"] == "2" and fields(switch)["w"] == "2u"
-    resistors = [line.split()[1:3] for line in lines if merge.RPPD.match(line)]
+    resistors = [line.split()[1:3] for line in lines if merge.RESISTOR.match(line)]
     assert resistors == [["platep", "mid1"], ["mid1", "mid2"], ["mid2", "platebias"]]
+    assert all(" rhigh l=10u" in line for line in lines if merge.RESISTOR.match(line))
     # each body's 1 fF to vss in series with its 0.2 fF to each end: 1 * 0.2 / 1.4 fF
     series = 1e-15 * 2e-16 / 1.4e-15
     assert capacitance(lines, "platep", "vss") == pytest.approx(series)
