@@ -12,23 +12,24 @@ current and are dropped.
 
 Magic ties each floating node to ground through 1e15 ohm, and those nodes make every
 operating point fall back to slow gmin stepping. In the core they are the poly bodies of
-the rppd resistors, one for each drawn resistor (the bank's plate-bias segments, the pair
-gate and varactor gate resistors): Magic extracts a body's poly apart from the device
+the resistors, one for each drawn resistor (the bank's rhigh plate-bias segments, the rppd
+pair gate and varactor gate resistors): Magic extracts a body's poly apart from the device
 terminals, about 1 fF to the substrate. A floating node touches only capacitors, so it is
 eliminated exactly: its star of capacitors C_i becomes the mesh C_i * C_j / sum(C) between
 its neighbours, so the body's capacitance to the substrate survives only in series with
-its couplings. That capacitance may go only because the kit's rppd model carries it: half
-of each resistor's body capacitance sits on each of its terminals. A floating piece of
+its couplings. That capacitance may go only because the kit's rppd and rhigh models carry
+it: half of each resistor's body capacitance sits on each of its terminals. A floating piece of
 metal, were there one, is eliminated in the same way, and exactly; a floating node that a
 device uses stops the script.
 
-Every resistor is kept as drawn. The bank's plate-bias resistor is drawn as 19 segments in
-series, and joined into one it would put half of its whole body capacitance, about 9 fF,
-straight on its plate (joined so, band 000's differential susceptance at 2.5 GHz rose 2.3%
-and its conductance fell 21%, same deck); kept as segments, that capacitance is spread
-along the chain as in the silicon. Parallel capacitors are then summed, and those under
-10 aF are dropped; the script prints what they held. The reduced core's differential
-admittance at 2.5 GHz is within 0.07% of the raw extraction's in bands 000 and 111 (same
+Every resistor is kept as drawn. The bank's plate-bias resistor is drawn in rhigh as 3
+segments of 10 um in series, and joined into one it would put half of its whole body
+capacitance straight on its plate (joined so, band 000's differential conductance at
+2.5 GHz fell 5.3% and its susceptance rose 0.24%, same deck); kept as segments, that
+capacitance is spread along the chain as in the silicon. (In rppd it was 19 segments, and
+joining them moved the conductance by 21%.) Parallel capacitors are then summed, and those
+under 10 aF are dropped; the script prints what they held. The reduced core's differential
+admittance at 2.5 GHz is within 0.04% of the raw extraction's in bands 000 and 111 (same
 deck, typical).
 
 What remains: every resistor and its nodes, every capacitor of 10 aF or more between

@@ -196,3 +196,27 @@ with each plate resistor joined (ss_hot, one thread, design runs). A ladder of f
 plate resistor, each dissolved node's capacitance shared between its section's ends by
 distance, took 10.4 s but left band 000's conductance at 2.5 GHz 6.1% under the raw
 extraction's (ten sections: 1.7%), against the test's 0.1%, so the segments stay.
+
+## CI over its time with 266 plate-resistor segments
+
+The kept segments of the entry above made every transient of the extracted core about twice as
+slow, and CI (30 min wall on 8 cores) no longer fitted: `bands` at ff_cold timed out at 20
+minutes. Each off plate also carried 9 to 18 fF of the chain's body capacitance.
+
+Fix: each plate-bias resistor is drawn in rhigh (1360 ohm/sq against rppd's 260) as 3 segments
+of 0.5 x 10 um in series: 98.1 kohm at tt against the rppd chain's 99.1 kohm (operating point,
+kit models). rhigh's temperature coefficient (-2300 ppm/K) and wider spread give 142 kohm at
+ss_cold (rppd 108), 107 at ss_hot (110) and 86 at ff_cold (89). The chain's body capacitance
+falls from about 20 to 3 fF, and the raw extraction from 1704 to 1570 fF in all. A `kvco` run
+at tt took 232 s of CPU against 312 s before (extracted core, one thread, design runs). The
+bands moved by under 3 MHz: ss_hot band_low 2.1818 GHz, band_high 2.8585 GHz, overlap 18.7 MHz;
+ff_cold 2.2169 and 2.7504 GHz (`bands`, extracted core, design runs); `startup_factor` 3.128
+at ss_hot, `gate_stress` 1.565 V at ss_cold. The higher rhigh at -40 C slows the plates'
+release: from band 111 to 000 the frequency settles to 0.1% in 42.3 ns at ss_cold against
+35.2 ns with rppd, and in 42.5 against 43.9 ns at ss_hot, so the worst of the two corners does
+not grow (`settling` of runs/datasheet.toml, extracted core, design runs of this design with
+and without the change; 377 s of CPU against 574 s at ss_hot).
+
+On the way, the first rhigh layout failed LVS: Magic writes rhigh without nSD (7/0), so it was
+extracted as rppd. `layout/extblock.py` now adds nSD over the resistors of the rhigh cells, as
+it adds EXTBlock.
