@@ -208,7 +208,8 @@ of 0.5 x 10 um in series: 98.1 kohm at tt against the rppd chain's 99.1 kohm (op
 kit models). rhigh's temperature coefficient (-2300 ppm/K) and wider spread give 142 kohm at
 ss_cold (rppd 108), 107 at ss_hot (110) and 86 at ff_cold (89). The chain's body capacitance
 falls from about 20 to 3 fF, and the raw extraction from 1704 to 1570 fF in all. A `kvco` run
-at tt took 232 s of CPU against 312 s before (extracted core, one thread, design runs). The
+at tt took 231 s against 355 s before, the two run side by side (extracted core, one thread,
+design runs). The
 bands moved by under 3 MHz: ss_hot band_low 2.1818 GHz, band_high 2.8585 GHz, overlap 18.7 MHz;
 ff_cold 2.2169 and 2.7504 GHz (`bands`, extracted core, design runs); `startup_factor` 3.128
 at ss_hot, `gate_stress` 1.565 V at ss_cold. The higher rhigh at -40 C slows the plates'
