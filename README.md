@@ -153,7 +153,10 @@ The plan's budgets held except where the first simulations showed otherwise, and
 | coil | 12 um width, 3 um spacing | 10.4 um width, 5 um spacing, 224.6/142.2 um | TopMetal2 wide-line spacing; Q of 10 at 2.5 GHz |
 | varactor n-well | `vdd` | `vtune` | gate to well stays under 1.65 V at ff_cold |
 | reference unit | diode at its own Vgs | held at the tail's Vds under a replica | mirror copies 3.0 mA without DIBL error |
-| `vgb` | resistor ladder | NMOS follower, always on; 0.31 to 0.33 V over the four corners (operating point of the datasheet's `cv` bench) | the varactor gates pumped the ladder, so Kvco was read on a moving bias |
+| varactor gate biases | section 0 on `vss`, section 1 on a resistor ladder | section 0 on `vgb`, section 1 on `vgh`, each from an NMOS follower, always on | the gate oxide stays under 1.65 V with Vtune railed to 0 or VDD; a ladder was pumped by the varactor gates |
+| varactor sections | coupling MIM sized for the span | 22.9 um square coupling MIM against 32 fingers of 5.4 by 0.3 um a side | the gate follows the tank by about 0.56 rather than 0.75 |
+| bias inputs of the core | taken straight from `vco_bias` | low-passes at the gates that drive `vbn`, `vgb` and `vgh` (2.1 Mohm, 5.4 pF) and on `ntail` (5.9 Mohm, 10.9 pF, bypassed while `en` is low and for 40 ns after it rises) | the bias nodes' baseband noise frequency-modulated the tank |
+| bank plate-bias resistors | rppd | rhigh, three segments of 10 um (98 kohm at tt) | a sixth of rppd's body capacitance on each off plate, and a core that simulates twice as fast extracted |
 | bank plates | held at `vss` through 99 kohm when on | a clamp to `vss` on each plate, gated by the bit | an on switch saw 1.70 V at the enable step at slow, 1.32 V, -40 C |
 
 The review of the plan and the runs that cover each finding are in `doc/design_review.rst`.

@@ -253,8 +253,13 @@ tail gate returns the charge the tail takes at enable.
 With the filtered bias, one `kvco` point (ss_cold, Vtune 0.5 V) started from an operating point
 with `ibias` at 6.3 V and `vbn` at 0.32 V: ngspice's dynamic gmin stepping failed at the default
 100 iterations, source stepping followed, and it stopped on a solution that only an ideal
-current source allows. With 500 iterations (`itl1`) the dynamic gmin stepping completes and
-the same point starts from `nbias` 0.539 V, `vbn` 0.963 V, as its neighbours do.
+current source allows. With 500 iterations (`itl1`) the dynamic gmin stepping completed and
+the same point started from `nbias` 0.539 V, `vbn` 0.963 V, as its neighbours do. The next CI
+run still met the false point once, in the `model` bench's transistor points under the planted
+bank fault (ss_cold, band 011, Vtune 0.6 V), so that fault ended in a failed run instead of a
+missed row. With `rshunt=1e12` beside `itl1=500` (1e12 ohm from each node to ground, 6 ppm of
+the 5.9 Mohm filter resistor) the same deck's six operating points all start from `nbias`
+0.539 V (design runs of the operating points alone).
 
 ## CI over its time with 266 plate-resistor segments
 
