@@ -6,7 +6,10 @@ the plan later. Each finding below names the failing case, its severity, the fix
 or run that covers it now. Figures come from the CI run that made the README's table, where
 ``signoff run signoff/vco.toml`` judges every row on ``vco_core`` on the extracted core and the
 rest on the schematics, unless the row names another run. RV-1 to RV-8 come from the review of
-the first cut, when every row was still judged on the schematic.
+the first cut, when every row was still judged on the schematic; RV-9 to RV-13 from the review
+of the drawn core. The figures of RV-9 to RV-13 come from the CI run that made the README's
+table; those of the rows before them still come from the earlier CI run, on the design before
+the review of the drawn core, and are not yet brought up to date.
 
 .. list-table::
    :header-rows: 1
@@ -212,6 +215,33 @@ the first cut, when every row was still judged on the schematic.
        device, one label per internal net, symbol pin order). The new netlists were compared
        once with the generator's, line by line after sorting, and are equal; LVS of the drawn
        core passes in CI.
+   * - RV-9
+     - With the wells and channels on ``vtune`` and section 0's gates on ``vss``, the
+       varactor gate-to-channel voltage reached 1.911 V at ss, 1.32 V, -40 C with Vtune at
+       1.32 V, on every cycle; ``gate_stress`` ran only at Vtune 1.0 V.
+     - serious
+     - Section 0's gates on ``vgb`` and section 1's on ``vgh``, each from an NMOS follower;
+       a 22.9 um coupling MIM against 32 fingers of 5.4 um a side, so that the gate follows
+       the tank by about 0.56 instead of 0.75; the trim MIM removed and the bank MIM grown to
+       11.65 um to re-centre the bands (options tried in ``doc/failures.md``).
+     - ``stress`` in CI with Vtune at 0 and at VDD, bands 000 and 111, at 1.08 and 1.32 V of
+       every corner: 1.569 V worst at ss_cold, 1.32 V (``gate_stress``, extracted core). The bands in CI: band_low
+       2.217 GHz worst (ff_cold), band_high 2.750 GHz worst (ff_cold). Not yet run on this design: ``make crossings``
+       (the stress bench and the band edges at the 17 crossings); design runs before the
+       plates moved to rhigh gave 2.3008 and 2.7001 GHz at the two worst crossings.
+   * - RV-10
+     - The bias nodes' baseband noise frequency-modulated the tank, about -102 dBc/Hz at
+       1 MHz at tt, 17 dB above the printed Leeson term, and the ``noise`` bench could not
+       see it.
+     - serious
+     - Low-passes at the gates that drive ``vbn``, ``vgb`` and ``vgh`` (2.1 Mohm, 5.4 pF),
+       and on ``ntail``, the tail mirror's gate (5.9 Mohm, 10.9 pF, bypassed while ``en`` is
+       low and for 40 ns after it rises); the ``noise`` bench adds each bias input's
+       ½(K·v_n/fm)² to the Leeson term as ``pn_total_dbc``; the model's jitter uses the total.
+     - ``phase_noise_total`` (own row) in CI at the four corners: -112.1 dBc/Hz worst (ff_cold), the Leeson term -116.8 dBc/Hz worst (ss_hot); each term and
+       df/d(``ibias``) in the datasheet. ``tests/test_measure.py``: K = 100 MHz/V with
+       10 nV/√Hz at 1 MHz gives -123.0 dBc/Hz, two equal terms add 3.01 dB, a garbled or
+       silent input fails.
    * - RV-11
      - The reducer joined the 19 drawn segments of each bank plate resistor into one rppd,
        whose model put half its body capacitance straight on the plate, and wrote parallel
@@ -219,10 +249,38 @@ the first cut, when every row was still judged on the schematic.
        capacitance by ``ng``. The reduced core read about 4.4% above its own extraction.
      - serious
      - ``layout/merge.py`` keeps every resistor segment and writes parallel fingers as
-       ``m=`` copies; its docstring says why the floating rppd bodies may be eliminated. The
-       bank unit's schematic draws the plate resistor as the same 19 segments. A five-section
-       ladder was tried for speed and dropped (``doc/failures.md``).
+       ``m=`` copies; its docstring says why the floating resistor bodies may be eliminated. The
+       segments made CI too slow and a ladder of five to nine sections missed the admittance
+       (``doc/failures.md``), so the plate resistor is now drawn in rhigh as three segments
+       of 10 um (98 kohm at tt), with a sixth of the body capacitance, and the schematic
+       draws the same three.
      - ``tests/test_admittance.py`` in CI: the reduced core's differential admittance at
        2.5 GHz within 0.1% of the raw extraction in bands 000 and 111 at tt, and the joined
        resistors and the multi-finger form each caught by it; LVS of the drawn core against
        the segmented schematic in CI (``signoff/vco_core.toml``).
+   * - RV-13
+     - The bias nodes dipped at enable and the frequency took 39 to 54 ns to settle to 0.1%.
+     - lesser
+     - Kick MIMs from the enable edge give ``vbn``, ``vgb`` and ``vgh`` the charge the step
+       draws; ``ntail``'s filter resistor is bypassed for 40 ns after enable, and a dummy
+       tail gate returns the tail's charge.
+     - The datasheet's ``settling`` bench, design runs on this design (extracted core): from
+       enable 23.8 ns at tt and 9.1 ns at ss_hot, against the aim of 20 ns, missed at tt; the
+       four corners are not yet made again (``make settle``, ``make curves``).
+   * - RV-12
+     - The model's agreement rests on two running frequencies of the judged core.
+     - serious
+     - Open: the running capacitance is to come from a describing-function run of the tank
+       without its coil.
+     - None yet; the ``model`` row still calibrates on two running points.
+   * - RV-14
+     - Electromigration is not stated.
+     - lesser
+     - Open: a datasheet table of each wire's current against the process specification's
+       limits.
+     - None yet.
+   * - RV-15
+     - A newcomer's set-up and a few document claims.
+     - lesser
+     - Open.
+     - None yet.

@@ -31,7 +31,7 @@ from a replica, which leaves the tail its headroom at 1.08 V while both pairs st
 
 ## Results
 
-All figures come from one `.ci/run` on a clean clone: `signoff run signoff/vco.toml` judges
+All figures come from one `.ci/run` on a clean clone of commit e303c2d: `signoff run signoff/vco.toml` judges
 every row on `vco_core` on the core's extracted netlist (signoff's own extraction of the drawn
 core, with wiring capacitance, reduced by `layout/merge.py`) and the buffer, divider and bias
 on their schematics (wire loads estimated with cap_cpara), all with the coil model of
@@ -40,39 +40,48 @@ covers 20 fixed-seed mismatch samples at each slow corner, the divider 10 at ss_
 
 | Row | Limit | Worst | Where | Bench | Netlist |
 |---|---|---|---|---|---|
-| band_low: lowest band frequency | at most 2.35 GHz | 2.254 GHz | ff_cold | `bands` | core extracted, rest schematic |
-| band_high: highest band frequency | at least 2.65 GHz | 2.751 GHz | ff_cold | `bands` | core extracted, rest schematic |
-| band_overlap: least overlap of neighbouring bands | at least 0 MHz | 45 MHz | ss_hot | `bands` | core extracted, rest schematic |
-| kvco: peak slope in band 000, 0.1 V steps | at most 350 MHz/V | 280 MHz/V | ss_hot | `kvco` | core extracted, rest schematic |
-| startup_factor: Rp over the pairs' negative resistance | at least 3 | 3.38 | ss_hot | `factor` | core extracted, rest schematic |
-| startup: enable to 90% amplitude from a 1 mV kick | at most 40 ns | 14.2 ns | ss_hot, sample 19 | `startup` | core extracted, rest schematic |
-| amplitude: least differential tank amplitude, peak | at least 500 mV | 855 mV | ss_hot | `bands` | core extracted, rest schematic |
-| buffer_swing: least peak differential buffer output | at least 300 mV | 505 mV | ss_hot | `buffer` | core extracted, rest schematic |
-| supply_current: core, bias and buffer | at most 6 mA | 4.58 mA | tt | `supply` | core extracted, rest schematic |
-| main_typical: whole chain, band 100 at Vtune 0.6 V | 2.35 to 2.65 GHz | 2.441 GHz | tt | `whole` | core extracted, rest schematic |
-| main_divides: tank over divider frequency | 1.99 to 2.01 | 2.0001 | ss_cold | `whole` | core extracted, rest schematic |
-| model_agreement: model against 24 transistor points | at most 1 % | 0.39 % | ff_cold | `model` | model against core extracted, rest schematic |
-| phase_noise (stretch): Leeson estimate at 1 MHz | at most -110 dBc/Hz | -117.1 dBc/Hz (estimate) | ss_hot | `noise` | core extracted, rest schematic |
-| pushing (stretch) | at most 100 MHz/V | 8.6 MHz/V | tt | `pushing` | core extracted, rest schematic |
-| gate_stress (own row): largest terminal voltage, at 1.08 and 1.32 V | at most 1.65 V | 1.585 V | ss_cold, 1.32 V | `stress` | core extracted, rest schematic |
-| kvco_bias_settled (own row): bias nodes' distance from DC in the `kvco` window | at most 5 mV | 2.80 mV | ss_hot | `kvco` | core extracted, rest schematic |
-| divider_mismatch (own row): tank over divider frequency, 10 mismatch samples | 1.99 to 2.01 | 2.0001 | ss_hot, sample 2 | `divider` | core extracted, rest schematic |
-| core_startup_factor (`signoff/vco_core.toml`): core alone on its coil | at least 3 | 3.44 | ss_hot | `core` | core extracted, bias schematic |
+| band_low: lowest band frequency | at most 2.35 GHz | 2.217 GHz | ff_cold | `bands` | core extracted, rest schematic |
+| band_high: highest band frequency | at least 2.65 GHz | 2.750 GHz | ff_cold | `bands` | core extracted, rest schematic |
+| band_overlap: least overlap of neighbouring bands | at least 0 MHz | 18.7 MHz | ss_hot | `bands` | core extracted, rest schematic |
+| kvco: peak slope in band 000, 0.1 V steps | at most 350 MHz/V | 328 MHz/V | ss_hot | `kvco` | core extracted, rest schematic |
+| startup_factor: Rp over the pairs' negative resistance | at least 3 | 3.13 | ss_hot | `factor` | core extracted, rest schematic |
+| startup: enable to 90% amplitude from a 1 mV kick | at most 40 ns | 11.0 ns | ss_hot, sample 3 | `startup` | core extracted, rest schematic |
+| amplitude: least differential tank amplitude, peak | at least 500 mV | 816 mV | ss_hot | `bands` | core extracted, rest schematic |
+| buffer_swing: least peak differential buffer output | at least 300 mV | 521 mV | ss_hot | `buffer` | core extracted, rest schematic |
+| supply_current: core, bias and buffer | at most 6 mA | 4.69 mA | tt | `supply` | core extracted, rest schematic |
+| main_typical: whole chain, band 100 at Vtune 0.6 V | 2.35 to 2.65 GHz | 2.442 GHz | tt | `whole` | core extracted, rest schematic |
+| main_divides: tank over divider frequency | 1.99 to 2.01 | 2.0000 | ff_cold | `whole` | core extracted, rest schematic |
+| model_agreement: model against 24 transistor points | at most 1 % | 0.52 % | ff_cold | `model` | model against core extracted, rest schematic |
+| phase_noise (stretch): Leeson estimate at 1 MHz | at most -110 dBc/Hz | -116.8 dBc/Hz (estimate) | ss_hot | `noise` | core extracted, rest schematic |
+| phase_noise_total (own row): Leeson term plus the bias inputs' FM at 1 MHz | at most -110 dBc/Hz | -112.1 dBc/Hz (estimate) | ff_cold | `noise` | core extracted, rest schematic |
+| pushing (stretch) | at most 100 MHz/V | 35.8 MHz/V | tt | `pushing` | core extracted, rest schematic |
+| gate_stress (own row): largest terminal voltage, Vtune at 0 and VDD, at 1.08 and 1.32 V | at most 1.65 V | 1.569 V | ss_cold, 1.32 V | `stress` | core extracted, rest schematic |
+| kvco_bias_settled (own row): bias nodes' distance from DC in the `kvco` window | at most 5 mV | 3.25 mV | ss_cold | `kvco` | core extracted, rest schematic |
+| divider_mismatch (own row): tank over divider frequency, 10 mismatch samples | 1.99 to 2.01 | 2.0000 | ss_hot, sample 4 | `divider` | core extracted, rest schematic |
+| core_startup_factor (`signoff/vco_core.toml`): core alone on its coil | at least 3 | 3.18 | ss_hot | `core` | core extracted, bias schematic |
 
 Every bench holds the whole chain, so signoff's table marks each row "on the schematic" (some
 of its cells are); its note names the schematic cells (bias, buffer, latch and the kit
 inverter), and each bench's cell file includes `vco_core` "extracted by the project".
 
-The phase noise is an estimate: ngspice has no periodic noise analysis, so `noise` takes the
-input-referred current noise of tank, pairs and rppd bias resistors from `.noise` at the
-balanced operating point and applies Leeson's formula with the simulated amplitude and the
-tank's loaded Q.
+The phase noise is an estimate, and the figure that the documents and the model's jitter use is
+the total, `phase_noise_total`: ngspice has no periodic noise analysis, so `noise` applies
+Leeson's formula to the input-referred current noise of tank, pairs and rppd bias resistors
+from `.noise` at the balanced operating point (the locked row `phase_noise`), and adds in power
+the baseband FM of each bias input of the core, ½(K·v_n/fm)², with v_n from `.noise` of the
+running chain's operating point and K = df/dV from a small offset in a transient. The datasheet
+gives each term and df/d(`ibias`) at the four corners.
 
-Outside CI, `make crossings` ran each block's shortest bench at 17 further corners (slow and
-fast at the other supply and temperature ends, passives against transistors, sf and fs); all
-85 runs met their rows (`doc/crossings.md`). `make settle` showed every frequency bench's point
-within 0.094% of the same point after 150 ns (ss_hot, worst of the four corners;
-`doc/settling.md`).
+Outside CI, `make crossings` runs each block's shortest bench and the `stress` bench at 17
+further corners (slow and fast at the other supply and temperature ends, passives against
+transistors, sf and fs) and records the band edges' margin to the band limits, aiming at
+30 MHz; `make settle` checks each frequency bench's window against a point 150 ns on and times
+the settling from enable and from band changes. Both records in `doc/crossings.md` and
+`doc/settling.md` were made on the design before the review of the drawn core and are not yet
+made again for this one. On this design, design runs at the two worst crossings gave the
+lowest band edge 2.3008 GHz (ss with bcs passives, 1.32 V, 85 C) and the highest 2.7001 GHz
+(ff with wcs passives, 1.32 V, -40 C), both before the bank plates moved to rhigh (`bands`,
+extracted core).
 
 ## Model
 
@@ -86,8 +95,8 @@ each parameter comes from, and its figures.
 
 ## Layout
 
-`layout/vco_core.tcl` draws the core in Magic from the kit's device generators: 52 596 um² (180
-by 292 um). One column holds from the bottom the `vtune` decoupling MIMs, the tail (mirror
+`layout/vco_core.tcl` draws the core in Magic from the kit's device generators: 49 643 um² (184
+by 270 um). One column holds from the bottom the `vtune` decoupling MIMs, the tail (mirror
 units interleaved with their enable switches), the NMOS pair, the seven bank
 units, the two varactor sections and the PMOS pair, each mirror-symmetric about the tank's
 centre line; both pairs are common-centroid with dummies. The tank runs on two TopMetal2 buses
@@ -135,11 +144,12 @@ faults) and `signoff run signoff/vco_core.toml` (the drawn core: DRC, LVS, its s
 on the extracted netlist and the layout fault) both gave SIGNOFF PASS, and `signoff/pending`
 listed nothing open.
 
-That run took 1365 s of wall time on 8 cores. The ngspice CPU time of each bench, summed over
-corners and samples, was 2291 s for `model`, 1899 s for `startup`, 1302 s for `bands`, 813 s
-for `kvco`, 486 s for `whole`, 244 s for `stress`, 145 s for `divider`, 48 s for `noise`, 42 s
-for `pushing`, 14 s for `buffer`, 10 s for `factor`, 9 s for `supply` and 7 s for `core`; the
-faults' reruns are not in these sums. `.ci/run` prints these times for its own run.
+That run took 1718 s of wall time on 8 cores, within the 30 minutes that CI allows by about
+4%. The ngspice CPU time of each bench, summed over corners and samples, was 3061 s for
+`model`, 1963 s for `startup`, 1622 s for `bands`, 1025 s for `kvco`, 522 s for `noise`, 522 s
+for `whole`, 440 s for `stress`, 150 s for `divider`, 39 s for `pushing`, 18 s for `buffer`,
+18 s for `factor`, 10 s for `supply` and 8 s for `core`; the faults' reruns (415 s of wall
+time) are not in these sums. `.ci/run` prints these times for its own run.
 
 ## Design notes
 

@@ -16,7 +16,7 @@ the PLL and stays biased while the tails are switched off.
 | `vdd` | supply | 1.08 to 1.32 V | core, bias and buffer |
 | `vss` | ground | 0 V | ground and substrate |
 | `vdd_div` | supply | 1.08 to 1.32 V | CML divider |
-| `vtune` | analog input | 0.2 to 1.0 V | tuning inside a band, from the loop filter; carries the varactor wells and 2.4 pF of on-chip decoupling; the frequency falls as Vtune rises |
+| `vtune` | analog input | 0.2 to 1.0 V in lock; 0 to VDD without harm | tuning inside a band, from the loop filter; carries the varactor wells and 2.4 pF of on-chip decoupling; the frequency falls as Vtune rises; a charge pump may rail it during acquisition (the `gate_stress` row runs at Vtune 0 and VDD) |
 | `band[2:0]` | digital input | 0 / VDD, static | band code; 000 is the highest band, 111 the lowest |
 | `en` | digital input | 0 / VDD | high runs the core, buffer and divider tails; low switches them off, the bias stays on |
 | `ibias` | current input | 50 uA into the pin | reference current from the PLL |
@@ -44,6 +44,13 @@ in Datasheet curves, and `runs/plots.py` (`make plots`) draws every image below 
 runs.
 
 ## Curves
+
+The curves and their figures below were made by `make curves` on the design before the review
+of the drawn core: its reducer wrote parallel fingers as multi-finger devices and read the core
+about 4.4% fast, its varactor sections sat on `vss` and `vgb`, its bias nodes were not
+filtered and its bank plates were biased through rppd. They show the shape of each curve, not
+the figures of this design, until `make curves` is run again; the results table at the end
+and the phase-noise table come from this design.
 
 ### Tuning family
 
@@ -151,9 +158,15 @@ sg13g2_inv_1 drives the three blocks' tail switches. After enable the frequency 
 slow corners undershoots by about 0.12% before it recovers. Switching bank units on (100 to 111)
 settles within two nanoseconds; switching them off (111 to 000) leaves the frequency low by
 about 0.2% for tens of nanoseconds, consistent with the released plates rising slowly to their
-off level of VDD - Vth, and takes 8 to 39 ns. A PLL that relocks after a band change or a start
-should allow about 55 ns from enable and 40 ns from a band change before it trusts the frequency
+off level of VDD - Vth, and takes 8 to 39 ns. On that design a PLL that relocks after a band change or a start
+needed about 55 ns from enable and 40 ns from a band change before it trusts the frequency
 to 0.1%.
+
+On this design the same bench gave, from enable, band 100 to 111 and band 111 to 000: 23.8, 1.3
+and 30.9 ns at tt and 9.1, 2.3 and 43.9 ns at ss_hot (design runs with the bank plates still on
+rppd), and from band 111 to 000 42.3 ns at ss_cold and 42.5 ns at ss_hot with the plates on
+rhigh (design runs). The other figures of the table are not yet made again; until they are, a
+PLL should allow 55 ns from enable and 50 ns from a band change.
 
 ### The drawn core
 
@@ -194,17 +207,17 @@ made the results table:
 
 | Corner | Largest error | Period jitter, model | Least amplitude, model |
 |---|---|---|---|
-| tt | 0.32 % | 10.1 fs rms | 1046 mV |
-| ss_cold | 0.09 % | 9.8 fs rms | 1022 mV |
-| ss_hot | 0.21 % | 13.4 fs rms | 860 mV |
-| ff_cold | 0.39 % | 7.9 fs rms | 1217 mV |
+| tt | 0.29 % | 13.4 fs rms | 1034 mV |
+| ss_cold | 0.32 % | 21.7 fs rms | 995 mV |
+| ss_hot | 0.12 % | 22.7 fs rms | 829 mV |
+| ff_cold | 0.52 % | 23.7 fs rms | 1217 mV |
 
 The period jitter is the largest over the 24 points and the amplitude the least; both are the
-model's figures. The jitter column came from the Leeson term alone; from the total estimate,
-the `model` bench at ss_hot (core extracted, rest schematic) gives 22.6 fs rms, with the
-largest error 0.113 %, until the table is made again. `make model-sweep` made sets at typical process for 1.08, 1.2 and 1.32 V at
+model's figures, the jitter from the total phase-noise estimate.
+
+On the design before the review of the drawn core, `make model-sweep` made sets at typical process for 1.08, 1.2 and 1.32 V at
 -40, 27 and 85 C: the model covers 2.35 to 2.65 GHz at all nine with at least 45 MHz of band
-overlap, and agrees with the transistors within 0.46 % (Model sweep).
+overlap, and agrees with the transistors within 0.46 % (Model sweep); it is not yet made again.
 
 ## Results
 
@@ -216,25 +229,43 @@ divider are schematics with estimated wire loads.
 
 | Row | Limit | Worst | Where | Bench | Netlist |
 |---|---|---|---|---|---|
-| band_low: lowest band frequency | at most 2.35 GHz | 2.254 GHz | ff_cold | `bands` | core extracted, rest schematic |
-| band_high: highest band frequency | at least 2.65 GHz | 2.751 GHz | ff_cold | `bands` | core extracted, rest schematic |
-| band_overlap: least overlap of neighbouring bands | at least 0 MHz | 45 MHz | ss_hot | `bands` | core extracted, rest schematic |
-| kvco: peak slope in band 000, 0.1 V steps | at most 350 MHz/V | 280 MHz/V | ss_hot | `kvco` | core extracted, rest schematic |
-| startup_factor: Rp over the pairs' negative resistance | at least 3 | 3.38 | ss_hot | `factor` | core extracted, rest schematic |
-| startup: enable to 90% amplitude from a 1 mV kick | at most 40 ns | 14.2 ns | ss_hot, sample 19 | `startup` | core extracted, rest schematic |
-| amplitude: least differential tank amplitude, peak | at least 500 mV | 855 mV | ss_hot | `bands` | core extracted, rest schematic |
-| buffer_swing: least peak differential buffer output | at least 300 mV | 505 mV | ss_hot | `buffer` | core extracted, rest schematic |
-| supply_current: core, bias and buffer | at most 6 mA | 4.58 mA | tt | `supply` | core extracted, rest schematic |
-| main_typical: whole chain, band 100 at Vtune 0.6 V | 2.35 to 2.65 GHz | 2.441 GHz | tt | `whole` | core extracted, rest schematic |
-| main_divides: tank over divider frequency | 1.99 to 2.01 | 2.0001 | ss_cold | `whole` | core extracted, rest schematic |
-| model_agreement: model against 24 transistor points | at most 1 % | 0.39 % | ff_cold | `model` | model against core extracted, rest schematic |
-| phase_noise (stretch): Leeson estimate at 1 MHz | at most -110 dBc/Hz | -117.1 dBc/Hz (estimate) | ss_hot | `noise` | core extracted, rest schematic |
-| pushing (stretch) | at most 100 MHz/V | 8.6 MHz/V | tt | `pushing` | core extracted, rest schematic |
-| gate_stress (own row): largest terminal voltage, at 1.08 and 1.32 V | at most 1.65 V | 1.585 V | ss_cold, 1.32 V | `stress` | core extracted, rest schematic |
-| kvco_bias_settled (own row): bias nodes' distance from DC in the `kvco` window | at most 5 mV | 2.80 mV | ss_hot | `kvco` | core extracted, rest schematic |
-| divider_mismatch (own row): tank over divider frequency, 10 mismatch samples | 1.99 to 2.01 | 2.0001 | ss_hot, sample 2 | `divider` | core extracted, rest schematic |
-| core_startup_factor (`signoff/vco_core.toml`): core alone on its coil | at least 3 | 3.44 | ss_hot | `core` | core extracted, bias schematic |
+| band_low: lowest band frequency | at most 2.35 GHz | 2.217 GHz | ff_cold | `bands` | core extracted, rest schematic |
+| band_high: highest band frequency | at least 2.65 GHz | 2.750 GHz | ff_cold | `bands` | core extracted, rest schematic |
+| band_overlap: least overlap of neighbouring bands | at least 0 MHz | 18.7 MHz | ss_hot | `bands` | core extracted, rest schematic |
+| kvco: peak slope in band 000, 0.1 V steps | at most 350 MHz/V | 328 MHz/V | ss_hot | `kvco` | core extracted, rest schematic |
+| startup_factor: Rp over the pairs' negative resistance | at least 3 | 3.13 | ss_hot | `factor` | core extracted, rest schematic |
+| startup: enable to 90% amplitude from a 1 mV kick | at most 40 ns | 11.0 ns | ss_hot, sample 3 | `startup` | core extracted, rest schematic |
+| amplitude: least differential tank amplitude, peak | at least 500 mV | 816 mV | ss_hot | `bands` | core extracted, rest schematic |
+| buffer_swing: least peak differential buffer output | at least 300 mV | 521 mV | ss_hot | `buffer` | core extracted, rest schematic |
+| supply_current: core, bias and buffer | at most 6 mA | 4.69 mA | tt | `supply` | core extracted, rest schematic |
+| main_typical: whole chain, band 100 at Vtune 0.6 V | 2.35 to 2.65 GHz | 2.442 GHz | tt | `whole` | core extracted, rest schematic |
+| main_divides: tank over divider frequency | 1.99 to 2.01 | 2.0000 | ff_cold | `whole` | core extracted, rest schematic |
+| model_agreement: model against 24 transistor points | at most 1 % | 0.52 % | ff_cold | `model` | model against core extracted, rest schematic |
+| phase_noise (stretch): Leeson estimate at 1 MHz | at most -110 dBc/Hz | -116.8 dBc/Hz (estimate) | ss_hot | `noise` | core extracted, rest schematic |
+| phase_noise_total (own row): Leeson term plus the bias inputs' FM at 1 MHz | at most -110 dBc/Hz | -112.1 dBc/Hz (estimate) | ff_cold | `noise` | core extracted, rest schematic |
+| pushing (stretch) | at most 100 MHz/V | 35.8 MHz/V | tt | `pushing` | core extracted, rest schematic |
+| gate_stress (own row): largest terminal voltage, Vtune at 0 and VDD, at 1.08 and 1.32 V | at most 1.65 V | 1.569 V | ss_cold, 1.32 V | `stress` | core extracted, rest schematic |
+| kvco_bias_settled (own row): bias nodes' distance from DC in the `kvco` window | at most 5 mV | 3.25 mV | ss_cold | `kvco` | core extracted, rest schematic |
+| divider_mismatch (own row): tank over divider frequency, 10 mismatch samples | 1.99 to 2.01 | 2.0000 | ss_hot, sample 4 | `divider` | core extracted, rest schematic |
+| core_startup_factor (`signoff/vco_core.toml`): core alone on its coil | at least 3 | 3.18 | ss_hot | `core` | core extracted, bias schematic |
 
-The phase noise is a Leeson estimate from `.noise` at the balanced operating point, with the
-simulated amplitude and the tank's loaded Q.
+The phase noise is an estimate. The Leeson term (the locked row `phase_noise`) comes from
+`.noise` of tank, pairs and bias resistors at the balanced operating point, with the simulated
+amplitude and the tank's loaded Q. The total (`phase_noise_total`, the figure for the PLL's
+budget and the model's jitter) adds in power the baseband FM of each bias input of the core,
+½(K·v_n/fm)² at fm = 1 MHz, where v_n is the node's `.noise` at the running chain's operating
+point with a noiseless reference current and K its df/dV from a small offset in series with the
+core's input (`noise` bench, band 100 at Vtune 0.6 V, the CI run above; K in MHz/V, v_n in
+nV/√Hz, terms in dBc/Hz):
+
+| Corner | Leeson | `ntail` K, v_n, term | `vbn` K, v_n, term | `vgb` K, v_n, term | `vgh` K, v_n, term | Total | df/d`ibias` |
+|---|---|---|---|---|---|---|---|
+| tt | -119.3 | -927, 0.72, -126.5 | -13, 22.2, -133.8 | 99, 8.80, -124.2 | 54, 8.92, -129.4 | -117.1 | -1.42 MHz/uA |
+| ss_cold | -119.7 | -343, 0.48, -138.7 | 170, 15.5, -114.6 | 103, 7.20, -125.6 | 29, 7.27, -136.6 | -113.1 | +0.49 MHz/uA |
+| ss_hot | -116.8 | -402, 0.67, -134.4 | 124, 18.4, -115.9 | 110, 9.97, -122.2 | 31, 10.0, -133.2 | -112.7 | +0.02 MHz/uA |
+| ff_cold | -121.4 | -1244, 0.76, -123.5 | -142, 21.5, -113.3 | 89, 7.27, -126.8 | 72, 7.46, -128.4 | -112.1 | -2.37 MHz/uA |
+
+`vtune`'s sensitivity is Kvco and `ibias`'s is df/d`ibias`: the noise of the loop filter and of
+the PLL's reference current enters there, and is the PLL's to add. `vbn`, the NMOS pair's gate
+bias from its replica, leaves the largest term at the slow and fast corners.
 
