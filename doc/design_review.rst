@@ -264,9 +264,10 @@ the review of the drawn core, and are not yet brought up to date.
      - Kick MIMs from the enable edge give ``vbn``, ``vgb`` and ``vgh`` the charge the step
        draws; ``ntail``'s filter resistor is bypassed for 40 ns after enable, and a dummy
        tail gate returns the tail's charge.
-     - The datasheet's ``settling`` bench, design runs on this design (extracted core): from
-       enable 23.8 ns at tt and 9.1 ns at ss_hot, against the aim of 20 ns, missed at tt; the
-       four corners are not yet made again (``make settle``, ``make curves``).
+     - ``make settle`` (``doc/settling.md``, extracted core): from enable 23.8 ns at tt,
+       8.2 ns at ss_cold, 8.6 ns at ss_hot and 21.0 ns at ff_cold against the aim of 20 ns,
+       missed at tt and ff_cold; from band 111 to 000 up to 42.5 ns (ss_hot); every frequency
+       bench's window within 0.079% of its point 150 ns on.
    * - RV-12
      - The model's agreement rests on two running frequencies of the judged core.
      - serious

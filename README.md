@@ -76,9 +76,9 @@ Outside CI, `make crossings` runs each block's shortest bench and the `stress` b
 further corners (slow and fast at the other supply and temperature ends, passives against
 transistors, sf and fs) and records the band edges' margin to the band limits, aiming at
 30 MHz; `make settle` checks each frequency bench's window against a point 150 ns on and times
-the settling from enable and from band changes. Both records in `doc/crossings.md` and
-`doc/settling.md` were made on the design before the review of the drawn core and are not yet
-made again for this one. On this design, design runs at the two worst crossings gave the
+the settling from enable and from band changes. `doc/settling.md` is made on this design (every window within 0.079% of its point 150 ns on;
+at most 23.8 ns from enable at tt); `doc/crossings.md` was made on the design before the review
+of the drawn core and is not yet made again. On this design, design runs at the two worst crossings gave the
 lowest band edge 2.3008 GHz (ss with bcs passives, 1.32 V, 85 C) and the highest 2.7001 GHz
 (ff with wcs passives, 1.32 V, -40 C), both before the bank plates moved to rhigh (`bands`,
 extracted core).

@@ -165,8 +165,9 @@ to 0.1%.
 On this design the same bench gave, from enable, band 100 to 111 and band 111 to 000: 23.8, 1.3
 and 30.9 ns at tt and 9.1, 2.3 and 43.9 ns at ss_hot (design runs with the bank plates still on
 rppd), and from band 111 to 000 42.3 ns at ss_cold and 42.5 ns at ss_hot with the plates on
-rhigh (design runs). The other figures of the table are not yet made again; until they are, a
-PLL should allow 55 ns from enable and 50 ns from a band change.
+rhigh (design runs). `make settle` gives this design's four corners (`doc/settling.md`): at most 23.8 ns from
+enable (tt) and 42.5 ns from a band change (ss_hot), so a PLL should allow 25 ns from enable
+and 45 ns from a band change.
 
 ### The drawn core
 
