@@ -22,7 +22,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-T {160 um: large against
+T {172.8 um (32 x 5.4 um): large against
 the 22.9 um MIM} -30 -110 0 1 0.25 0.25 {layer=4}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M2
 l=0.3u
@@ -32,7 +32,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-T {160 um: large against
+T {172.8 um (32 x 5.4 um): large against
 the 22.9 um MIM} 630 -110 0 0 0.25 0.25 {layer=4}
 C {sg13g2_pr/cap_cmim.sym} 160 -80 0 1 {name=C1
 model=cap_cmim
