@@ -145,7 +145,8 @@ on the extracted netlist and the layout fault) both gave SIGNOFF PASS, and `sign
 listed nothing open.
 
 That run took 1718 s of wall time on 8 cores, within the 30 minutes that CI allows by about
-4%. The ngspice CPU time of each bench, summed over corners and samples, was 3061 s for
+4%; the next clean-clone run, of 6643b02 (comments changed only), gave the same verdicts in
+1838 s, over the limit, so CI's time is not yet within its 30 minutes. The ngspice CPU time of each bench, summed over corners and samples, was 3061 s for
 `model`, 1963 s for `startup`, 1622 s for `bands`, 1025 s for `kvco`, 522 s for `noise`, 522 s
 for `whole`, 440 s for `stress`, 150 s for `divider`, 39 s for `pushing`, 18 s for `buffer`,
 18 s for `factor`, 10 s for `supply` and 8 s for `core`; the faults' reruns (415 s of wall
