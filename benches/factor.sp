@@ -1,4 +1,4 @@
-catchstart-lc-vco factor: tank conductance against the pairs' negative conductance, from .ac
+catchstart-lc-vco factor: tank conductance against the pairs' negative conductance from .ac, and the start-up kick's ring
 .include spice/vco.spice
 .include spice/cml_divider.spice
 .include spice/coil.spice
@@ -39,6 +39,29 @@ repeat 2
   let zre = real(v(xdut.tankp) - v(xdut.tankn))
   let zim = imag(v(xdut.tankp) - v(xdut.tankn))
   wrdata factor_{$bit}{$bit}{$bit}_{$vt}_on.txt zre zim
+  destroy all
+  let index = index + 1
+end
+
+* the start-up bench's kick alone, tails held off, band 111 and 000 at its Vtune of 0.6 V:
+* the tank rings at about 1 mV (benches/startup.sp gives the same charges with the enable edge)
+alterparam en_start = 1
+alterparam ac_test = 0
+alterparam vtune_v = 0.6
+alterparam t_kick = 0.2n
+set charges = ( 2.1e-15 1.25e-15 )
+let index = 1
+repeat 2
+  set bit = $bits[$&index]
+  alterparam band0 = $bit
+  alterparam band1 = $bit
+  alterparam band2 = $bit
+  alterparam kick_charge = $charges[$&index]
+  reset
+  save xdut.tankp xdut.tankn
+  tran 5p 4.2n 0 5p
+  let vtank = v(xdut.tankp) - v(xdut.tankn)
+  wrdata kick_{$bit}{$bit}{$bit}.txt vtank
   destroy all
   let index = index + 1
 end

@@ -276,7 +276,7 @@ def bias_shift(table, path, nodes=BIAS_NODES):
 
 
 def startup(folder):
-    """Enable edge with a kick; files startup_CODE.txt and kick_CODE.txt; enable time in enable.txt."""
+    """Enable edge with a kick; files startup_CODE.txt; enable time in enable.txt."""
     enable = read_scalar(os.path.join(folder, "enable.txt"), "t_enable")
     worst_t90, worst_settle = None, None
     for path in bench_files(folder, "startup_*.txt", 2):
@@ -289,6 +289,11 @@ def startup(folder):
             raise type(error)(f"{path}: {error}") from None
         worst_t90 = rise if worst_t90 is None else max(worst_t90, rise)
         worst_settle = settle if worst_settle is None else max(worst_settle, settle)
+    return {"t90_ns": worst_t90 * 1e9, "tail_settle_ns": worst_settle * 1e9}
+
+
+def kick_ring(folder):
+    """Largest ring of the start-up kick on the tank alone, tails off; files kick_CODE.txt."""
     kick = 0.0
     for path in bench_files(folder, "kick_*.txt", 2):
         table = read_table(path)
@@ -296,8 +301,7 @@ def startup(folder):
         if len(crossings(column(table, "time", path), ring)) < 4:
             raise DesignMiss(f"{path}: the kicked tank does not ring")
         kick = max(kick, float(np.abs(ring).max()))
-    return {"t90_ns": worst_t90 * 1e9, "tail_settle_ns": worst_settle * 1e9,
-            "kick_mv": kick * 1e3}
+    return kick
 
 
 def buffer(folder):
@@ -382,7 +386,8 @@ def pushing(folder):
 
 
 def factor(folder):
-    """Start-up factor from .ac; files factor_CODE_VTUNE_off.txt (tank alone) and _on.txt.
+    """Start-up factor from .ac; files factor_CODE_VTUNE_off.txt (tank alone) and _on.txt;
+    and the start-up kick's ring, kick_CODE.txt.
 
     Each holds frequency and the real and imaginary differential impedance seen by a
     1 A test current. Both conductances are taken where the core would run: where
@@ -407,7 +412,7 @@ def factor(folder):
             raise DesignMiss(f"{on_path}: the pairs give no negative conductance")
         value = -g_pairs / g_tank
         least = value if least is None else min(least, value)
-    return {"startup_factor": least}
+    return {"startup_factor": least, "kick_mv": kick_ring(folder) * 1e3}
 
 
 def resonance(freq, susceptance):
@@ -626,13 +631,13 @@ BENCHES = {
     "bands": (bands, {"f_min_ghz": 99, "f_max_ghz": 0, "overlap_mhz": -9999,
                       "amp_min_mv": 0, "tail_vds_min_mv": -9999}),
     "kvco": (kvco, {"peak_mhz_per_v": 9999, "bias_shift_mv": 9999}),
-    "startup": (startup, {"t90_ns": 9999, "tail_settle_ns": 9999, "kick_mv": 0}),
+    "startup": (startup, {"t90_ns": 9999, "tail_settle_ns": 9999}),
     "buffer": (buffer, {"vpk_mv": 0}),
     "supply": (supply, {"idd_ma": 999}),
     "whole": (whole, {"f_ghz": 0, "div_ratio": 0}),
     "pushing": (pushing, {"mhz_per_v": 9999}),
     "divider": (divider, {"div_ratio": 0}),
-    "factor": (factor, {"startup_factor": 0}),
+    "factor": (factor, {"startup_factor": 0, "kick_mv": 0}),
     "noise": (noise, {"pn_1mhz_dbc": 0, "pn_total_dbc": 0}),
     "stress": (stress, {"max_terminal_v": 99}),
     "settle": (settle, {"settle_error_pct": 99}),

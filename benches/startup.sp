@@ -5,7 +5,12 @@ catchstart-lc-vco startup: enable edge with a 1 mV differential kick, band 111 a
 .include benches/fixture.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* tails off until t_enable; the kick comes with the enable edge, zero coil current before it
+* tails off until t_enable; the kick comes with the enable edge, zero coil current before it.
+* The kick's charges give 1 mV across the tank alone; the factor bench rings them with the
+* tails held off at every corner (tests/test_benches.py holds the two lists equal). The run
+* ends at 35 ns: on the 40 mismatch samples of a CI run, t90 read from runs cut at 40 ns
+* equalled t90 from 45 ns, and from 35 ns it was at most one half cycle (0.22 ns) later,
+* since the amplitude overshoots slightly and falls back
 .param vtune_v=0.6 t_enable=2n t_kick=2n en_start=1
 
 .control
@@ -23,19 +28,9 @@ repeat 2
   alterparam band2 = $bit
   alterparam kick_charge = $charges[$&index]
 
-  * the kick alone, tails held off
-  alterparam t_enable = 1u
   reset
   save xdut.tankp xdut.tankn vdd#branch
-  tran 5p 6n 0 5p
-  let vtank = v(xdut.tankp) - v(xdut.tankn)
-  wrdata kick_{$bit}{$bit}{$bit}.txt vtank
-  destroy all
-
-  alterparam t_enable = 2n
-  reset
-  save xdut.tankp xdut.tankn vdd#branch
-  tran 8p 45n 0 8p
+  tran 8p 35n 0 8p
   let vtank = v(xdut.tankp) - v(xdut.tankn)
   let idd = -i(vdd)
   wrdata startup_{$bit}{$bit}{$bit}.txt vtank idd

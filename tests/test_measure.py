@@ -223,7 +223,16 @@ def test_kvco_missing_bias_column_fails(tmp_path):
         measure.kvco(str(tmp_path))
 
 
+def kick_files(folder, sizes=(0.8e-3, 1.0e-3), f0=2.5e9):
+    """The start-up kick's ring on the tank alone, decaying over 5 ns, bands 111 and 000."""
+    time = np.arange(0, 4.2e-9, STEP)
+    for code, size in zip(("111", "000"), sizes):
+        ring = size * np.exp(-time / 5e-9) * np.sin(2 * math.pi * f0 * time)
+        write_table(os.path.join(folder, f"kick_{code}.txt"), {"time": time, "vtank": ring})
+
+
 def factor_files(folder, code, g_tank, g_pairs, f0=2.4e9, c=1.4e-12):
+    kick_files(folder)
     freq = np.linspace(1.8e9, 3.2e9, 301)
     inductance = 1 / ((2 * math.pi * f0) ** 2 * c)
     b = 2 * math.pi * freq * c - 1 / (2 * math.pi * freq * inductance)
@@ -258,6 +267,33 @@ def test_factor_taken_at_running_resonance(tmp_path):
     f_on = 1 / (2 * math.pi * math.sqrt(inductance * (c_tank + c_pairs)))
     expected = -g_pairs * quality * 2 * math.pi * f_on * inductance
     assert measure.factor(str(tmp_path))["startup_factor"] == pytest.approx(expected, rel=2e-3)
+
+
+@pytest.mark.parametrize("sizes", [(0.6e-3, 1.2e-3), (1.2e-3, 0.6e-3)])
+def test_factor_kick_largest_ring_both_orders(tmp_path, sizes):
+    factor_files(str(tmp_path), "111_1.0", 1 / 250, -4 / 250)
+    factor_files(str(tmp_path), "000_0.2", 1 / 470, -4 / 470)
+    kick_files(str(tmp_path), sizes)
+    # the peak of the first half cycle, 0.1 ns in, decayed by exp(-0.1/5)
+    assert measure.factor(str(tmp_path))["kick_mv"] == pytest.approx(1.2 * math.exp(-0.02),
+                                                                      rel=1e-2)
+
+
+def test_factor_kick_that_does_not_ring_fails(tmp_path):
+    factor_files(str(tmp_path), "111_1.0", 1 / 250, -4 / 250)
+    factor_files(str(tmp_path), "000_0.2", 1 / 470, -4 / 470)
+    # 0.25 GHz: under one period in 4.2 ns
+    kick_files(str(tmp_path), f0=0.25e9)
+    with pytest.raises(measure.DesignMiss, match="does not ring"):
+        measure.factor(str(tmp_path))
+
+
+def test_factor_kick_missing_fails(tmp_path):
+    factor_files(str(tmp_path), "111_1.0", 1 / 250, -4 / 250)
+    factor_files(str(tmp_path), "000_0.2", 1 / 470, -4 / 470)
+    os.remove(os.path.join(tmp_path, "kick_000.txt"))
+    with pytest.raises(measure.BenchError, match="kick_"):
+        measure.factor(str(tmp_path))
 
 
 def test_factor_without_negative_conductance_fails(tmp_path):
@@ -305,14 +341,10 @@ def test_startup_folder(tmp_path):
         write_table(os.path.join(tmp_path, f"startup_{code}.txt"), {
             "time": time, "vtank": envelope * np.sin(2 * math.pi * 2.5e9 * time),
             "idd": 0.3e-3 + 4e-3 * (1 - np.exp(-grow / 0.5e-9))})
-    for code, size in (("111", 0.8e-3), ("000", 1.0e-3)):
-        kick = size * np.exp(-time / 5e-9) * np.sin(2 * math.pi * 2.5e9 * time)
-        write_table(os.path.join(tmp_path, f"kick_{code}.txt"), {"time": time, "vtank": kick})
     figures = measure.startup(str(tmp_path))
     assert figures["t90_ns"] == pytest.approx(1.0 * math.log(9 * (700 - 1)), abs=0.25)
     # 90% of the final 4.3 mA from 0.3 mA of bias current
     assert figures["tail_settle_ns"] == pytest.approx(0.5 * math.log(4 / 0.43), abs=0.02)
-    assert figures["kick_mv"] == pytest.approx(1.0, rel=2e-2)
 
 
 def test_noise_leeson_known_answer(tmp_path, monkeypatch):
