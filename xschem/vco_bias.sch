@@ -743,30 +743,30 @@ N 1960 -130 1960 690 {lab=}
 N 1960 690 2000 690 {lab=}
 C {sg13g2_pr/rppd.sym} 2000 720 0 0 {name=RKG
 w=0.5u
-l=6.3u
+l=6.5u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-T {varactor gates' rppd, scaled} 2020 730 0 0 0.22 0.22 {layer=4}
+T {the gate feed's 5.4 um rppd times 22.9 squared over 20.9 squared: the gates' time constant} 2020 730 0 0 0.22 0.22 {layer=4}
 N 2000 750 2000 770 {lab=kg}
 C {lab_wire.sym} 2000 760 0 0 {name=l512 sig_type=std_logic lab=kg}
 C {sg13g2_pr/cap_cmim.sym} 2000 800 0 0 {name=KG
 model=cap_cmim
-w=26u
-l=26u
+w=20.9u
+l=20.9u
 m=1
 spiceprefix=X
 }
-T {the varactor gates' coupling, scaled: their charge as the tank common mode falls at enable} 2020 810 0 0 0.22 0.22 {layer=4}
+T {0.83 of a section's two 22.9 um coupling MIMs: their charge as the tank common mode falls at enable (at 26 um, against 28.3 um MIMs, vgb rose 41 mV and took 20 ns to fall back, tt)} 2020 810 0 0 0.22 0.22 {layer=4}
 N 2000 830 2000 1300 {lab=enf}
 N 3060 -130 3060 690 {lab=}
 N 3060 690 3100 690 {lab=}
 C {sg13g2_pr/rppd.sym} 3100 720 0 0 {name=RKH
 w=0.5u
-l=6.3u
+l=6.5u
 model=rppd
 body=vss
 spiceprefix=X
@@ -778,8 +778,8 @@ N 3100 750 3100 770 {lab=kh}
 C {lab_wire.sym} 3100 760 0 0 {name=l513 sig_type=std_logic lab=kh}
 C {sg13g2_pr/cap_cmim.sym} 3100 800 0 0 {name=KH
 model=cap_cmim
-w=26u
-l=26u
+w=20.9u
+l=20.9u
 m=1
 spiceprefix=X
 }

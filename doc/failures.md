@@ -285,3 +285,40 @@ and without the change; 377 s of CPU against 574 s at ss_hot).
 On the way, the first rhigh layout failed LVS: Magic writes rhigh without nSD (7/0), so it was
 extracted as rppd. `layout/extblock.py` now adds nSD over the resistors of the rhigh cells, as
 it adds EXTBlock.
+
+## Frequency 24 ns from enable: kick MIMs sized for the old coupling MIM
+
+With the varactor sections on 22.9 um coupling MIMs, the kick MIMs KG and KH in `vco_bias`
+(26 um, against the 28.3 um coupling MIMs of the design they were sized on) gave `vgb` and
+`vgh` more charge than the varactor gates draw as the tank's common mode falls at enable:
+`vgb` rose from 323 to 364 mV and `vgh` from 549 to 585 mV within 6 ns, and since a follower
+pulls its output down only with its bias current they fell back over about 20 ns, holding the
+frequency 0.19% high 18 ns after enable (tt, band 100, Vtune 0.6 V, extracted core, design run
+saving the bias nodes). `make settle` gave 23.8 ns from enable at tt and 21.0 ns at ff_cold
+against the aim of 20 ns.
+
+Fix: KG and KH are 0.83 of a section's two coupling MIMs, 20.9 um, the charge the gates draw
+for the enable step on `en`'s full swing, and their rppd grows from 6.3 to 6.5 um to keep the
+gate feed's time constant. From enable, the datasheet's `settling` bench gave 14.5 ns at tt,
+18.9 ns at ss_cold, 16.0 ns at ss_hot and 16.1 ns at ff_cold (design runs, extracted core):
+the slow corners, where the old kick had about matched, now start a little under-kicked and
+take longer than their 8.2 and 8.6 ns, but every corner is within 20 ns. `gate_stress` at
+1.32 V moved from 1.569 to 1.568 V at ss_cold and from 1.447 to 1.456 V at ff_cold, where a
+varactor gate is the worst device (`stress`, design runs).
+
+## CI over 30 minutes
+
+A clean-clone `.ci/run` of 6643b02 took 1838 s of wall time, over CI's 30 minutes (the run
+before, of the same design, 1718 s). Nearly all of it is ngspice: the `spec` check's benches
+took about 10 000 CPU seconds on 8 cores and the planted bank fault reruns the `model` bench at
+every corner (3591 s of CPU, 470 s of wall time). `startup` alone took 2104 s: each of its 40
+mismatch samples also rang the kick on the tank with the tails off, and ran 45 ns.
+
+Fix: the kick's ring is a property of the tank with the tails off, which mismatch of the pairs
+does not reach, so the `factor` bench rings it once a corner; `startup` runs end at 35 ns. On
+the 40 samples of the 6643b02 run, t90 read from runs cut at 40 ns equalled t90 from 45 ns,
+and cut at 35 ns it was at most one half cycle (0.22 ns) later, since the amplitude overshoots
+by about 0.5% and falls back (`startup`, extracted core, the CI run's own waveforms). A
+`startup` run at ss_hot took 37.1 s of CPU against 44.8 s before (nominal sample, design run
+beside another bench). The frequency benches' windows stay where `make settle` puts them: the
+slow corners still drift 0.08% between 25 and 37 ns, so they cannot be shortened.
