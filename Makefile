@@ -52,8 +52,11 @@ coil-check:
 	$(PYTHON) model/coil.py --spice build/coil.spice
 	cmp build/coil.spice spice/coil.spice
 
+# the tests spread over every core where pytest-xdist is installed, as .ci/run installs it
+XDIST = $(shell $(PYTHON) -c 'import xdist' 2>/dev/null && printf '%s' '-n auto')
+
 test: all
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q $(XDIST) tests
 
 # the whole chain at typical: tank frequency and divide ratio
 whole: all
