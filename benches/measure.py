@@ -363,6 +363,8 @@ def divider(folder):
     """Buffer and divider on the running core; file divider.txt with vtank and vdiv.
 
     A divider that swallows or adds an edge moves the ratio by about 1/25 over the window.
+    out_mv, the output's peak differential swing, is an analog figure beside the count, which
+    shows the latches' mismatch where every sample divides by exactly 2.
     """
     path = os.path.join(folder, "divider.txt")
     table = read_table(path)
@@ -370,10 +372,10 @@ def divider(folder):
     start = time[0] + SETTLE_NS * 1e-9
     try:
         f_tank, _ = oscillation(time, column(table, "vtank", path), start)
-        f_div, _ = oscillation(time, column(table, "vdiv", path), start, OUTPUT_LEAST)
+        f_div, swing = oscillation(time, column(table, "vdiv", path), start, OUTPUT_LEAST)
     except BenchError as error:
         raise type(error)(f"{path}: {error}") from None
-    return {"div_ratio": f_tank / f_div}
+    return {"div_ratio": f_tank / f_div, "out_mv": swing * 1e3}
 
 
 def pushing(folder):
@@ -636,7 +638,7 @@ BENCHES = {
     "supply": (supply, {"idd_ma": 999}),
     "whole": (whole, {"f_ghz": 0, "div_ratio": 0}),
     "pushing": (pushing, {"mhz_per_v": 9999}),
-    "divider": (divider, {"div_ratio": 0}),
+    "divider": (divider, {"div_ratio": 0, "out_mv": 0}),
     "factor": (factor, {"startup_factor": 0, "kick_mv": 0}),
     "noise": (noise, {"pn_1mhz_dbc": 0, "pn_total_dbc": 0}),
     "stress": (stress, {"max_terminal_v": 99}),

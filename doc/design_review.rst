@@ -262,12 +262,14 @@ the review of the drawn core, and are not yet brought up to date.
      - The bias nodes dipped at enable and the frequency took 39 to 54 ns to settle to 0.1%.
      - lesser
      - Kick MIMs from the enable edge give ``vbn``, ``vgb`` and ``vgh`` the charge the step
-       draws; ``ntail``'s filter resistor is bypassed for 40 ns after enable, and a dummy
-       tail gate returns the tail's charge.
-     - ``make settle`` (``doc/settling.md``, extracted core): from enable 23.8 ns at tt,
-       8.2 ns at ss_cold, 8.6 ns at ss_hot and 21.0 ns at ff_cold against the aim of 20 ns,
-       missed at tt and ff_cold; from band 111 to 000 up to 42.5 ns (ss_hot); every frequency
-       bench's window within 0.079% of its point 150 ns on.
+       draws (``vgb``'s and ``vgh``'s, KG and KH, rescaled to 20.9 um when the varactor
+       coupling MIMs shrank to 22.9 um, since the old 26 um ones pushed ``vgb`` 41 mV high);
+       ``ntail``'s filter resistor is bypassed for 40 ns after enable, and a dummy tail gate
+       returns the tail's charge.
+     - ``make settle`` (``doc/settling.md``, extracted core): from enable 14.5 ns at tt,
+       18.9 ns at ss_cold, 16.0 ns at ss_hot and 16.1 ns at ff_cold, within the aim of 20 ns;
+       from band 111 to 000 up to 42.3 ns (ss_cold); every frequency bench's window within
+       0.078% of its point 150 ns on.
    * - RV-12
      - The model's agreement rests on two running frequencies of the judged core.
      - serious

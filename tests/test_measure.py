@@ -613,6 +613,12 @@ def test_divider_ratio(tmp_path, divide):
     assert measure.divider(str(tmp_path))["div_ratio"] == pytest.approx(divide, rel=2e-3)
 
 
+def test_divider_output_swing(tmp_path):
+    # 0.3 V peak of a 1.4 GHz output, not 0.6 V peak to peak nor the tank's 0.8 V
+    divider_file(os.path.join(tmp_path, "divider.txt"), 2.8e9, 2.0)
+    assert measure.divider(str(tmp_path))["out_mv"] == pytest.approx(300, rel=1e-2)
+
+
 def test_divider_swallowed_edge_misses(tmp_path):
     # one divider period stretched to two tank periods more: one output edge missing
     time, vtank = sine(2.8e9, 0.8, stop=25e-9)

@@ -162,12 +162,11 @@ off level of VDD - Vth, and takes 8 to 39 ns. On that design a PLL that relocks 
 needed about 55 ns from enable and 40 ns from a band change before it trusts the frequency
 to 0.1%.
 
-On this design the same bench gave, from enable, band 100 to 111 and band 111 to 000: 23.8, 1.3
-and 30.9 ns at tt and 9.1, 2.3 and 43.9 ns at ss_hot (design runs with the bank plates still on
-rppd), and from band 111 to 000 42.3 ns at ss_cold and 42.5 ns at ss_hot with the plates on
-rhigh (design runs). `make settle` gives this design's four corners (`doc/settling.md`): at most 23.8 ns from
-enable (tt) and 42.5 ns from a band change (ss_hot), so a PLL should allow 25 ns from enable
-and 45 ns from a band change.
+On this design `make settle` gives the four corners (`doc/settling.md`, the same bench,
+extracted core): from enable 14.5 ns at tt, 18.9 ns at ss_cold, 16.0 ns at ss_hot and 16.1 ns
+at ff_cold; from band 100 to 111 at most 2.3 ns (ss_hot); from band 111 to 000 at most 42.3 ns
+(ss_cold). A PLL should allow 20 ns from enable and 45 ns from a band change before it trusts
+the frequency to 0.1%.
 
 ### The drawn core
 

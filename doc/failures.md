@@ -322,3 +322,13 @@ by about 0.5% and falls back (`startup`, extracted core, the CI run's own wavefo
 `startup` run at ss_hot took 37.1 s of CPU against 44.8 s before (nominal sample, design run
 beside another bench). The frequency benches' windows stay where `make settle` puts them: the
 slow corners still drift 0.08% between 25 and 37 ns, so they cannot be shortened.
+
+## Divider mismatch not measured at one crossing
+
+In `make crossings`, the `divider` bench at sf, 1.08 V, 85 C printed a ratio of 2.00001 for
+all ten mismatch samples, and signoff judged `divider_mismatch` not measured there: ten equal
+figures show nothing of the mismatch. The ratio varies only in its seventh digit.
+
+Fix: the bench also prints `out_mv`, the divider output's peak differential swing, an analog
+figure beside the count; at that crossing it reads 352 to 368 mV over the ten samples and the
+row is met (`signoff sim runs/crossings.toml divider --corner sf_1v08_hot`, design run).
