@@ -388,8 +388,17 @@ def pushing(folder):
 
 
 def factor(folder):
-    """Start-up factor from .ac; files factor_CODE_VTUNE_off.txt (tank alone) and _on.txt;
-    and the start-up kick's ring, kick_CODE.txt.
+    """Start-up factor from .ac, and the start-up kick's ring on the tank alone (kick_CODE.txt)."""
+    return {"startup_factor": startup_factor(folder), "kick_mv": kick_ring(folder) * 1e3}
+
+
+def core(folder):
+    """Start-up factor of the core alone on its coil, from .ac, as the factor bench reads it."""
+    return {"startup_factor": startup_factor(folder)}
+
+
+def startup_factor(folder):
+    """Start-up factor from .ac; files factor_CODE_VTUNE_off.txt (tank alone) and _on.txt.
 
     Each holds frequency and the real and imaginary differential impedance seen by a
     1 A test current. Both conductances are taken where the core would run: where
@@ -414,7 +423,7 @@ def factor(folder):
             raise DesignMiss(f"{on_path}: the pairs give no negative conductance")
         value = -g_pairs / g_tank
         least = value if least is None else min(least, value)
-    return {"startup_factor": least, "kick_mv": kick_ring(folder) * 1e3}
+    return least
 
 
 def resonance(freq, susceptance):
@@ -640,6 +649,7 @@ BENCHES = {
     "pushing": (pushing, {"mhz_per_v": 9999}),
     "divider": (divider, {"div_ratio": 0, "out_mv": 0}),
     "factor": (factor, {"startup_factor": 0, "kick_mv": 0}),
+    "core": (core, {"startup_factor": 0}),
     "noise": (noise, {"pn_1mhz_dbc": 0, "pn_total_dbc": 0}),
     "stress": (stress, {"max_terminal_v": 99}),
     "settle": (settle, {"settle_error_pct": 99}),

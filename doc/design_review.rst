@@ -67,7 +67,8 @@ the review of the drawn core, and are not yet brought up to date.
        1 mV.
      - serious
      - A differential current pulse at the enable edge, with zero coil current before it.
-     - ``startup`` prints ``kick_mv`` beside ``t90_ns`` for every sample.
+     - ``factor`` rings the start-up kick on the tank with the tails off at every corner and
+       prints ``kick_mv``; ``tests/test_benches.py`` holds its charges equal to ``startup``'s.
    * - DR-7
      - The planned diameters gave 2.84 nH, not 3 nH.
      - serious
@@ -78,8 +79,14 @@ the review of the drawn core, and are not yet brought up to date.
      - About 320 transients at 30 s each overrun the CI time aim.
      - serious
      - Frequency points start from a differential charge kick of 0.8 pC (about 0.6 V across
-       the tank) and are measured after 5 ns; a point takes 6 to 10 s. The kick replaces the
-       planned ``.ic``, which across the coil would set a DC coil current instead.
+       the tank), which replaces the planned ``.ic``: across the coil an ``.ic`` would set a
+       DC coil current. Since the core is drawn a point takes 20 to 30 s of CPU and is read
+       from 25 to 37 ns, where the slow corners have settled to 0.08% (RV-4), so the time
+       comes from elsewhere: ``startup`` rings its kick once a corner in ``factor`` rather
+       than in each of its 40 mismatch samples, and runs 35 ns. Against the plan, one planted
+       fault reruns ``model`` at every corner, since the specification asks for a circuit
+       fault that moves a figure of the model; it is the bank fault, which the model's binary
+       weights cannot follow.
      - ``.ci/run`` prints its wall time and each bench's CPU time; the README records them.
    * - DR-9
      - The enable edge and the running swing pull AC-coupled gates below ground; with the

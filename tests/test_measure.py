@@ -279,6 +279,16 @@ def test_factor_kick_largest_ring_both_orders(tmp_path, sizes):
                                                                       rel=1e-2)
 
 
+def test_core_reads_the_factor_without_a_kick(tmp_path):
+    factor_files(str(tmp_path), "111_1.0", 1 / 250, -3.5 / 250)
+    factor_files(str(tmp_path), "000_0.2", 1 / 470, -5 / 470)
+    for code in ("111", "000"):
+        os.remove(os.path.join(tmp_path, f"kick_{code}.txt"))
+    assert measure.core(str(tmp_path)) == {"startup_factor": pytest.approx(3.5, rel=1e-3)}
+    with pytest.raises(measure.BenchError, match="kick_"):
+        measure.factor(str(tmp_path))
+
+
 def test_factor_kick_that_does_not_ring_fails(tmp_path):
     factor_files(str(tmp_path), "111_1.0", 1 / 250, -4 / 250)
     factor_files(str(tmp_path), "000_0.2", 1 / 470, -4 / 470)

@@ -116,7 +116,7 @@ make whole
 ```
 
 The tests (coil model, leaf schematics, bench reducers, the extraction reducer, the layout
-rule script):
+rule script), spread over every core where pytest-xdist is installed:
 
 ```
 make test

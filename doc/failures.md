@@ -323,6 +323,10 @@ by about 0.5% and falls back (`startup`, extracted core, the CI run's own wavefo
 beside another bench). The frequency benches' windows stay where `make settle` puts them: the
 slow corners still drift 0.08% between 25 and 37 ns, so they cannot be shortened.
 
+On the way, the next clean-clone run failed `signoff/vco_core.toml`: its `core` bench, the core
+alone on its coil, had reused the `factor` reducer, which now also wants the kick's ring. The
+core bench now has its own reducer, the start-up factor alone (`measure.py core`).
+
 ## Divider mismatch not measured at one crossing
 
 In `make crossings`, the `divider` bench at sf, 1.08 V, 85 C printed a ratio of 2.00001 for
