@@ -7,9 +7,7 @@ or run that covers it now. Figures come from the CI run that made the README's t
 ``signoff run signoff/vco.toml`` judges every row on ``vco_core`` on the extracted core and the
 rest on the schematics, unless the row names another run. RV-1 to RV-8 come from the review of
 the first cut, when every row was still judged on the schematic; RV-9 to RV-13 from the review
-of the drawn core. The figures of RV-9 to RV-13 come from the CI run that made the README's
-table; those of the rows before them still come from the earlier CI run, on the design before
-the review of the drawn core, and are not yet brought up to date.
+of the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -26,9 +24,9 @@ the review of the drawn core, and are not yet brought up to date.
      - serious
      - The NMOS pair's gates are driven through cap_cmim from the opposite tank node and
        biased from the ``vbn`` replica through rppd.
-     - ``bands`` at ss_cold: 1024 mV of least amplitude, extracted. The tail leaves
+     - ``bands`` at ss_cold: 990 mV of least amplitude, extracted. The tail leaves
        saturation near the cycle's lowest point, which misses the plan's 50 mV margin above
-       Vdsat (see ``doc/failures.md``); ``bands`` prints the least tail Vds, 16 mV at
+       Vdsat (see ``doc/failures.md``); ``bands`` prints the least tail Vds, 29 mV at
        ss_cold.
    * - DR-2
      - 1.6 mA of tail gives about 0.5 V at band 111, Vtune 1.0 V, slow, 85 C, where Rp falls to
@@ -36,14 +34,14 @@ the review of the drawn core, and are not yet brought up to date.
      - serious
      - The tail is now 3.0 mA (the planned 2.2 mA gave a factor of 1.96 there) and the pairs
        are sized for a factor above 3 at that point.
-     - ``factor`` at every corner (least 3.38, ss_hot, extracted); ``bands`` at ss_hot
-       (855 mV).
+     - ``factor`` at every corner (least 3.13, ss_hot, extracted); ``bands`` at ss_hot
+       (816 mV).
    * - DR-3
      - One inversion-mode C-V step peaks above 350 MHz/V in band 000 when the swing is below
        about 0.6 V.
      - serious
      - Two varactor sections with their gates at ``vss`` and at ``vgb``.
-     - ``kvco`` at every corner (280 MHz/V worst, ss_hot, extracted; see RV-3).
+     - ``kvco`` at every corner (328 MHz/V worst, ss_hot, extracted; see RV-3).
    * - DR-4
      - A gate-switched tail mirror takes 28 to 54 ns to charge from 50 uA.
      - serious
@@ -93,8 +91,8 @@ the review of the drawn core, and are not yet brought up to date.
        n-well at ``vdd`` a varactor sees about 1.8 V at ff, 1.32 V, -40 C, Vtune 1.0 V.
      - serious
      - The varactor well is tied to ``vtune``; bank plates sit at VDD - Vth when off.
-     - ``stress`` at every corner and at both supply ends, through the enable edge at Vtune
-       1.0 V (1.585 V worst, ss_cold at 1.32 V, extracted; see RV-1).
+     - ``stress`` at every corner and at both supply ends, through the enable edge with Vtune
+       at 0 and at VDD (1.568 V worst, ss_cold at 1.32 V, extracted; see RV-1 and RV-9).
    * - L-1
      - The varactors pump charge into ``vtune`` at 2f.
      - lesser
@@ -104,7 +102,7 @@ the review of the drawn core, and are not yet brought up to date.
      - With one supply the ``supply`` bench would count the divider.
      - lesser
      - The divider has its own pin ``vdd_div``.
-     - ``supply`` measures the current of ``vdd`` alone (4.58 mA, tt).
+     - ``supply`` measures the current of ``vdd`` alone (4.69 mA, tt).
    * - L-3
      - The model's frequency without the coil-loss term is 0.5 % off.
      - lesser
@@ -138,7 +136,7 @@ the review of the drawn core, and are not yet brought up to date.
      - The core is drawn (``layout/vco_core.tcl``) and every row on ``vco_core`` in
        ``signoff/vco.toml`` is judged on its extracted netlist; ``signoff/vco_core.toml`` (kind
        analog) holds DRC, LVS and ``core_startup_factor`` on the core alone
-       (3.44 least, ss_hot).
+       (3.18 least, ss_hot).
    * - Case 3
      - A varactor gate pulled below ground at ff_cold, Vtune 1.0 V, exceeds 1.65 V to its
        well.
@@ -150,7 +148,7 @@ the review of the drawn core, and are not yet brought up to date.
      - serious
      - ``whole`` also runs band 000 at Vtune 0.2 V and band 111 at 1.0 V at every corner, and
        ``div_ratio`` is the ratio furthest from 2.
-     - ``whole`` at every corner (2.0001 worst, ss_cold); ``divider`` runs 10 mismatch samples
+     - ``whole`` at every corner (1.99998 worst, tt); ``divider`` runs 10 mismatch samples
        at ss_hot (row ``divider_mismatch``).
    * - RV-1
      - At ss, 1.32 V, -40 C, band 111, an on bank switch saw 1.700 V gate to source at the
@@ -159,8 +157,8 @@ the review of the drawn core, and are not yet brought up to date.
      - serious
      - Each plate has a small clamp to ``vss`` gated by the bit. ``gate_stress`` runs at 1.08
        and 1.32 V at every corner.
-     - ``stress`` in CI (1.585 V worst, ss_cold at 1.32 V, extracted); ``doc/crossings.md``
-       (17 further corners, all met).
+     - ``stress`` in CI (1.568 V worst, ss_cold at 1.32 V, extracted); ``doc/crossings.md``
+       (17 further corners, all met; 1.518 V worst, ss with bcs passives, -40 C, 1.32 V).
    * - RV-2
      - ``.ci/run`` stopped at ``pip install`` under a distribution's ``python3`` (PEP 668).
      - lesser
@@ -176,26 +174,25 @@ the review of the drawn core, and are not yet brought up to date.
        ``bias_shift_mv``, the largest
        period-averaged distance of ``vgb``, ``vbn``, ``nbias`` and ``vtune`` from their DC
        values in its window.
-     - ``kvco`` at every corner: ``kvco`` 280 MHz/V worst (ss_hot); row
-       ``kvco_bias_settled`` at most 5 mV (2.80 mV worst, ss_hot).
+     - ``kvco`` at every corner: ``kvco`` 328 MHz/V worst (ss_hot); row
+       ``kvco_bias_settled`` at most 5 mV (3.26 mV worst, ss_cold).
    * - RV-4
      - After enable the frequency moved 1.2% between 15 and 45 ns; after a band change the
        off plates needed about 20 ns.
      - lesser
      - The slow bias nodes of RV-3 and the plate clamps of RV-1; the frequency benches read
        from 25 to 37 ns.
-     - ``make settle`` (``doc/settling.md``): each bench's point within 0.1% of the same point
-       after 150 ns at the four corners (0.094% worst, ss_hot, extracted core). ``make curves``
-       (bench ``settling``): the time from enable and from a band change until the frequency
-       stays within 0.1%, at the four corners, in the datasheet (53.5 ns from enable and
-       38.8 ns from band 111 to 000, worst, ss_hot, extracted core).
+     - ``make settle`` (``doc/settling.md``, extracted core): each bench's point within 0.1% of
+       the same point after 150 ns at the four corners (0.078% worst, ss_cold), and the time
+       from enable and from a band change until the frequency stays within 0.1% (18.9 ns
+       from enable and 42.3 ns from band 111 to 000, worst, ss_cold); see RV-13.
    * - RV-5
      - The start-up factor was taken at the resonance of the tank without the pairs (3.61
        printed, 3.51 at the on-state resonance, ss_hot).
      - lesser
      - Both conductances are evaluated where Im(Y) of the tank with the pairs on crosses zero.
      - ``tests/test_measure.py`` (a known-answer admittance whose two resonances differ);
-       ``factor`` in CI (3.38 least, ss_hot, extracted).
+       ``factor`` in CI (3.13 least, ss_hot, extracted).
    * - RV-6
      - ``vco_bias`` M6 and the buffer's MPO ran in triode at ss_cold (43.9 of 50 uA), and the
        documents gave 3.0 mA where the tail runs at 2.6 mA.
@@ -232,10 +229,13 @@ the review of the drawn core, and are not yet brought up to date.
        the tank by about 0.56 instead of 0.75; the trim MIM removed and the bank MIM grown to
        11.65 um to re-centre the bands (options tried in ``doc/failures.md``).
      - ``stress`` in CI with Vtune at 0 and at VDD, bands 000 and 111, at 1.08 and 1.32 V of
-       every corner: 1.569 V worst at ss_cold, 1.32 V (``gate_stress``, extracted core). The bands in CI: band_low
-       2.217 GHz worst (ff_cold), band_high 2.750 GHz worst (ff_cold). Not yet run on this design: ``make crossings``
-       (the stress bench and the band edges at the 17 crossings); design runs before the
-       plates moved to rhigh gave 2.3008 and 2.7001 GHz at the two worst crossings.
+       every corner: 1.568 V worst at ss_cold, 1.32 V (``gate_stress``, extracted core). The
+       bands in CI: band_low 2.217 GHz worst (ff_cold), band_high 2.750 GHz worst (ff_cold).
+       ``make crossings`` (``doc/crossings.md``, extracted core): every row met at the 17
+       crossings; the band edges keep 49.2 MHz (lowest, ss with bcs passives, 1.32 V, 85 C)
+       and 49.9 MHz (highest, ff with wcs passives, 1.32 V, -40 C) from the band limits, against
+       the aim of 30 MHz; ``stress`` at the nine crossings that CI's corners do not cover reads
+       at most 1.518 V (ss with bcs passives, -40 C, 1.32 V).
    * - RV-10
      - The bias nodes' baseband noise frequency-modulated the tank, about -102 dBc/Hz at
        1 MHz at tt, 17 dB above the printed Leeson term, and the ``noise`` bench could not

@@ -11,7 +11,7 @@ xtail tail nbias en vss tail_mirror
 * 22.9 um coupling MIM against 172.8 um of varactor holds its gate swing near 0.56 of the
 * tank's, so that a gate sits at most 1.50 V from a railed Vtune (stress, ss_cold, 1.32 V,
 * Vtune 1.32 V, extracted core, design run with the bank plates still on rppd; the row's
-* worst in CI is the buffer input's gate to bulk, 1.569 V)
+* worst in CI is the buffer input's gate to bulk, 1.568 V)
 xvar0 tankp tankn vtune vgb vdd vss varactor_pair
 xvar1 tankp tankn vtune vgh vdd vss varactor_pair
 

@@ -318,10 +318,11 @@ Fix: the kick's ring is a property of the tank with the tails off, which mismatc
 does not reach, so the `factor` bench rings it once a corner; `startup` runs end at 35 ns. On
 the 40 samples of the 6643b02 run, t90 read from runs cut at 40 ns equalled t90 from 45 ns,
 and cut at 35 ns it was at most one half cycle (0.22 ns) later, since the amplitude overshoots
-by about 0.5% and falls back (`startup`, extracted core, the CI run's own waveforms). A
-`startup` run at ss_hot took 37.1 s of CPU against 44.8 s before (nominal sample, design run
-beside another bench). The frequency benches' windows stay where `make settle` puts them: the
-slow corners still drift 0.08% between 25 and 37 ns, so they cannot be shortened.
+by about 0.5% and falls back (`startup`, extracted core, the CI run's own waveforms). In the
+next clean-clone run (033d5e4) `startup` took 1264 s of CPU against 2104 s, `pytest` spread
+over the cores took 11 s against 53 s, and the whole run 1591 s. The frequency benches' windows
+stay where `make settle` puts them: the slow corners still drift 0.08% between 25 and 37 ns,
+so they cannot be shortened.
 
 On the way, the next clean-clone run failed `signoff/vco_core.toml`: its `core` bench, the core
 alone on its coil, had reused the `factor` reducer, which now also wants the kick's ring. The
