@@ -760,7 +760,7 @@ l=20.9u
 m=1
 spiceprefix=X
 }
-T {0.83 of a section's two 22.9 um coupling MIMs: their charge as the tank common mode falls at enable (at 26 um, against 28.3 um MIMs, vgb rose 41 mV and took 20 ns to fall back, tt)} 2020 810 0 0 0.22 0.22 {layer=4}
+T {the charge of a section's two 22.9 um coupling MIMs as the tank common mode falls 0.5 V at enable, from en's 1.2 V: 2 x 0.5/1.2 = 0.83 of one (at 26 um vgb rose 41 mV and took 20 ns to fall back, tt)} 2020 810 0 0 0.22 0.22 {layer=4}
 N 2000 830 2000 1300 {lab=enf}
 N 3060 -130 3060 690 {lab=}
 N 3060 690 3100 690 {lab=}

@@ -31,7 +31,7 @@ from a replica, which leaves the tail its headroom at 1.08 V while both pairs st
 
 ## Results
 
-All figures come from one `.ci/run` on a clean clone of commit RUNCOMMIT: `signoff run signoff/vco.toml` judges
+All figures come from one `.ci/run` on a clean clone of commit 8260fdc (later commits change only documents and a schematic's reason text): `signoff run signoff/vco.toml` judges
 every row on `vco_core` on the core's extracted netlist (signoff's own extraction of the drawn
 core, with wiring capacitance, reduced by `layout/merge.py`) and the buffer, divider and bias
 on their schematics (wire loads estimated with cap_cpara), all with the coil model of
@@ -145,13 +145,15 @@ faults) and `signoff run signoff/vco_core.toml` (the drawn core: DRC, LVS, its s
 on the extracted netlist and the layout fault) both gave SIGNOFF PASS, and `signoff/pending`
 listed nothing open.
 
-That run took RUNWALL s of wall time on 8 cores, within CI's 30 minutes. The ngspice CPU time of
-each bench, summed over corners and samples, was 3367 s for `model`, 1334 s for `bands`,
-1264 s for `startup`, 853 s for `kvco`, 577 s for `whole`, 493 s for `noise`, 404 s for
-`stress`, 131 s for `divider`, 38 s for `pushing`, 26 s for `factor`, 20 s for `buffer`, 10 s
-for `supply` and 8 s for `core`; the faults' reruns (451 s of wall time, mostly `model` at
-every corner under the bank fault) are not in these sums. `.ci/run` prints these times for its
-own run.
+That run took 1751 s of wall time on 8 cores, within CI's 30 minutes; the clean-clone run
+before it, of 033d5e4, gave the same figures in 1591 s (it failed `signoff/vco_core.toml` on a
+bench reducer, mended since), so the wall time varies by about 10% from run to run on this
+machine and CI's margin is small. The ngspice CPU time of each bench, summed over corners and
+samples, was 3670 s for `model`, 1415 s for `bands`, 1302 s for `startup`, 953 s for `kvco`,
+616 s for `noise`, 605 s for `whole`, 476 s for `stress`, 142 s for `divider`, 47 s for
+`pushing`, 35 s for `factor`, 17 s for `buffer`, 11 s for `supply` and 10 s for `core`; the
+faults' reruns (517 s of wall time, mostly `model` at every corner under the bank fault) are
+not in these sums. `.ci/run` prints these times for its own run.
 
 ## Design notes
 

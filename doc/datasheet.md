@@ -221,7 +221,7 @@ overlap, and agrees with the transistors within 0.46 % (Model sweep); it is not 
 
 ## Results
 
-Every row of the specification's table, from one `.ci/run` on a clean clone of commit RUNCOMMIT (`signoff run
+Every row of the specification's table, from one `.ci/run` on a clean clone of commit 8260fdc (`signoff run
 signoff/vco.toml` and `signoff run signoff/vco_core.toml`). "Worst" is the worst value over the
 corners that the row runs at; start-up covers 20 fixed-seed mismatch samples at each slow
 corner, the divider 10 at ss_hot. The core is its extracted netlist, and the bias, buffer and

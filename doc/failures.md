@@ -297,9 +297,10 @@ frequency 0.19% high 18 ns after enable (tt, band 100, Vtune 0.6 V, extracted co
 saving the bias nodes). `make settle` gave 23.8 ns from enable at tt and 21.0 ns at ff_cold
 against the aim of 20 ns.
 
-Fix: KG and KH are 0.83 of a section's two coupling MIMs, 20.9 um, the charge the gates draw
-for the enable step on `en`'s full swing, and their rppd grows from 6.3 to 6.5 um to keep the
-gate feed's time constant. From enable, the datasheet's `settling` bench gave 14.5 ns at tt,
+Fix: KG and KH give the charge that a section's two coupling MIMs draw as the tank's common
+mode falls about 0.5 V at enable, from `en`'s 1.2 V swing: 2 x 0.5/1.2 = 0.83 of one 22.9 um
+MIM, 20.9 um square; their rppd grows from 6.3 to 6.5 um to keep the gate feed's time
+constant. From enable, the datasheet's `settling` bench gave 14.5 ns at tt,
 18.9 ns at ss_cold, 16.0 ns at ss_hot and 16.1 ns at ff_cold (design runs, extracted core):
 the slow corners, where the old kick had about matched, now start a little under-kicked and
 take longer than their 8.2 and 8.6 ns, but every corner is within 20 ns. `gate_stress` at
@@ -320,7 +321,9 @@ the 40 samples of the 6643b02 run, t90 read from runs cut at 40 ns equalled t90 
 and cut at 35 ns it was at most one half cycle (0.22 ns) later, since the amplitude overshoots
 by about 0.5% and falls back (`startup`, extracted core, the CI run's own waveforms). In the
 next clean-clone run (033d5e4) `startup` took 1264 s of CPU against 2104 s, `pytest` spread
-over the cores took 11 s against 53 s, and the whole run 1591 s. The frequency benches' windows
+over the cores took 11 s against 53 s, and the whole run 1591 s; the run after it, of 8260fdc,
+gave the same figures in 1751 s, with every bench's CPU time about 10% above the run before.
+CI keeps under its 30 minutes, but with little margin while a planted fault reruns `model`. The frequency benches' windows
 stay where `make settle` puts them: the slow corners still drift 0.08% between 25 and 37 ns,
 so they cannot be shortened.
 
