@@ -302,8 +302,8 @@ mode falls about 0.5 V at enable, from `en`'s 1.2 V swing: 2 x 0.5/1.2 = 0.83 of
 MIM, 20.9 um square; their rppd grows from 6.3 to 6.5 um to keep the gate feed's time
 constant. From enable, the datasheet's `settling` bench gave 14.5 ns at tt,
 18.9 ns at ss_cold, 16.0 ns at ss_hot and 16.1 ns at ff_cold (design runs, extracted core):
-the slow corners, where the old kick had about matched, now start a little under-kicked and
-take longer than their 8.2 and 8.6 ns, but every corner is within 20 ns. `gate_stress` at
+the slow corners take longer than the 8.2 and 8.6 ns that they took with the larger kick
+(not traced further), but every corner is within 20 ns. `gate_stress` at
 1.32 V moved from 1.569 to 1.568 V at ss_cold and from 1.447 to 1.456 V at ff_cold, where a
 varactor gate is the worst device (`stress`, design runs).
 
@@ -323,9 +323,9 @@ by about 0.5% and falls back (`startup`, extracted core, the CI run's own wavefo
 next clean-clone run (033d5e4) `startup` took 1264 s of CPU against 2104 s, `pytest` spread
 over the cores took 11 s against 53 s, and the whole run 1591 s; the run after it, of 8260fdc,
 gave the same figures in 1751 s, with every bench's CPU time about 10% above the run before.
-CI keeps under its 30 minutes, but with little margin while a planted fault reruns `model`. The frequency benches' windows
-stay where `make settle` puts them: the slow corners still drift 0.08% between 25 and 37 ns,
-so they cannot be shortened.
+CI keeps under its 30 minutes, but with little margin while a planted fault reruns `model`.
+The frequency benches' windows stay where `make settle` puts them: the slow corners still
+drift 0.08% between 25 and 37 ns, so they cannot be shortened.
 
 On the way, the next clean-clone run failed `signoff/vco_core.toml`: its `core` bench, the core
 alone on its coil, had reused the `factor` reducer, which now also wants the kick's ring. The
