@@ -4,7 +4,13 @@ PDK ?= ihp-sg13g2
 export PDK_ROOT PDK
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-PYTHON ?= python3
+# Python with the packages that requirements.txt pins, in a virtual environment that make
+# sets up under build/ (CI names one outside the tree with VENV, since signoff copies the
+# tree for every fault); the benches' reducers run as python3 from PATH, so PATH leads there
+VENV ?= build/venv
+PYTHON ?= $(abspath $(VENV))/bin/python
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+PYENV := $(VENV)/ready
 
 LEAVES := vco_bias cross_pair_n cross_pair_p tail_mirror varactor_pair bank_unit \
           cml_buffer cml_latch
@@ -14,9 +20,16 @@ CELLS := vco_bias vco_core cml_buffer cml_latch
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 .PHONY: all netlists cells coil coil-check test whole clean layout extract rules picture crossings settle \
-        model-check model-sweep
+        model-check model-sweep venv
 
 all: netlists cells layout extract
+
+venv: $(PYENV)
+
+$(PYENV): requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 netlists: $(NETLISTS)
 
@@ -40,23 +53,21 @@ build/cells/%.spice: build/xschem/%.spice
 
 coil: spice/coil.spice
 
-spice/coil.spice: model/coil.py
+spice/coil.spice: model/coil.py | $(PYENV)
 	$(PYTHON) model/coil.py --spice $@
 
 clean:
 	rm -rf build
 
 # the committed coil model equals what its generator writes now
-coil-check:
+coil-check: | $(PYENV)
 	@mkdir -p build
 	$(PYTHON) model/coil.py --spice build/coil.spice
 	cmp build/coil.spice spice/coil.spice
 
-# the tests spread over every core where pytest-xdist is installed, as .ci/run installs it
-XDIST = $(shell $(PYTHON) -c 'import xdist' 2>/dev/null && printf '%s' '-n auto')
-
+# the tests, spread over every core by pytest-xdist
 test: all
-	$(PYTHON) -m pytest -q $(XDIST) tests
+	$(PYTHON) -m pytest -q -n auto tests
 
 # the whole chain at typical: tank frequency and divide ratio
 whole: all
@@ -68,7 +79,7 @@ KLAYOUT_PYTHON ?= $(PYTHON)
 
 layout: build/layout/vco_core.gds
 
-build/layout/vco_core.gds: layout/vco_core.tcl layout/extblock.py
+build/layout/vco_core.gds: layout/vco_core.tcl layout/extblock.py | $(PYENV)
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vco_core.tcl > build/layout/magic.log 2>&1 \
 	  || { tail -20 build/layout/magic.log; exit 1; }
@@ -79,7 +90,7 @@ build/layout/vco_core.gds: layout/vco_core.tcl layout/extblock.py
 # about the schematic's speed
 extract: build/extracted/vco_core_merged.spice
 
-build/extracted/vco_core_merged.spice: build/layout/vco_core.gds build/cells/vco_core.spice layout/merge.py
+build/extracted/vco_core_merged.spice: build/layout/vco_core.gds build/cells/vco_core.spice layout/merge.py | $(PYENV)
 	signoff extract layout/extract.toml vco_core
 	$(PYTHON) layout/merge.py build/extracted/vco_core.spice $@
 
@@ -99,7 +110,7 @@ settle: all
 
 # the real-number model: its self-checking tests (known-answer points, damaged parameter
 # sets), and the tuning family over supply and temperature from sets that block runs made
-model-check:
+model-check: | $(PYENV)
 	$(PYTHON) -m pytest -q tests/test_model.py
 
 model-sweep: all

@@ -320,8 +320,12 @@ def buffer(folder):
     return {"vpk_mv": least * 1e3}
 
 
+BIAS_LINES = ("nbias", "ntail", "vbn", "vgb", "vgh")
+
+
 def supply(folder):
-    """Current of the vdd pin over whole periods; file supply.txt with idd (positive into vdd)."""
+    """Current of the vdd pin over whole periods, and each bias line's level at the DC operating
+    point (the first sample); file supply.txt with idd (positive into vdd) and the bias lines."""
     path = os.path.join(folder, "supply.txt")
     point(path)
     table = read_table(path)
@@ -331,7 +335,13 @@ def supply(folder):
     current = whole_period_mean(time, column(table, "idd", path), edges)
     if current <= 0:
         raise BenchError(f"{path}: supply current {current:g} A is not positive")
-    return {"idd_ma": current * 1e3}
+    figures = {"idd_ma": current * 1e3}
+    for name in BIAS_LINES:
+        level = column(table, name, path)[0]
+        if not 0 < level < 2:
+            raise BenchError(f"{path}: {name} at {level:g} V is not a bias level")
+        figures[f"{name}_mv"] = level * 1e3
+    return figures
 
 
 def whole(folder):

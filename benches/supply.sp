@@ -1,4 +1,4 @@
-catchstart-lc-vco supply: current of the vdd pin, band 100 at Vtune 0.6 V
+catchstart-lc-vco supply: current of the vdd pin, band 100 at Vtune 0.6 V, and the bias levels
 .include spice/vco.spice
 .include spice/cml_divider.spice
 .include spice/coil.spice
@@ -12,11 +12,17 @@ catchstart-lc-vco supply: current of the vdd pin, band 100 at Vtune 0.6 V
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save xdut.tankp xdut.tankn vdd#branch
+* the bias lines into the core are saved too: their first sample is the DC operating point
+save xdut.tankp xdut.tankn vdd#branch xdut.nbias xdut.ntail xdut.vbn xdut.vgb xdut.vgh
 tran 5p 17n 0 5p
 let vtank = v(xdut.tankp) - v(xdut.tankn)
 let idd = -i(vdd)
-wrdata supply.txt vtank idd
+let nbias = v(xdut.nbias)
+let ntail = v(xdut.ntail)
+let vbn = v(xdut.vbn)
+let vgb = v(xdut.vgb)
+let vgh = v(xdut.vgh)
+wrdata supply.txt vtank idd nbias ntail vbn vgb vgh
 
 * CPU time of this run, for the CI log
 shell sh $ROOT/benches/cpu_seconds.sh cpu_seconds.txt

@@ -46,10 +46,12 @@ of the drawn core.
      - A gate-switched tail mirror takes 28 to 54 ns to charge from 50 uA.
      - serious
      - ``en`` opens a switch in each tail's source; ``nbias`` stays charged.
-     - ``startup`` prints ``tail_settle_ns`` beside ``t90_ns``. At ss_hot the tail reaches 90%
-       of its running current later than t90, because the NMOS gates first recover from the
-       enable step. Since the core is drawn, ``tail_settle_ns`` is read from the ``vdd``
-       current, of which the tail is about two thirds.
+     - ``startup`` prints ``tail_settle_ns`` beside ``t90_ns``; since the core is drawn,
+       ``tail_settle_ns`` is read from the ``vdd`` current, of which the tail is about two
+       thirds. In every sample of the CI run of f378323 the tail reached 90% of its running
+       current about 1.1 ns before the tank reached t90 (ss_hot: ``tail_settle_ns`` 8.2 to
+       9.7, ``t90_ns`` 9.3 to 11.0; ss_cold: 6.8 to 8.0 and 7.9 to 9.1), so t90 times the
+       tank's growth and not the tail's settling.
    * - DR-5
      - An oscillator that never starts reads t90 near 0 and a stale frequency.
      - serious
@@ -169,8 +171,8 @@ of the drawn core.
      - ``kvco`` read its slope while ``vgb`` was still pumped about 50 mV above its DC value,
        and after an enable edge band 000 peaked at 395 MHz/V at ss_hot.
      - serious
-     - ``vgb`` comes from an always-on NMOS follower (0.31 to 0.33 V over the four corners,
-       ``cv`` bench), and ``vbn`` from a replica four times stronger. ``kvco`` prints
+     - ``vgb`` comes from an always-on NMOS follower (0.31 to 0.33 V over the four corners:
+       the DC operating point that ``supply`` prints, extracted core, design runs), and ``vbn`` from a replica four times stronger. ``kvco`` prints
        ``bias_shift_mv``, the largest
        period-averaged distance of ``vgb``, ``vbn``, ``nbias`` and ``vtune`` from their DC
        values in its window.

@@ -328,10 +328,35 @@ def test_whole_ratio_furthest_from_two(tmp_path, bad):
     assert figures["div_ratio"] == pytest.approx(2.4, rel=2e-2)
 
 
+BIAS_LEVELS = dict(nbias=0.46, ntail=0.47, vbn=0.91, vgb=0.32, vgh=0.65)
+
+
 def test_supply_whole_periods(tmp_path):
     tank_file(os.path.join(tmp_path, "supply.txt"), 2.5e9,
-              idd=lambda t: 3.4e-3 + 0.5e-3 * np.sin(2 * math.pi * 5e9 * t))
+              idd=lambda t: 3.4e-3 + 0.5e-3 * np.sin(2 * math.pi * 5e9 * t), **BIAS_LEVELS)
     assert measure.supply(str(tmp_path))["idd_ma"] == pytest.approx(3.4, rel=1e-3)
+
+
+def test_supply_bias_levels_at_the_operating_point(tmp_path):
+    # each level is read at the first sample, not averaged over a drift that follows
+    levels = dict(BIAS_LEVELS, vgb=lambda t: 0.32 - 2 * t / 17e-9 * 0.1)
+    tank_file(os.path.join(tmp_path, "supply.txt"), 2.5e9, idd=3.4e-3, **levels)
+    figures = measure.supply(str(tmp_path))
+    assert figures["vgb_mv"] == pytest.approx(320, abs=0.5)
+    assert figures["vgh_mv"] == pytest.approx(650, abs=0.5)
+    assert figures["vbn_mv"] == pytest.approx(910, abs=0.5)
+
+
+@pytest.mark.parametrize("damage", ["missing", "negative"])
+def test_supply_bias_level_missing_or_wrong_fails(tmp_path, damage):
+    levels = dict(BIAS_LEVELS)
+    if damage == "missing":
+        del levels["vgh"]
+    else:
+        levels["vgb"] = -0.1
+    tank_file(os.path.join(tmp_path, "supply.txt"), 2.5e9, idd=3.4e-3, **levels)
+    with pytest.raises(measure.BenchError):
+        measure.supply(str(tmp_path))
 
 
 def test_pushing_slope(tmp_path):

@@ -8,7 +8,9 @@ three-bit binary cap_cmim bank picks one of eight bands. A CML buffer with rsil 
 CML divide-by-two, whose f/2 outputs go to the PLL.
 
 The NMOS pair's gates are AC-coupled from the opposite tank node through cap_cmim and biased
-from a replica, which leaves the tail its headroom at 1.08 V while both pairs stay at 0.13 um.
+from a replica, so that the pairs stay at 0.13 um and the tail's mirror sits in saturation at
+the DC point at 1.08 V; while the core runs, the conducting NMOS drain still pulls the tail
+below its Vdsat near each cycle's low point, and the datasheet's headroom curve shows how long.
 
 ## Block diagram
 
@@ -110,31 +112,43 @@ or wide-line spacing violation (worst LU.b distance 7.85 um of 20 um).
 
 ## Use
 
+The build needs, on the `PATH`: ngspice (45 here), xschem (3.4.7), Magic (8.3), Icarus Verilog
+(`iverilog` and `vvp`, 13.0), `signoff`, GNU make, `patch`, and Python 3.11 or later with its
+`venv` module (Debian's `python3-venv`); and the IHP SG13G2 kit under `PDK_ROOT` (default
+`/opt/pdk`, with `PDK=ihp-sg13g2`). The Python packages (numpy, the KLayout module, pytest and
+pytest-xdist) are pinned in `requirements.txt`: the first make target that needs Python sets up
+a virtual environment of them under `build/venv` (PyPI must be reachable once), and `make`
+puts it first on the `PATH` for the benches' reducers.
+
 The whole chain at typical, printing the tank frequency and the divide ratio:
 
 ```
 make whole
 ```
 
-The tests (coil model, leaf schematics, bench reducers, the extraction reducer, the layout
-rule script), spread over every core where pytest-xdist is installed:
+The tests (coil model, leaf schematics, bench reducers, the model, the extraction reducer, the
+layout rule script), spread over every core:
 
 ```
 make test
 ```
 
-`make layout` draws the core into `build/layout/vco_core.gds`, `make extract` extracts and
-reduces it, `make rules` measures LU.b and the wide-line spacing on it, and `make picture`
-redraws `doc/img/vco_core_layout.png`. `make crossings` and `make settle` run the records
-outside CI (about 35 and 12 minutes on 8 cores). `make model-check` runs the model's own tests,
-and `make model-sweep` makes parameter sets at 1.08, 1.2 and 1.32 V and -40, 27 and 85 C and runs
-the model over the tuning family (`doc/model_sweep.md`). `make curves` runs the datasheet's
-curves (about 40 minutes on 4 cores, `doc/curves.md`) and `make plots` draws them with
-matplotlib (`PLOT_PYTHON` names a Python that has it).
+| Target | Does | Needs | Time on this machine |
+|---|---|---|---|
+| `make venv` | the virtual environment of `requirements.txt` under `build/venv` | Python's `venv`, PyPI | under a minute |
+| `make all` | netlists of the leaves, each cell's netlist, the core's layout and its reduced extraction | xschem, Magic, `signoff extract`, the kit | about 2 minutes |
+| `make whole` | `all`, then the `whole` bench at tt | ngspice | about 2 minutes more |
+| `make test` | `all`, then pytest | Icarus, ngspice | about 15 s more on 8 cores |
+| `make rules` | LU.b and wide-line spacing on the core's GDS | the KLayout module | seconds |
+| `make picture` | redraws `doc/img/vco_core_layout.png` | the KLayout module | seconds |
+| `make model-check` | the model's own tests | Icarus | seconds |
+| `make crossings`, `make settle` | the records outside CI (`doc/crossings.md`, `doc/settling.md`) | ngspice | about 35 and 12 minutes on 8 cores |
+| `make model-sweep` | parameter sets at 1.08, 1.2 and 1.32 V and -40, 27 and 85 C and the model over the tuning family (`doc/model_sweep.md`) | ngspice, Icarus | |
+| `make curves`, `make plots` | the datasheet's curves (`doc/curves.md`), then their PNGs | ngspice; matplotlib in `PLOT_PYTHON` | about 40 minutes on 4 cores |
 
-CI runs `.ci/run`, which installs what it needs, builds from source, runs `make test` and
-`make rules`, then `signoff run` on every configuration in `signoff/` and prints
-`signoff/pending`.
+CI runs `.ci/run`, which installs the system packages, makes the same virtual environment (in a
+temporary folder, named with `VENV`), builds from source, runs `make test` and `make rules`,
+then `signoff run` on every configuration in `signoff/` and prints `signoff/pending`.
 
 ## Sign-off
 

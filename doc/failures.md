@@ -90,8 +90,9 @@ slope on a moving bias (341.0 MHz/V at ss_hot, schematic; 348.7 with `vgb` held 
 
 Fix: `vgb` now comes from an NMOS source follower whose gate is set by a matched diode over a
 5 kohm rppd carrying 50 uA, always on. Its level is 0.31 to 0.33 V over the four corners
-(operating point of the datasheet's `cv` bench; the ladder gave 0.225 to 0.275 V with the
-supply), which puts the two C-V steps further apart. `kvco` prints
+(the chain's DC operating point, which the `supply` bench prints as `vgb_mv`: 323 mV at tt,
+306 at ss_cold, 327 at ss_hot, 318 at ff_cold, extracted core, design runs; the ladder gave
+0.225 to 0.275 V with the supply), which puts the two C-V steps further apart. `kvco` prints
 `bias_shift_mv`, the largest distance of `vgb`, `vbn`, `nbias` and `vtune` from their DC values
 in its window, averaged over each tank period, and the project's row `kvco_bias_settled` holds
 it under 5 mV.
