@@ -1,6 +1,7 @@
 # catchstart-lc-vco build
 PDK_ROOT ?= /opt/pdk
-PDK ?= ihp-sg13g2
+# the project's one kit, whatever PDK the shell holds
+PDK := ihp-sg13g2
 export PDK_ROOT PDK
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc

@@ -133,12 +133,16 @@ layout rule script), spread over every core:
 make test
 ```
 
-| Target | Does | Needs | Time on this machine |
+On a clean clone with an empty HOME and no Python package installed beforehand, `make test`
+set up, built and passed in 24 s, and `make whole` after it took 108 s; the times below come
+from those runs, and for the records from their last runs.
+
+| Target | Does | Needs | Time on this machine (8 cores) |
 |---|---|---|---|
-| `make venv` | the virtual environment of `requirements.txt` under `build/venv` | Python's `venv`, PyPI | under a minute |
-| `make all` | netlists of the leaves, each cell's netlist, the core's layout and its reduced extraction | xschem, Magic, `signoff extract`, the kit | about 2 minutes |
-| `make whole` | `all`, then the `whole` bench at tt | ngspice | about 2 minutes more |
-| `make test` | `all`, then pytest | Icarus, ngspice | about 15 s more on 8 cores |
+| `make venv` | the virtual environment of `requirements.txt` under `build/venv` | Python's `venv`, PyPI | 9 s |
+| `make all` | netlists of the leaves, each cell's netlist, the core's layout and its reduced extraction | xschem, Magic, `signoff extract`, the kit | 6 s |
+| `make whole` | `all`, then the `whole` bench at tt | ngspice | 108 s more (one ngspice run) |
+| `make test` | `all`, then pytest | Icarus, ngspice | 10 s more |
 | `make rules` | LU.b and wide-line spacing on the core's GDS | the KLayout module | seconds |
 | `make picture` | redraws `doc/img/vco_core_layout.png` | the KLayout module | seconds |
 | `make model-check` | the model's own tests | Icarus | seconds |
