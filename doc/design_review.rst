@@ -292,7 +292,21 @@ of the drawn core.
        limits.
      - None yet.
    * - RV-15
-     - A newcomer's set-up and a few document claims.
+     - A newcomer's set-up and a few document claims: ``make test`` stopped at a missing
+       pytest; the README named neither the tools nor the packages; DR-4's order of the tail's
+       settling and t90, the layout picture, the tail headroom sentence, the C-V step
+       comment, the ``vgb`` range and the crossings record each claimed more than their runs.
      - lesser
-     - Open.
-     - None yet.
+     - ``requirements.txt`` pins the Python packages; ``make`` sets them up in ``build/venv``
+       and ``.ci/run`` makes the same environment from the same file; the README lists the
+       tools and what each target needs and takes. DR-4 now gives the order that the samples
+       show; ``make picture`` redraws the picture from the current layout, and the datasheet
+       names it; the README's headroom sentence says that it holds at the DC point only; the
+       core's netlist no longer gives a step spacing; ``supply`` prints each bias line's DC
+       level, which the ``vgb`` range names; ``make crossings`` rewrote its record, whose
+       header matches its table and whose ``stress`` runs are one a corner.
+     - A clean clone with an empty HOME, no Python package installed and a plain ``PATH``:
+       ``make test`` set up, built and passed 306 tests in 24 s; ``make whole`` then met
+       main_typical (2.4418 GHz at tt). ``make picture`` left the committed PNG unchanged.
+       ``supply`` at the four corners (design runs): ``vgb`` 306 to 327 mV. ``.ci/run``
+       itself.
