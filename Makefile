@@ -14,7 +14,7 @@ CELLS := vco_bias vco_core cml_buffer cml_latch
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 .PHONY: all netlists cells coil coil-check test whole clean layout extract rules picture crossings settle \
-        model-check model-sweep
+        model-check model-sweep em
 
 all: netlists cells layout extract
 
@@ -96,6 +96,23 @@ crossings: all
 
 settle: all
 	$(PYTHON) runs/record.py settle
+
+# outside CI: the datasheet's electromigration table, each wire's width or cuts from the GDS
+# and its currents from the em bench at the fast corners (the core with ammeters, two
+# ngspice runs side by side)
+EM_CORNERS := ff_cold ff_1v32_hot
+
+em: all
+	$(PYTHON) layout/em.py probe build/extracted/vco_core_merged.spice spice/vco.spice build/em/vco_em.spice
+	rm -rf $(EM_CORNERS:%=build/em/%)
+	pids=; for corner in $(EM_CORNERS); do \
+	  signoff sim runs/em.toml em --corner $$corner --out build/em/$$corner > build/em/$$corner.log 2>&1 & \
+	  pids="$$pids $$!"; \
+	done; fail=0; for pid in $$pids; do wait $$pid || fail=1; done; \
+	tail -n 3 $(EM_CORNERS:%=build/em/%.log); exit $$fail
+	$(KLAYOUT_PYTHON) layout/em.py table build/layout/vco_core.gds build/em/vco_em.spice \
+	  $(foreach c,$(EM_CORNERS),$(foreach p,b000_v0.2 b111_v1.0,build/em/$(c)/spec/em/$(c)/em_$(p).raw)) \
+	  --datasheet doc/datasheet.md
 
 # the real-number model: its self-checking tests (known-answer points, damaged parameter
 # sets), and the tuning family over supply and temperature from sets that block runs made

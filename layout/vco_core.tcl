@@ -64,19 +64,23 @@ proc rail {x1 y1 x2 y2 vy1 vy2} {
 
 # Two tracks of one pair swap nets at x = 0, so that every wire of the tankp
 # half mirrors a wire of the tankn half. Net "left far, right near" crosses
-# on Metal3, net "left near, right far" on a Metal4 bridge.
+# on Metal3, net "left near, right far" on a Metal4 bridge. Each carries the half
+# of a device that lies across the centre line: Via3 over the track's height and a
+# bridge 2 um wide keep its RMS current within the Metal4 and Via3 limits.
 proc crossover {near far} {
     set ylo [expr {min([lindex $near 0], [lindex $far 0])}]
     set yhi [expr {max([lindex $near 1], [lindex $far 1])}]
     set mid [expr {([lindex $near 0] + [lindex $near 1] + [lindex $far 0] + [lindex $far 1]) / 4.0}]
     set nc [expr {([lindex $near 0] + [lindex $near 1]) / 2.0}]
     set fc [expr {([lindex $far 0] + [lindex $far 1]) / 2.0}]
+    set nh [expr {([lindex $near 1] - [lindex $near 0]) / 2.0 - 0.2}]
+    set fh [expr {([lindex $far 1] - [lindex $far 0]) / 2.0 - 0.2}]
     rect m3 -0.75 $ylo 0.75 $yhi
-    via 3 -2.85 [expr {$nc - 0.3}] -1.55 [expr {$nc + 0.3}]
-    via 3 1.55 [expr {$fc - 0.3}] 2.85 [expr {$fc + 0.3}]
-    rect m4 -2.91 $nc -1.49 $mid
-    rect m4 -2.91 [expr {$mid - 0.5}] 2.91 [expr {$mid + 0.5}]
-    rect m4 1.49 $mid 2.91 $fc
+    via 3 -2.85 [expr {$nc - $nh}] -1.55 [expr {$nc + $nh}]
+    via 3 1.55 [expr {$fc - $fh}] 2.85 [expr {$fc + $fh}]
+    rect m4 -3.49 $nc -1.49 $mid
+    rect m4 -3.49 [expr {$mid - 1.0}] 3.49 [expr {$mid + 1.0}]
+    rect m4 1.49 $mid 3.49 $fc
 }
 # bus tracks of a pair: left near and right far end short of the Metal3 cross
 proc tracks {near far xe} {
@@ -119,14 +123,14 @@ proc draw_cross_pair_p {} {
     set xc 4.08     ;# first column right of the centre line
     set xw 60       ;# half width
     set y0 9.4      ;# bottom of the pieces
-    set height 14.3
+    set height 16.3 ;# vdd rail 4 um for the pair's RMS supply current, twice its DC
     set far {1.6 4.6}    ;# 3 um tracks for the 1.5 mA drain current
     set near {5.6 8.6}
 
     # vss and vdd rails, ties
     rail -$xw 0 $xw 1.2 0.8 1.0
     tie ptap [expr {0.5 - $xw}] 0.1 [expr {$xw - 0.5}] 0.6
-    rail -$xw 12.3 $xw $height 13.6 14.0
+    rail -$xw 12.3 $xw $height 13.6 16.0
     rect nwell -58.6 [expr {$y0 + 0.06}] 58.6 13.6
     tie ntap -58 12.6 58 13.2
     tracks $near $far 56.2
@@ -185,8 +189,8 @@ proc draw_cross_pair_n {} {
     set tail {1.8 4.8}    ;# 3 mA source track, Metal1 to Metal3
     set near {8.8 11.8}   ;# tank tracks
     set far {12.8 15.8}
-    set gnear {16.4 17.6} ;# gate tracks
-    set gfar {18.2 19.4}
+    set gnear {16.4 17.9} ;# gate tracks, 1.5 um for the coupling MIM's RMS current
+    set gfar {18.4 19.9}
 
     # vss rail and substrate ties
     rail -$xw 0 $xw 1.2 0.8 1.0

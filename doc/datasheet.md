@@ -175,6 +175,119 @@ the frequency to 0.1%.
 The core as `layout/vco_core.tcl` draws it (picture by `layout/picture.py`, `make picture`);
 the README gives its floorplan and area.
 
+## Electromigration
+
+Every wire and via array of the drawn core that carries tail or tank current, against the
+process specification's limits (section "Maximum Current Densities", 11 years at 105 C): 1 mA/um
+on Metal1 (0.36 mA up to 0.36 um wide), 2 mA/um on Metal2 to Metal5 (0.6 mA up to 0.3 um wide),
+15 mA/um on TopMetal1 and 16 mA/um on TopMetal2; 0.4 mA a cut of Via1 to Via4, 1.4 mA of TopVia1
+and 10 mA of TopVia2. The specification gives these figures from electromigration tests, for the
+average current, and gives no RMS or peak figure: DC is held to them, and so is RMS, as a strict
+bound on self-heating. "Used" is the larger of DC and RMS over the limit; peaks are given beside
+them.
+
+Widths and cut counts are measured on the GDS that `layout/vco_core.tcl` writes, at a probe
+point inside each wire; where a leaf is placed more than once, the least is kept. "Share" is the
+part of the named current that the wire carries: half for a crossover (ABBA BAAB puts half of
+each pair device across the centre line from its stripe), two fingers over the device's finger
+count for a finger's lane or column, an eighth for a gate lane (four pieces a device, each gate
+bar fed from both ends), a fifth for one of a varactor section's five gate stacks, and for a
+rail or track drawn on two or three metals joined by via bands, each metal's sheet conductance
+over their sum (the specification's typical sheet resistances); a via band carries its whole
+wire's current over all its cuts. The mirror's source track is given the whole tail current, a
+bound. The tank bus is read where it meets the coil terminal, and each row's stripe and TopVia2
+array carry that row's current alone.
+
+| Wire | Layer | Width or cuts | Share | DC mA | RMS mA | Peak mA | Limit mA | Used | Run |
+|---|---|---|---|---|---|---|---|---|---|
+| vss rail of the tail mirror | Metal1 | 2.00 um | 0.444 | 1.386 | 1.387 | 1.517 | 2.00 | 69% | ff_1v32_hot, 111, 1.0 V |
+| vss rail of the tail mirror | Metal2 | 2.00 um | 0.556 | 1.733 | 1.734 | 1.896 | 4.00 | 43% | ff_1v32_hot, 111, 1.0 V |
+| vss rail of the tail mirror, via band | Via1 | 281 cuts | 1 | 3.119 | 3.122 | 3.413 | 112.40 | 3% | ff_1v32_hot, 111, 1.0 V |
+| vss link, rail to strap | Metal2 | 2.00 um | 1 | 3.119 | 3.122 | 3.413 | 4.00 | 78% | ff_1v32_hot, 111, 1.0 V |
+| vss strap | Metal2 | 4.00 um | 1 | 3.119 | 4.584 | 7.911 | 8.00 | 57% | ff_cold, 000, 0.2 V |
+| tail switch source column, two fingers | Metal1 | 0.30 um | 1 | 0.104 | 0.104 | 0.114 | 0.36 | 29% | ff_1v32_hot, 111, 1.0 V |
+| tail switch drain lane, two fingers | Metal2 | 0.20 um | 1 | 0.104 | 0.104 | 0.114 | 0.60 | 17% | ff_1v32_hot, 111, 1.0 V |
+| tail switch drain lane via | Via2 | 1 cut | 1 | 0.104 | 0.104 | 0.114 | 0.40 | 26% | ff_1v32_hot, 111, 1.0 V |
+| mirror source track | Metal3 | 2.00 um | 1 | 3.119 | 3.147 | 4.485 | 4.00 | 79% | ff_1v32_hot, 111, 1.0 V |
+| mirror source lane via | Via2 | 1 cut | 1 | 0.104 | 0.105 | 0.150 | 0.40 | 26% | ff_1v32_hot, 111, 1.0 V |
+| mirror drain lane, two fingers | Metal2 | 0.20 um | 1 | 0.104 | 0.105 | 0.150 | 0.60 | 17% | ff_1v32_hot, 111, 1.0 V |
+| mirror drain lane via | Via2 | 1 cut | 1 | 0.104 | 0.105 | 0.150 | 0.40 | 26% | ff_1v32_hot, 111, 1.0 V |
+| mirror tail track at its pin | Metal3 | 3.00 um | 1 | 3.119 | 3.147 | 4.485 | 6.00 | 52% | ff_1v32_hot, 111, 1.0 V |
+| tail link between the rows | Metal3 | 3.00 um | 1 | 3.119 | 3.147 | 4.485 | 6.00 | 52% | ff_1v32_hot, 111, 1.0 V |
+| NMOS pair tail track at its pin | Metal3 | 3.00 um | 1 | 3.119 | 3.147 | 4.485 | 6.00 | 52% | ff_1v32_hot, 111, 1.0 V |
+| NMOS pair tail track | Metal1 | 3.00 um | 0.286 | 0.891 | 0.899 | 1.282 | 3.00 | 30% | ff_1v32_hot, 111, 1.0 V |
+| NMOS pair tail track | Metal2 | 3.00 um | 0.357 | 1.114 | 1.124 | 1.602 | 6.00 | 19% | ff_1v32_hot, 111, 1.0 V |
+| NMOS pair tail track | Metal3 | 3.00 um | 0.357 | 1.114 | 1.124 | 1.602 | 6.00 | 19% | ff_1v32_hot, 111, 1.0 V |
+| NMOS pair tail track, via band | Via1 | 1145 cuts | 1 | 3.119 | 3.147 | 4.485 | 458.00 | 1% | ff_1v32_hot, 111, 1.0 V |
+| NMOS pair tail track, via band | Via2 | 1145 cuts | 1 | 3.119 | 3.147 | 4.485 | 458.00 | 1% | ff_1v32_hot, 111, 1.0 V |
+| NMOS source column, two fingers | Metal1 | 0.30 um | 1 | 0.035 | 0.060 | 0.137 | 0.36 | 17% | ff_cold, 000, 0.2 V |
+| NMOS drain lane, two fingers | Metal2 | 0.20 um | 1 | 0.035 | 0.089 | 0.208 | 0.60 | 15% | ff_cold, 000, 0.2 V |
+| NMOS drain lane via | Via2 | 1 cut | 1 | 0.035 | 0.089 | 0.208 | 0.40 | 22% | ff_cold, 000, 0.2 V |
+| NMOS tank track | Metal3 | 3.00 um | 1 | 1.559 | 3.927 | 9.166 | 6.00 | 65% | ff_cold, 000, 0.2 V |
+| NMOS tank crossover | Metal3 | 1.50 um | 0.5 | 0.780 | 1.963 | 4.583 | 3.00 | 65% | ff_cold, 000, 0.2 V |
+| NMOS tank crossover | Via3 | 18 cuts | 0.5 | 0.780 | 1.963 | 4.583 | 7.20 | 27% | ff_cold, 000, 0.2 V |
+| NMOS tank crossover bridge | Metal4 | 2.00 um | 0.5 | 0.780 | 1.963 | 4.583 | 4.00 | 49% | ff_cold, 000, 0.2 V |
+| NMOS track to stripe | Via3 | 70 cuts | 1 | 1.559 | 3.927 | 9.166 | 28.00 | 14% | ff_cold, 000, 0.2 V |
+| NMOS track to stripe | Via4 | 70 cuts | 1 | 1.559 | 3.927 | 9.166 | 28.00 | 14% | ff_cold, 000, 0.2 V |
+| NMOS track to stripe | TopVia1 | 14 cuts | 1 | 1.559 | 3.927 | 9.166 | 19.60 | 20% | ff_cold, 000, 0.2 V |
+| coupling MIM to gate track | Via4 | 51 cuts | 1 | 0.001 | 2.676 | 5.371 | 20.40 | 13% | ff_cold, 000, 0.2 V |
+| coupling MIM to gate track | Via3 | 51 cuts | 1 | 0.001 | 2.676 | 5.371 | 20.40 | 13% | ff_cold, 000, 0.2 V |
+| NMOS gate track | Metal3 | 1.50 um | 1 | 0.001 | 2.676 | 5.371 | 3.00 | 89% | ff_cold, 000, 0.2 V |
+| NMOS gate crossover | Metal3 | 1.50 um | 0.5 | 0.001 | 1.338 | 2.686 | 3.00 | 45% | ff_cold, 000, 0.2 V |
+| NMOS gate crossover | Via3 | 9 cuts | 0.5 | 0.001 | 1.338 | 2.686 | 3.60 | 37% | ff_cold, 000, 0.2 V |
+| NMOS gate crossover bridge | Metal4 | 2.00 um | 0.5 | 0.001 | 1.338 | 2.686 | 4.00 | 33% | ff_cold, 000, 0.2 V |
+| NMOS gate lane | Metal2 | 0.20 um | 0.125 | 0.000 | 0.335 | 0.671 | 0.60 | 56% | ff_cold, 000, 0.2 V |
+| NMOS gate lane via to track | Via2 | 1 cut | 0.125 | 0.000 | 0.335 | 0.671 | 0.40 | 84% | ff_cold, 000, 0.2 V |
+| NMOS gate lane via to gate bar | Via1 | 1 cut | 0.125 | 0.000 | 0.335 | 0.671 | 0.40 | 84% | ff_cold, 000, 0.2 V |
+| NMOS row tank stripe | TopMetal1 | 7.00 um | 1 | 1.559 | 5.806 | 11.002 | 105.00 | 6% | ff_cold, 000, 0.2 V |
+| NMOS row stripe to bus | TopVia2 | 39 cuts | 1 | 1.559 | 5.806 | 11.002 | 390.00 | 1% | ff_cold, 000, 0.2 V |
+| vdd strap | Metal2 | 4.00 um | 1 | 3.118 | 5.809 | 9.532 | 8.00 | 73% | ff_cold, 000, 0.2 V |
+| vdd link, strap to rail | Metal2 | 4.00 um | 1 | 3.118 | 6.139 | 9.979 | 8.00 | 77% | ff_cold, 000, 0.2 V |
+| vdd rail of the PMOS pair | Metal1 | 4.00 um | 0.444 | 1.386 | 2.728 | 4.435 | 4.00 | 68% | ff_cold, 000, 0.2 V |
+| vdd rail of the PMOS pair | Metal2 | 4.00 um | 0.556 | 1.732 | 3.410 | 5.544 | 8.00 | 43% | ff_cold, 000, 0.2 V |
+| vdd rail of the PMOS pair, via band | Via1 | 1245 cuts | 1 | 3.118 | 6.139 | 9.979 | 498.00 | 1% | ff_cold, 000, 0.2 V |
+| PMOS source column, two fingers | Metal1 | 0.30 um | 1 | 0.035 | 0.099 | 0.221 | 0.36 | 28% | ff_cold, 000, 0.2 V |
+| PMOS drain lane, two fingers | Metal2 | 0.20 um | 1 | 0.035 | 0.117 | 0.275 | 0.60 | 20% | ff_cold, 000, 0.2 V |
+| PMOS drain lane via | Via2 | 1 cut | 1 | 0.035 | 0.117 | 0.275 | 0.40 | 29% | ff_cold, 000, 0.2 V |
+| PMOS tank track | Metal3 | 3.00 um | 1 | 1.559 | 5.165 | 12.102 | 6.00 | 86% | ff_cold, 000, 0.2 V |
+| PMOS tank crossover | Metal3 | 1.50 um | 0.5 | 0.780 | 2.583 | 6.051 | 3.00 | 86% | ff_cold, 000, 0.2 V |
+| PMOS tank crossover | Via3 | 18 cuts | 0.5 | 0.780 | 2.583 | 6.051 | 7.20 | 36% | ff_cold, 000, 0.2 V |
+| PMOS tank crossover bridge | Metal4 | 2.00 um | 0.5 | 0.780 | 2.583 | 6.051 | 4.00 | 65% | ff_cold, 000, 0.2 V |
+| PMOS track to stripe | Via3 | 70 cuts | 1 | 1.559 | 5.165 | 12.102 | 28.00 | 18% | ff_cold, 000, 0.2 V |
+| PMOS track to stripe | Via4 | 70 cuts | 1 | 1.559 | 5.165 | 12.102 | 28.00 | 18% | ff_cold, 000, 0.2 V |
+| PMOS track to stripe | TopVia1 | 14 cuts | 1 | 1.559 | 5.165 | 12.102 | 19.60 | 26% | ff_cold, 000, 0.2 V |
+| PMOS row tank stripe | TopMetal1 | 7.00 um | 1 | 1.559 | 5.165 | 12.102 | 105.00 | 5% | ff_cold, 000, 0.2 V |
+| PMOS row stripe to bus | TopVia2 | 21 cuts | 1 | 1.559 | 5.165 | 12.102 | 210.00 | 2% | ff_cold, 000, 0.2 V |
+| varactor row tank stripe | TopMetal1 | 7.00 um | 1 | 0.001 | 2.054 | 3.953 | 105.00 | 2% | ff_cold, 111, 1.0 V |
+| varactor row stripe to bus | TopVia2 | 36 cuts | 1 | 0.001 | 2.054 | 3.953 | 360.00 | 1% | ff_cold, 111, 1.0 V |
+| varactor MIM to gate strap, one stack | Via4 | 2 cuts | 0.2 | 0.000 | 0.411 | 0.791 | 0.80 | 51% | ff_cold, 111, 1.0 V |
+| varactor MIM to gate strap, one stack | Via3 | 2 cuts | 0.2 | 0.000 | 0.411 | 0.791 | 0.80 | 51% | ff_cold, 111, 1.0 V |
+| varactor MIM to gate strap, one stack | Via2 | 2 cuts | 0.2 | 0.000 | 0.411 | 0.791 | 0.80 | 51% | ff_cold, 111, 1.0 V |
+| varactor MIM to gate strap, one stack | Via1 | 2 cuts | 0.2 | 0.000 | 0.411 | 0.791 | 0.80 | 51% | ff_cold, 111, 1.0 V |
+| bank row tank stripe | TopMetal1 | 7.00 um | 1 | 0.000 | 1.171 | 2.067 | 105.00 | 1% | ff_cold, 111, 1.0 V |
+| bank row stripe to bus | TopVia2 | 18 cuts | 1 | 0.000 | 1.171 | 2.067 | 180.00 | 1% | ff_cold, 111, 1.0 V |
+| bank MIM to plate spine, one stack | Via4 | 24 cuts | 1 | 0.000 | 1.171 | 2.067 | 9.60 | 12% | ff_cold, 111, 1.0 V |
+| bank MIM to plate spine, one stack | Via3 | 24 cuts | 1 | 0.000 | 1.171 | 2.067 | 9.60 | 12% | ff_cold, 111, 1.0 V |
+| bank MIM to plate spine, one stack | Via2 | 24 cuts | 1 | 0.000 | 1.171 | 2.067 | 9.60 | 12% | ff_cold, 111, 1.0 V |
+| bank plate spine | Metal2 | 1.00 um | 1 | 0.000 | 1.171 | 2.067 | 2.00 | 59% | ff_cold, 111, 1.0 V |
+| bank plate comb stripe, two fingers | Metal2 | 0.24 um | 1 | 0.000 | 0.117 | 0.207 | 0.60 | 20% | ff_cold, 111, 1.0 V |
+| bank plate comb stripe via | Via1 | 2 cuts | 1 | 0.000 | 0.117 | 0.207 | 0.80 | 15% | ff_cold, 111, 1.0 V |
+| tank bus at the coil terminal | TopMetal2 | 9.00 um | 1 | 0.003 | 20.945 | 29.934 | 144.00 | 15% | ff_cold, 111, 1.0 V |
+
+Written by `make em` (`layout/em.py table`) on 2026-12-26, from `signoff sim runs/em.toml em` at
+ff_1v32_hot (ff, 1.32 V, 85 C) and ff_cold (ff, 1.32 V, -40 C): the fast corners at 1.32 V,
+where the tail's current (largest hot) and the tank's AC currents (largest cold) peak. Each run
+holds band 000 at Vtune 0.2 V, the highest frequency, where the pairs', varactors' and coupling
+MIMs' AC currents are largest, and band 111 at Vtune 1.0 V, where every bank unit is on and
+carries its tank current. The core is its extracted netlist (`make extract`) with an ammeter in
+every device terminal on the tail, supply and tank nets and in its tank and supply ports
+(`layout/em.py probe`); the bias, buffer and divider are schematics. Each figure is the largest
+over the runs, over whole tank periods from 17 ns to the end of the run at 30 ns; "Run" names
+the run that gave the larger of its DC and RMS.
+
+Every wire meets its limit. The least margin is the NMOS gate track (Metal3, 1.50 um), at 89% of
+its limit; on DC alone the least is the vss link, rail to strap (Metal2, 2.00 um), at 78%.
+
 ## Model
 
 `model/vco.sv` is a real-number SystemVerilog model (Icarus Verilog, `iverilog -g2012`). It

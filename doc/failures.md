@@ -340,3 +340,27 @@ figures show nothing of the mismatch. The ratio varies only in its seventh digit
 Fix: the bench also prints `out_mv`, the divider output's peak differential swing, an analog
 figure beside the count; at that crossing it reads 352 to 368 mV over the ten samples and the
 row is met (`signoff sim runs/crossings.toml divider --corner sf_1v08_hot`, design run).
+
+## Electromigration: seven wires over the limit on their RMS current
+
+The first electromigration table (`make em`: `signoff sim runs/em.toml em` at ff_cold and at ff,
+1.32 V, 85 C, bands 000 and 111, extracted core with ammeters) met the process specification's
+figures on DC everywhere, at most 78% (the 2 um vss link, 3.12 mA at 85 C), but seven wires
+missed them on RMS, which the table holds to the same figures. The pair devices' drain currents
+reach 3.9 mA (NMOS) and 5.2 mA (PMOS) RMS against 1.4 mA DC at ff_cold in band 000, since their
+drain junctions and gate-drain charge swing with the tank, and the PMOS pair's sources draw
+6.1 mA RMS against 2.9 mA DC, at twice the tank frequency, as the tank's common mode moves. Over
+the limit were the crossovers' three Via3 cuts (216% in the PMOS pair, 164% in the NMOS pair,
+111% for the NMOS gates), the PMOS pair's 1 um Metal4 bridge (129%), the 2 um vdd link and the
+Metal1 of the 2 um vdd rail (154% and 137%), and the NMOS pair's 1.2 um gate tracks (111%, the
+coupling MIM's 2.7 mA RMS).
+
+Fix: each crossover's Via3 covers its track's height less 0.2 um a side (18 cuts on the 3 um tank
+tracks, 9 on the gate tracks) and its Metal4 bridge is 2 um wide; the gate tracks are 1.5 um;
+the PMOS pair's vdd rail and its link to the strap are 4 um, which makes the core 2 um taller
+(50 011 um²). Every wire now meets its limit, the least margin the NMOS gate track at 89% (RMS);
+those wires are now at 27 to 89%. `signoff run signoff/vco_core.toml` ends SIGNOFF PASS and
+`make rules` finds no violation. The bands moved by the added wiring capacitance (`signoff sim
+signoff/vco.toml bands --corner tt`, extracted core, design runs before and after): lowest band
+2.2050 to 2.2037 GHz, highest 2.8065 to 2.8040 GHz, least overlap 29.74 to 29.68 MHz, least
+amplitude 1020.5 to 1019.5 mV.
