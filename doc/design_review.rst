@@ -288,9 +288,15 @@ of the drawn core.
    * - RV-14
      - Electromigration is not stated.
      - lesser
-     - Open: a datasheet table of each wire's current against the process specification's
-       limits.
-     - None yet.
+     - ``make em`` writes the datasheet's electromigration table (73 wires and via arrays on
+       the tail, supply and tank paths), DC and RMS each held to the process specification's
+       limits. The seven that missed on RMS were widened: the crossover Via3 arrays over the
+       track height, 2 um Metal4 bridges, 1.5 um NMOS gate tracks, a 4 um PMOS ``vdd`` rail
+       and link.
+     - ``make em`` (``signoff sim runs/em.toml em`` at ff_cold and at ff, 1.32 V, 85 C, bands
+       000 and 111, extracted core with ammeters): every wire within its limit, least 89%
+       (RMS, NMOS gate track), 78% on DC (``vss`` link); ``tests/test_em.py``; the drawn core
+       still passes DRC and LVS in ``signoff run signoff/vco_core.toml``.
    * - RV-15
      - A newcomer's set-up and a few document claims: ``make test`` stopped at a missing
        pytest; the README named neither the tools nor the packages; DR-4's order of the tail's

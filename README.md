@@ -98,15 +98,20 @@ each parameter comes from, and its figures.
 
 ## Layout
 
-`layout/vco_core.tcl` draws the core in Magic from the kit's device generators: 49 643 um² (184
-by 270 um). One column holds from the bottom the `vtune` decoupling MIMs, the tail (mirror
+`layout/vco_core.tcl` draws the core in Magic from the kit's device generators: 50 011 um² (184
+by 272 um). One column holds from the bottom the `vtune` decoupling MIMs, the tail (mirror
 units interleaved with their enable switches), the NMOS pair, the seven bank
 units, the two varactor sections and the PMOS pair, each mirror-symmetric about the tank's
 centre line; both pairs are common-centroid with dummies. The tank runs on two TopMetal2 buses
 either side of the centre line, the controls come in on Metal4 from the left and the bias lines
 from the right, and `vss` rails with substrate ties run along the rows. `signoff run
 signoff/vco_core.toml` finds no DRC error and an LVS match, and `layout/rules.py` finds no LU.b
-or wide-line spacing violation (worst LU.b distance 7.85 um of 20 um).
+or wide-line spacing violation (worst LU.b distance 7.85 um of 20 um). `make em` writes the
+datasheet's electromigration table: every wire and via array on the tail, supply and tank
+paths, its width or cuts measured on the GDS and its currents from ammeters in the extracted
+core at ff_cold and at ff, 1.32 V, 85 C, is within the process specification's limits on DC and
+on RMS; the least margin is the NMOS pair's 1.5 um gate track at 89% of its limit (RMS), and on
+DC the 2 um `vss` link at 78%.
 
 ![core layout](doc/img/vco_core_layout.png)
 
