@@ -1,4 +1,4 @@
-catchstart-lc-vco cv: differential C-V of one varactor section, and vgb from the whole chain
+catchstart-lc-vco cv: differential C-V of one varactor section, and its gate biases from the whole chain
 .include spice/vco.spice
 .include spice/cml_divider.spice
 .include spice/coil.spice
@@ -6,7 +6,7 @@ catchstart-lc-vco cv: differential C-V of one varactor section, and vgb from the
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include build/xschem/varactor_pair.spice
 
-* the whole chain running at its DC point gives vgb
+* the whole chain at its DC point gives the two sections' gate biases, vgb and vgh
 .param en_start=0
 
 * one section alone: well, source and drain at 0.6 V, gates at vgate_cv through the
@@ -25,7 +25,9 @@ rcvn cvn 0 1g
 set num_threads=1
 op
 let vgb = v(xdut.vgb)
-echo "vgb = $&vgb" > cv_vgb.txt
+let vgh = v(xdut.vgh)
+echo "vgb = $&vgb" > cv_gates.txt
+echo "vgh = $&vgh" >> cv_gates.txt
 destroy all
 
 * gate from -0.8 to 1.0 V against the well at 0.6 V: gate to Vtune -1.4 to 0.4 V

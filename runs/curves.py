@@ -212,10 +212,11 @@ def envelope(folder):
 # varactor C-V
 
 def cv(folder):
-    """Differential C-V of one varactor section; cv.txt (vgv, cdiff) and cv_vgb.txt.
+    """Differential C-V of one varactor section; cv.txt (vgv, cdiff) and cv_gates.txt (vgb, vgh).
 
-    Returns the curve, vgb, and for each section (gate at 0 V and at vgb) the range of
-    gate-to-Vtune voltage that Vtune 0.2 to 1.0 V covers with its capacitance there.
+    Returns the curve, the gate biases, and for each section (section 0's gates at vgb,
+    section 1's at vgh) the range of gate-to-Vtune voltage that Vtune 0.2 to 1.0 V covers with
+    its capacitance there.
     """
     path = os.path.join(folder, "cv.txt")
     table = read_table(path)
@@ -224,11 +225,14 @@ def cv(folder):
         raise BenchError(f"{path}: gate-to-Vtune points do not rise")
     if np.any(cdiff <= 0):
         raise BenchError(f"{path}: a capacitance is not positive")
-    vgb = read_scalar(os.path.join(folder, "cv_vgb.txt"), "vgb")
-    if not 0 < vgb < 1.0:
-        raise BenchError(f"{folder}: vgb {vgb:g} V is outside 0 to 1 V")
+    gates = {name: read_scalar(os.path.join(folder, "cv_gates.txt"), name) for name in ("vgb", "vgh")}
+    for name, level in gates.items():
+        if not 0 < level < 1.0:
+            raise BenchError(f"{folder}: {name} {level:g} V is outside 0 to 1 V")
+    if gates["vgh"] <= gates["vgb"]:
+        raise BenchError(f"{folder}: vgh {gates['vgh']:g} V is not above vgb {gates['vgb']:g} V")
     sections = []
-    for gate in (0.0, vgb):
+    for gate in (gates["vgb"], gates["vgh"]):
         low, high = gate - TUNE_HIGH, gate - TUNE_LOW
         if low < vgv[0] or high > vgv[-1]:
             raise BenchError(f"{path}: the sweep does not cover {low:.2f} to {high:.2f} V")
@@ -238,7 +242,8 @@ def cv(folder):
                          "c_at_low_vtune": float(np.interp(high, vgv, cdiff)),
                          "c_at_high_vtune": float(np.interp(low, vgv, cdiff)),
                          "c_min": float(values.min()), "c_max": float(values.max())})
-    return {"vgv": vgv, "cdiff": cdiff, "vgb": vgb, "sections": sections}
+    return {"vgv": vgv, "cdiff": cdiff, "vgb": gates["vgb"], "vgh": gates["vgh"],
+            "sections": sections}
 
 
 # amplitude and current against ibias
@@ -373,7 +378,7 @@ def vdsat_figures(folder):
 
 def cv_figures(folder):
     found = cv(folder)
-    figures = {"vgb_v": found["vgb"]}
+    figures = {"vgb_v": found["vgb"], "vgh_v": found["vgh"]}
     for index, section in enumerate(found["sections"]):
         figures[f"section{index}_c_min_ff"] = section["c_min"] * 1e15
         figures[f"section{index}_c_max_ff"] = section["c_max"] * 1e15

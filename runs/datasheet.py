@@ -52,7 +52,7 @@ JOBS = ([Job("settling", corner) for corner in CORNERS]
         + [Job("ibias", corner) for corner in ("tt", "ss_hot")]
         + [Job("headroom", "ss_cold"),
            Job("vdsat", "ss_cold", args=["--schematic"], netlist="schematic"),
-           Job("cv", "tt", netlist="varactor_pair schematic; vgb from the chain, extracted core")])
+           Job("cv", "tt", netlist="varactor_pair schematic; vgb and vgh from the chain, extracted core")])
 
 
 def run(job, missing=False):
@@ -250,10 +250,11 @@ def report():
 
     out += ["## Varactor section C-V at tt (`cv`, `varactor_pair` schematic)", "",
             "Small-signal differential capacitance of one section at 2.5 GHz against gate-to-Vtune "
-            "voltage; vgb from the whole chain's operating point (extracted core).", ""]
+            "voltage; section 0's gates at vgb and section 1's at vgh, both from the whole chain's "
+            "operating point (extracted core).", ""]
     found = reduce(find("cv", "tt"), curves.cv)
     if found:
-        out += [f"vgb = {found['vgb']:.3f} V.", "",
+        out += [f"vgb = {found['vgb']:.3f} V, vgh = {found['vgh']:.3f} V.", "",
                 "| Section | Gate | Gate to Vtune at Vtune 1.0 to 0.2 V | C at Vtune 0.2 V | "
                 "C at Vtune 1.0 V |", "|---|---|---|---|---|"]
         for index, section in enumerate(found["sections"]):

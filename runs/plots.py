@@ -139,7 +139,7 @@ def cv():
     axes.set_ylabel("Differential capacitance (fF)")
     axes.set_title("One varactor section, small signal at 2.5 GHz, tt")
     axes.legend(fontsize=8, loc="upper right")
-    save(fig, "cv", "bench cv, tt, varactor_pair schematic; vgb from the chain (extracted core)")
+    save(fig, "cv", "bench cv, tt, varactor_pair schematic; vgb and vgh from the chain (extracted core)")
 
 
 def ibias():

@@ -170,7 +170,7 @@ def test_headroom_missing_file_fails(tmp_path):
 
 # varactor C-V
 
-def cv_folder(folder, vgb=0.32):
+def cv_folder(folder, vgb=0.32, vgh=0.55):
     vgv = np.arange(-1.4, 0.4001, 0.025)
     # inversion below about -0.4 V: 170 fF; depletion above: 75 fF
     cdiff = 75e-15 + 95e-15 / (1 + np.exp((vgv + 0.4) / 0.05))
@@ -178,38 +178,52 @@ def cv_folder(folder, vgb=0.32):
         handle.write("vgv cdiff\n")
         for v, c in zip(vgv, cdiff):
             handle.write(f"{v:.4f} {c:.6e}\n")
-    with open(os.path.join(folder, "cv_vgb.txt"), "w") as handle:
-        handle.write(f"vgb = {vgb}\n")
+    with open(os.path.join(folder, "cv_gates.txt"), "w") as handle:
+        handle.write(f"vgb = {vgb}\nvgh = {vgh}\n")
 
 
 def test_cv_sections_and_ends(tmp_path):
     cv_folder(tmp_path)
     found = curves.cv(tmp_path)
-    assert found["vgb"] == pytest.approx(0.32)
+    assert (found["vgb"], found["vgh"]) == pytest.approx((0.32, 0.55))
     zero, one = found["sections"]
-    assert (zero["low"], zero["high"]) == pytest.approx((-1.0, -0.2))
-    assert (one["low"], one["high"]) == pytest.approx((-0.68, 0.12))
+    assert (zero["low"], zero["high"]) == pytest.approx((-0.68, 0.12))
+    assert (one["low"], one["high"]) == pytest.approx((-0.45, 0.35))
     # Vtune 1.0 V puts the gate furthest below the well: inversion, the larger capacitance
     # in fF: pytest.approx would take any two values below 1e-12 as equal
-    assert zero["c_at_high_vtune"] * 1e15 == pytest.approx(170, rel=1e-2)
-    assert zero["c_at_low_vtune"] * 1e15 == pytest.approx(75 + 95 / (1 + math.exp(4)), rel=1e-2)
+    assert zero["c_at_low_vtune"] * 1e15 == pytest.approx(75, rel=1e-2)
+    assert zero["c_at_high_vtune"] * 1e15 == pytest.approx(75 + 95 / (1 + math.exp(-5.6)), rel=1e-2)
     assert one["c_at_low_vtune"] * 1e15 == pytest.approx(75, rel=1e-2)
-    assert one["c_at_high_vtune"] * 1e15 == pytest.approx(75 + 95 / (1 + math.exp(-5.6)), rel=1e-2)
+    assert one["c_at_high_vtune"] * 1e15 == pytest.approx(75 + 95 / (1 + math.exp(-1)), rel=1e-2)
     assert one["c_max"] > one["c_min"]
 
 
-def test_cv_missing_vgb_fails(tmp_path):
+def test_cv_missing_gate_biases_fail(tmp_path):
     cv_folder(tmp_path)
-    os.remove(tmp_path / "cv_vgb.txt")
+    os.remove(tmp_path / "cv_gates.txt")
     with pytest.raises(curves.BenchError, match="missing"):
+        curves.cv(tmp_path)
+
+
+def test_cv_missing_vgh_fails(tmp_path):
+    cv_folder(tmp_path)
+    with open(tmp_path / "cv_gates.txt", "w") as handle:
+        handle.write("vgb = 0.32\n")
+    with pytest.raises(curves.BenchError, match="vgh"):
+        curves.cv(tmp_path)
+
+
+def test_cv_swapped_gate_biases_fail(tmp_path):
+    # section 1's gates sit above section 0's: the other order is a wiring slip
+    cv_folder(tmp_path, vgb=0.55, vgh=0.32)
+    with pytest.raises(curves.BenchError, match="not above"):
         curves.cv(tmp_path)
 
 
 def test_cv_falling_sweep_fails(tmp_path):
     with open(tmp_path / "cv.txt", "w") as handle:
         handle.write("vgv cdiff\n" + "".join(f"{-0.1 * i:.2f} 1e-13\n" for i in range(20)))
-    cv_folder_vgb = tmp_path / "cv_vgb.txt"
-    cv_folder_vgb.write_text("vgb = 0.32\n")
+    (tmp_path / "cv_gates.txt").write_text("vgb = 0.32\nvgh = 0.55\n")
     with pytest.raises(curves.BenchError, match="do not rise"):
         curves.cv(tmp_path)
 

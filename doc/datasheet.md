@@ -45,13 +45,6 @@ runs.
 
 ## Curves
 
-The curves and their figures below were made by `make curves` on the design before the review
-of the drawn core: its reducer wrote parallel fingers as multi-finger devices and read the core
-about 4.4% fast, its varactor sections sat on `vss` and `vgb`, its bias nodes were not
-filtered and its bank plates were biased through rppd. They show the shape of each curve, not
-the figures of this design, until `make curves` is run again; the results table at the end
-and the phase-noise table come from this design.
-
 ### Tuning family
 
 ![tuning family at tt](img/tuning_tt.png)
@@ -61,11 +54,11 @@ and the phase-noise table come from this design.
 
 The eight bands from Vtune 0.2 to 1.0 V in 0.1 V steps at tt, ss_cold, ss_hot and ff_cold
 (bench `tuning`, extracted core), each point read from 25 to 37 ns of a kicked run as in
-`bands`. The eight bands span 2.240 to 2.812 GHz at tt, 2.201 to 2.846 GHz at ss_cold, 2.215
-to 2.869 GHz at ss_hot and 2.254 to 2.751 GHz at ff_cold, so 2.35 to 2.65 GHz (shaded) is
-covered at every corner; neighbouring bands overlap by at least 43 MHz (ss_hot, every junction
-counted). The least amplitude, in band 111, is 1042 mV peak differential at tt, 1020 mV at
-ss_cold, 854 mV at ss_hot and 1215 mV at ff_cold. Every point is tabulated in Datasheet
+`bands`. The eight bands span 2.204 to 2.804 GHz at tt, 2.167 to 2.835 GHz at ss_cold, 2.180
+to 2.861 GHz at ss_hot and 2.216 to 2.748 GHz at ff_cold, so 2.35 to 2.65 GHz (shaded) is
+covered at every corner; neighbouring bands overlap by at least 19 MHz (ss_hot, every junction
+counted). The least amplitude, in band 111, is 1018 mV peak differential at tt, 986 mV at
+ss_cold, 815 mV at ss_hot and 1202 mV at ff_cold. Every point is tabulated in Datasheet
 curves, section Tuning family.
 
 ### Kvco
@@ -74,9 +67,20 @@ curves, section Tuning family.
 
 The slope between neighbouring 0.1 V points in band 000, plotted at the midpoints, from the same
 `tuning` runs at the four corners (extracted core); negative because the frequency falls as
-Vtune rises. The largest |Kvco| is 246 MHz/V at tt, 274 at ss_cold, 280 at ss_hot and 224 at
-ff_cold, at Vtune 0.45 to 0.55 V, between the two sections' C-V steps; it falls to 84 to
-143 MHz/V at the top of the range.
+Vtune rises. The largest |Kvco| is 271 MHz/V at tt, 318 at ss_cold, 327 at ss_hot and 231 at
+ff_cold, at Vtune 0.7 to 0.9 V, where both sections' C-V steps lie; it falls to 173 to
+300 MHz/V at the top of the range.
+
+Below about 0.35 V the slope flattens, and at tt and at the slow corners it changes sign in
+every band: from Vtune 0.2 to 0.3 V the frequency rises by up to 10 MHz/V at tt, 33 MHz/V at
+ss_cold and 53 MHz/V at ss_hot (band 000), and at ss_hot bands 101 to 111 stay flat up to
+0.4 V; only ff_cold falls over the whole range. There both sections' gates sit above the well,
+where the C-V rises again (see the C-V curve below), so lowering Vtune adds capacitance. The
+frequency given up is small (at most 5.3 MHz, band 000 at ss_hot), but the loop's sign turns: a
+PLL that lets Vtune fall below about 0.4 V at the slow corners, for instance while it acquires
+a target above its band's top, can run Vtune to 0 and stay there. The band is to be chosen
+with Vtune held at 0.6 V, and the loop should keep Vtune above 0.4 V. Every point is in
+Datasheet curves, section Tuning family.
 
 ### Tail mirror headroom at ss_cold
 
@@ -87,15 +91,15 @@ The tail's Vds over two cycles of the running core at ss_cold, band 000 at Vtune
 mirror's Vdsat, the PSP model's vdss of tail_mirror's XM1, which exists only in the schematic
 netlist (`vdsat`, dotted); grey is the tank of the extracted run. At the DC point (tails on,
 before the kick) the tail sits at a Vds of 268 mV against a Vdsat of 160 mV (schematic); running
-at 1.08 V peak differential, its Vds swings from 21 to 258 mV on the extracted core, and on the
-schematic it is below Vdsat for 59% of each period.
+at 1.06 V peak differential, its Vds swings from 35 to 263 mV on the extracted core, and on the
+schematic it is below Vdsat for 61% of each period.
 
 The tank's common mode sits near VDD - |Vgs,p|, about 0.45 to 0.5 V at 1.08 V, so at the low
 point of each swing the conducting NMOS's drain falls towards its source and pulls the tail node
 down with it, and the mirror leaves saturation twice a period. The mirror then delivers less
-than it copies: averaged over whole periods from 25 to 37 ns the tail carries 2.31 mA against
-2.99 mA at the DC point (schematic, the device's own current), and the `vdd` pin draws 4.02 mA
-against 4.59 mA (extracted core), so the running core has 23% less tail current than its DC
+than it copies: averaged over whole periods from 25 to 37 ns the tail carries 2.16 mA against
+2.97 mA at the DC point (schematic, the device's own current), and the `vdd` pin draws 4.19 mA
+against 4.68 mA (extracted core), so the running core has 27% less tail current than its DC
 point.
 
 ### Start-up envelope
@@ -105,9 +109,9 @@ point.
 The half-cycle peaks of the differential tank from the enable edge with a 1 mV kick, bands 111
 and 000 at Vtune 0.6 V, at ss_cold and ss_hot (bench `startup` of the sign-off configuration,
 one nominal sample, `--samples 0`, extracted core). The kick rings down for the first 2 to 3 ns,
-while the `en` pin rises and the tails turn on. The envelope reaches 90% of its final value 8.5
-ns (band 000) and 11.5 ns (band 111) after enable at ss_cold, and 8.9 and 13.9 ns at ss_hot,
-where band 111 settles at 887 mV peak; the sign-off row over 20 mismatch samples is given in the
+while the `en` pin rises and the tails turn on. The envelope reaches 90% of its final value 6.5
+ns (band 000) and 8.6 ns (band 111) after enable at ss_cold, and 6.9 and 10.3 ns at ss_hot,
+where band 111 settles at 825 mV peak; the sign-off row over 20 mismatch samples is given in the
 results table.
 
 ### Varactor section C-V
@@ -117,11 +121,13 @@ results table.
 The small-signal differential capacitance of one varactor section (the `varactor_pair`
 schematic: two PMOS varactors, their cap_cmim couplers and gate rppd) at 2.5 GHz against
 gate-to-Vtune voltage at tt (bench `cv`); the shaded spans are what Vtune 0.2 to 1.0 V covers
-for section 0, gates at `vss`, and section 1, gates at `vgb`. The whole chain's operating point
-puts `vgb` at 0.323 V (extracted core, tt). Each section steps from 169 fF in inversion to 75 fF
-in depletion, the step centred near -0.35 V from gate to Vtune: section 0 crosses it at Vtune of
-about 0.35 V and section 1 at about 0.67 V, so the two steps spread the tuning slope over the
-Vtune range.
+for section 0, gates at `vgb`, and section 1, gates at `vgh`. The whole chain's operating point
+puts `vgb` at 0.323 V and `vgh` at 0.548 V (extracted core, tt). Each section steps from about
+176 fF in inversion to 89 fF at the curve's minimum, the step centred near -0.35 V from gate to
+Vtune: section 0 crosses it at Vtune of about 0.67 V and section 1 at about 0.90 V, so the two
+steps spread the tuning slope over the upper part of the range. Above about -0.15 V the gate
+lies above the well and the capacitance rises again slowly, which is what turns the slope at
+the bottom of the range.
 
 ### Amplitude and supply current against ibias
 
@@ -129,10 +135,10 @@ Vtune range.
 
 The peak differential tank amplitude and the `vdd` pin's current (core, bias and buffer,
 averaged over whole periods) against `ibias`, band 100 at Vtune 0.6 V, at tt and ss_hot (bench
-`ibias`, extracted core). The current follows `ibias` (2.56, 3.42, 4.58, 6.17 and 8.62 mA at 25,
-35, 50, 70 and 100 uA, tt; 2.48 to 7.71 mA at ss_hot), but the amplitude peaks at the nominal 50
-uA (1083 mV at tt, 905 mV at ss_hot) and falls slightly beyond it (1014 and 871 mV at 100 uA):
-the core is voltage-limited, and a larger `ibias` buys current, not swing.
+`ibias`, extracted core). The current follows `ibias` (2.63, 3.50, 4.68, 6.32 and 8.79 mA at 25,
+35, 50, 70 and 100 uA, tt; 2.54 to 8.03 mA at ss_hot), but the amplitude peaks at the nominal 50
+uA (1066 mV at tt, 874 mV at ss_hot) and falls beyond it (963 and 811 mV at 100 uA): the core is
+voltage-limited, and a larger `ibias` buys current, not swing.
 
 ### Frequency settling
 
@@ -147,10 +153,10 @@ swing. This answers finding RV-4 of the design review.
 
 | Corner | From enable | Band 100 to 111 | Band 111 to 000 |
 |---|---|---|---|
-| tt | 40.5 ns | 0.9 ns | 18.3 ns |
-| ss_cold | 47.4 ns | 1.4 ns | 30.8 ns |
-| ss_hot | 53.5 ns | 1.6 ns | 38.8 ns |
-| ff_cold | 38.8 ns | 1.6 ns | 8.0 ns |
+| tt | 14.5 ns | 0.9 ns | 30.6 ns |
+| ss_cold | 18.9 ns | 2.2 ns | 42.4 ns |
+| ss_hot | 16.0 ns | 2.3 ns | 42.5 ns |
+| ff_cold | 16.1 ns | 0.4 ns | 9.3 ns |
 
 The `en` pin crosses half its swing 0.7 to 1.5 ns after the fixture's driver edge, since one
 sg13g2_inv_1 drives the three blocks' tail switches. After enable the frequency falls from about

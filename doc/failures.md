@@ -365,3 +365,21 @@ those wires are now at 27 to 89%. `signoff run signoff/vco_core.toml` ends SIGNO
 signoff/vco.toml bands --corner tt`, extracted core, design runs before and after): lowest band
 2.2050 to 2.2037 GHz, highest 2.8065 to 2.8040 GHz, least overlap 29.74 to 29.68 MHz, least
 amplitude 1020.5 to 1019.5 mV.
+
+## The tuning slope turns at the bottom of the Vtune range (open)
+
+The datasheet's curves, run again on this design (`make curves`, bench `tuning`, extracted
+core), show the frequency rising with Vtune between 0.2 and 0.3 V in every band at tt (up to
+10 MHz/V) and at the slow corners (up to 33 MHz/V at ss_cold and 53 MHz/V at ss_hot, band 000);
+at ss_hot bands 101 to 111 stay flat up to 0.4 V. Only ff_cold falls over the whole range. The
+cause is the gate biases that keep the thin oxide within 1.65 V with Vtune railed (`vgb` about
+0.32 V and `vgh` about 0.55 V): at the bottom of the range both sections' gates sit above the
+well, on the C-V's slowly rising side, so no section is stepping there and the rise wins. The
+curves made before that change, with section 0's gates on `vss`, fell over the whole range.
+
+The frequency lost is at most 5.3 MHz, so the band edges and overlaps hardly move, but a PLL
+whose Vtune falls below about 0.4 V at a slow corner sees the loop's sign turn. No fix is in
+yet: moving section 0's step back to the bottom of the range needs its gates near 0 V, which
+the oxide limit forbids at Vtune = VDD, so a fix has to change the varactor's arrangement (for
+example a third section, or less gate swing), and the datasheet tells the PLL to keep Vtune
+above 0.4 V meanwhile.
