@@ -159,20 +159,15 @@ swing. This answers finding RV-4 of the design review.
 | ff_cold | 16.1 ns | 0.4 ns | 9.3 ns |
 
 The `en` pin crosses half its swing 0.7 to 1.5 ns after the fixture's driver edge, since one
-sg13g2_inv_1 drives the three blocks' tail switches. After enable the frequency falls from about
-2.5% high as the amplitude grows and the AC-coupled varactor and NMOS gates recharge, and at the
-slow corners undershoots by about 0.12% before it recovers. Switching bank units on (100 to 111)
-settles within two nanoseconds; switching them off (111 to 000) leaves the frequency low by
-about 0.2% for tens of nanoseconds, consistent with the released plates rising slowly to their
-off level of VDD - Vth, and takes 8 to 39 ns. On that design a PLL that relocks after a band change or a start
-needed about 55 ns from enable and 40 ns from a band change before it trusts the frequency
-to 0.1%.
-
-On this design `make settle` gives the four corners (`doc/settling.md`, the same bench,
-extracted core): from enable 14.5 ns at tt, 18.9 ns at ss_cold, 16.0 ns at ss_hot and 16.1 ns
-at ff_cold; from band 100 to 111 at most 2.3 ns (ss_hot); from band 111 to 000 at most 42.3 ns
-(ss_cold). A PLL should allow 20 ns from enable and 45 ns from a band change before it trusts
-the frequency to 0.1%.
+sg13g2_inv_1 drives the three blocks' tail switches. After enable the frequency falls from
+several tenths of a percent high as the amplitude grows and the AC-coupled varactor and NMOS
+gates recharge, and at the slow corners undershoots by up to about 0.19% before it recovers.
+Switching bank units on (100 to 111) settles within 2.3 ns; switching them off (111 to 000)
+leaves the frequency low by up to about 0.28% for tens of nanoseconds, consistent with the
+released plates rising slowly to their off level, and takes 9 to 43 ns. A PLL should allow
+20 ns from enable and 45 ns from a band change before it trusts the frequency to 0.1%.
+`make settle` records the same times together with each frequency bench's window
+(`doc/settling.md`).
 
 ### The drawn core
 
