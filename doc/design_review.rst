@@ -187,7 +187,7 @@ of the drawn core.
      - ``make settle`` (``doc/settling.md``, extracted core): each bench's point within 0.1% of
        the same point after 150 ns at the four corners (0.078% worst, ss_cold), and the time
        from enable and from a band change until the frequency stays within 0.1% (18.9 ns
-       from enable and 42.3 ns from band 111 to 000, worst, ss_cold); see RV-13.
+       from enable, ss_cold, and 42.5 ns from band 111 to 000, ss_hot, worst); see RV-13.
    * - RV-5
      - The start-up factor was taken at the resonance of the tank without the pairs (3.61
        printed, 3.51 at the on-state resonance, ss_hot).
@@ -277,7 +277,7 @@ of the drawn core.
        returns the tail's charge.
      - ``make settle`` (``doc/settling.md``, extracted core): from enable 14.5 ns at tt,
        18.9 ns at ss_cold, 16.0 ns at ss_hot and 16.1 ns at ff_cold, within the aim of 20 ns;
-       from band 111 to 000 up to 42.3 ns (ss_cold); every frequency bench's window within
+       from band 111 to 000 up to 42.5 ns (ss_hot); every frequency bench's window within
        0.078% of its point 150 ns on.
    * - RV-12
      - The model's agreement rests on two running frequencies of the judged core.

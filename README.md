@@ -84,7 +84,7 @@ inside band_low's limit (ss with bcs passives, 1.32 V, 85 C), the highest 49.9 M
 band_high's (ff with wcs passives, 1.32 V, -40 C) against the 30 MHz aim, and `gate_stress` at
 most 1.518 V (ss with bcs passives, -40 C, 1.32 V); `doc/settling.md` puts every window within 0.078% of its
 point 150 ns on, and the frequency within 0.1% at most 18.9 ns after enable (ss_cold) and
-42.3 ns after a band change (111 to 000, ss_cold).
+42.5 ns after a band change (111 to 000, ss_hot).
 
 ## Model
 
