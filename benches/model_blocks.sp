@@ -1,4 +1,4 @@
-catchstart-lc-vco model blocks: stopped-core capacitance against Vtune, the bank, two running points
+catchstart-lc-vco model blocks: stopped-core capacitance against Vtune, the bank, two running points' amplitude
 * The model bench (benches/model.py) puts the corner's header, the core's netlist and the
 * schematic bias, buffer and latch first.
 .include spice/vco.spice
@@ -46,8 +46,12 @@ foreach vt -0.80 -0.75 -0.70 -0.65 -0.60 -0.55 -0.50 -0.45 -0.40 -0.35 -0.30 -0.
 end
 
 * two running points that the model is not judged on: band 000 and band 111 at Vtune 0.4 V,
-* kicked near their final amplitude. Their frequencies give the running core's capacitance,
-* and the varactor gates' swing and mean level come from them.
+* kicked near their final amplitude. Over their last 4 ns they give the tank's amplitude and
+* waveform (third and fifth harmonic), with which the describing function (model_df.sp) drives
+* the tank, and the varactor gates' swing and mean level; their frequency feeds nothing. They
+* end at 18 ns, since no frequency is read from them: the fundamental is then 1.0% (band 000)
+* and 1.6% (band 111) under its level at 37 ns, which takes 0.27% and 0.21% off the describing
+* function's capacitance (ss_hot, extracted core).
 alterparam vtune_v = 0.4
 alterparam ac_test = 0
 alterparam kick_charge = 0.8p
@@ -57,13 +61,14 @@ foreach code 0 1
   alterparam band2 = $code
   reset
   save xdut.tankp xdut.tankn xdut.xcore.xvar0_gatep xdut.xcore.xvar0_gaten xdut.xcore.xvar1_gatep xdut.xcore.xvar1_gaten
-  tran 5p 37n 0 5p
+  tran 5p 18n 0 5p
   let vtank = v(xdut.tankp) - v(xdut.tankn)
+  let vcm = (v(xdut.tankp) + v(xdut.tankn)) / 2
   let g0p = v(xdut.xcore.xvar0_gatep)
   let g0n = v(xdut.xcore.xvar0_gaten)
   let g1p = v(xdut.xcore.xvar1_gatep)
   let g1n = v(xdut.xcore.xvar1_gaten)
-  wrdata model_running_{$code}.txt vtank g0p g0n g1p g1n
+  wrdata model_running_{$code}.txt vtank vcm g0p g0n g1p g1n
   destroy all
 end
 

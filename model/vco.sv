@@ -14,9 +14,13 @@
 // C_swing is the first harmonic of the stopped core's charge over that swing (a describing
 // function): the fixed capacitance plus the varactors' large-signal capacitance.
 // C_run is what the running core adds to its stopped capacitance with the bank off, and C_unit
-// is one bank unit on minus off while running; both come from two running points. Every
-// parameter comes from one file that block simulations wrote at one supply and temperature;
-// the model refuses a supply or temperature that its set was not simulated at.
+// is one bank unit on minus off while running; both come from a describing function of the
+// tank without the coil's winding, driven with the running waveform (band 000 and 111 at
+// Vtune 0.4 V): the quadrature part of its fundamental current, less C_swing there, so that
+// they hold the pairs' large-signal capacitance and what the tank voltage's harmonics take
+// from the fundamental. Every parameter comes from one file that block simulations wrote at
+// one supply and temperature; the model refuses a supply or temperature that its set was not
+// simulated at.
 `timescale 1ps / 1fs
 
 module vco #(
