@@ -5,7 +5,8 @@ signoff runs this once a corner, with the corner's header and the extracted core
 Block simulations at that corner give every parameter of model/vco.sv:
   the coil's winding L and R            model/coil.py, R at the corner's temperature
   C_ss(Vtune), stopped core, bank off   .ac of the whole chain at its balanced operating point
-  C_unit, stopped                       the same, every bank unit on minus off, over 7
+  C_unit, stopped                       the same, every bank unit on minus off at Vtune 0.6 V,
+                                        over 7
   tank amplitude, bank off and on       two running points, band 000 and 111 at Vtune 0.4 V
   varactor gate swing and mean shift    the same running points
   C_run and C_unit, running             a describing function of the tank at each running
@@ -45,12 +46,15 @@ from measure import (FREQUENCY_NS, MIN_AMPLITUDE, BenchError, DesignMiss, column
 
 BANK_UNITS = 7                  # one for band[0], two for band[1], four for band[2]
 EVAL_HZ = 2.5e9                 # the .ac is read here
-RUNNING_STOP_NS = 18.0          # the running points end here; they give amplitudes, not frequencies
+BANK_VTUNE = 0.6                # the bank on and off is read at this Vtune, off from the C-V
+RUNNING_STOP_NS = 16.0          # the running points end here; they give amplitudes, not frequencies
 RUNNING_READ_NS = 4.0           # and are read over the whole periods of their last 4 ns
 RUNNING_LEAST_PERIODS = 8
 HARMONICS = (3, 5)              # of the tank voltage, in the describing function's drive
 RUNNING_VTUNE = 0.4             # the running points' Vtune, which the model is not judged at
-DF_STOP_NS = 16.0               # the describing function's runs end here
+DF_FIRST_NS = 6.0               # the describing function's first run, for the drive's frequency,
+                                # read over its last half
+DF_STOP_NS = 12.0               # and its final runs end here
 NO_JITTER_DBC = -300.0          # phase noise of the set that only gives the drive's frequency
 CODES = range(8)
 VTUNES = (0.2, 0.6, 1.0)
@@ -385,21 +389,24 @@ def start_runs(runs, folder, header, netlist):
     return blocks
 
 
-def run_describing_function(runs, folder, header, netlist, drives):
-    """The describing-function deck with each band's drive, (amplitude, frequency, harmonics),
-    in the blocks' process slot; waits for it."""
+def run_describing_function(runs, folder, header, netlist, name, bands, drives, stop):
+    """The describing-function deck, run `name`, on `bands` (0: band 000, 1: band 111), each with
+    its drive (amplitude, frequency, harmonics), `stop` ns long, in the blocks' process slot;
+    waits for it. Its tables are model_df_NAME_BAND.txt."""
     def listing(values, form):
         return " ".join(form.format(value) for value in values)
-    tokens = [("DF_AMPLITUDES", listing([amplitude for amplitude, _, _ in drives], "{:.6f}")),
+    tokens = [("DF_BANDS", listing(bands, "{}")),
+              ("DF_AMPLITUDES", listing([amplitude for amplitude, _, _ in drives], "{:.6f}")),
               ("DF_FREQUENCIES", listing([frequency for _, frequency, _ in drives], "{:.9e}"))]
     for index, order in enumerate(HARMONICS):
         tokens += [(f"DF_H{order}S", listing([harmonics[index][1] for _, _, harmonics in drives], "{:.6f}")),
                    (f"DF_P{order}S", listing([harmonics[index][2] for _, _, harmonics in drives], "{:.3f}"))]
-    tokens.append(("DF_STOP_NS", f"{DF_STOP_NS:g}n"))
+    tokens += [("DF_STOP", f"{stop:g}n"), ("DF_RUN", name)]
     deck = compose(os.path.join(HERE, "model_df.sp"), header, netlist,
-                   os.path.join(folder, "model_df.sp"), tokens)
+                   os.path.join(folder, f"model_df_{name}.sp"), tokens)
     runs.start(deck)
     runs.wait([deck])
+    return [os.path.join(folder, f"model_df_{name}_{band}.txt") for band in bands]
 
 
 def main():
@@ -419,7 +426,7 @@ def main():
         runs.wait([blocks])
         _, winding = coil.design_coil()
         inductance, resistance = winding.inductance, winding.resistance_at(temp)
-        c_off = tank_capacitance(os.path.join(folder, "model_bank_0.txt"), inductance, resistance)
+        c_off = tank_capacitance(os.path.join(folder, f"model_cv_{BANK_VTUNE:.2f}.txt"), inductance, resistance)
         c_on = tank_capacitance(os.path.join(folder, "model_bank_1.txt"), inductance, resistance)
         running = [running_point(os.path.join(folder, f"model_running_{code}.txt")) for code in (0, 1)]
         values = dict(vdd=vdd, temp=temp, l_coil=inductance, r_coil=resistance, c_run=0.0,
@@ -430,20 +437,30 @@ def main():
                       pn_total_1mhz_dbc=NO_JITTER_DBC)
         cv = cv_table(folder, inductance, resistance)
         source = f"corner {corner}, {vdd:g} V, {temp:g} C, extracted core"
-        # the stopped core alone at the running points gives the drive's frequency there, and
-        # what the describing function holds beyond it is what running adds; the noise deck is
-        # still running, so this set has no jitter, and only its frequencies are read
+        # the stopped core alone at the running points: what the describing function holds
+        # beyond it is what running adds. The drive's frequency is the model's own: a short
+        # first run of band 000 at the stopped core's frequency gives C_run near enough, and the
+        # final runs drive at the model's frequency with it. The noise deck is still running,
+        # so these sets have no jitter, and only their frequencies are read.
         drive_set = os.path.join(folder, "model_params_drive.txt")
         write_params(drive_set, values, cv, source + "; stopped core only, no jitter: the drive's frequency")
         calibration = [(0, RUNNING_VTUNE), (7, RUNNING_VTUNE)]
+        stopped_model = run_model(folder, drive_set, calibration, vdd, temp)
+        c_stopped = [capacitance_for(stopped_model[key], inductance, resistance) for key in calibration]
+        amplitude, harmonics = running[0]["fundamental"], running[0]["harmonics"]
+        frequency = stopped_model[calibration[0]]
+        (path,) = run_describing_function(runs, folder, header, netlist, "first", (0,),
+                                          [(amplitude, frequency, harmonics)], DF_FIRST_NS)
+        c_first, _ = describing_function(path, frequency, amplitude, inductance, resistance, harmonics,
+                                         DF_FIRST_NS * 1e-9 / 2)
+        write_params(drive_set, dict(values, c_run=c_first - c_stopped[0]), cv,
+                     source + "; C_run of the first describing function, no jitter: the drive's frequency")
         model = run_model(folder, drive_set, calibration, vdd, temp)
         drives = [(run["fundamental"], model[key], run["harmonics"]) for run, key in zip(running, calibration)]
-        run_describing_function(runs, folder, header, netlist, drives)
-        df = [describing_function(os.path.join(folder, f"model_df_{code}.txt"), frequency,
-                                  amplitude, inductance, resistance, harmonics)
-              for code, (amplitude, frequency, harmonics) in zip((0, 1), drives)]
-        excess = [c - capacitance_for(model[key], inductance, resistance)
-                  for (c, _), key in zip(df, calibration)]
+        paths = run_describing_function(runs, folder, header, netlist, "final", (0, 1), drives, DF_STOP_NS)
+        df = [describing_function(path, frequency, amplitude, inductance, resistance, harmonics)
+              for path, (amplitude, frequency, harmonics) in zip(paths, drives)]
+        excess = [c - stopped for (c, _), stopped in zip(df, c_stopped)]
         values["c_run"] = excess[0]
         values["c_unit"] += (excess[1] - excess[0]) / BANK_UNITS
         runs.wait()

@@ -16,19 +16,17 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* the bank: every unit off, then every unit on, both at Vtune 0.6 V
-foreach code 0 1
-  alterparam band0 = $code
-  alterparam band1 = $code
-  alterparam band2 = $code
-  alterparam vtune_v = 0.6
-  reset
-  ac lin 11 2.0G 3.0G
-  let zre = real(v(xdut.tankp) - v(xdut.tankn))
-  let zim = imag(v(xdut.tankp) - v(xdut.tankn))
-  wrdata model_bank_{$code}.txt zre zim
-  destroy all
-end
+* the bank: every unit on at Vtune 0.6 V; with every unit off it is the C-V's level 0.60 V below
+alterparam band0 = 1
+alterparam band1 = 1
+alterparam band2 = 1
+alterparam vtune_v = 0.6
+reset
+ac lin 11 2.0G 3.0G
+let zre = real(v(xdut.tankp) - v(xdut.tankn))
+let zim = imag(v(xdut.tankp) - v(xdut.tankn))
+wrdata model_bank_1.txt zre zim
+destroy all
 
 * the varactor sections' C-V: bank off, Vtune over every level that the running gate swing reaches
 alterparam band0 = 0
@@ -49,8 +47,8 @@ end
 * kicked near their final amplitude. Over their last 4 ns they give the tank's amplitude and
 * waveform (third and fifth harmonic), with which the describing function (model_df.sp) drives
 * the tank, and the varactor gates' swing and mean level; their frequency feeds nothing. They
-* end at 18 ns, since no frequency is read from them: the fundamental is then 1.0% (band 000)
-* and 1.6% (band 111) under its level at 37 ns, which takes 0.27% and 0.21% off the describing
+* end at 16 ns, since no frequency is read from them: the fundamental is then 1.35% (band 000)
+* and 2.1% (band 111) under its level at 37 ns, which takes 0.35% and 0.27% off the describing
 * function's capacitance (ss_hot, extracted core).
 alterparam vtune_v = 0.4
 alterparam ac_test = 0
@@ -61,7 +59,7 @@ foreach code 0 1
   alterparam band2 = $code
   reset
   save xdut.tankp xdut.tankn xdut.xcore.xvar0_gatep xdut.xcore.xvar0_gaten xdut.xcore.xvar1_gatep xdut.xcore.xvar1_gaten
-  tran 5p 18n 0 5p
+  tran 5p 16n 0 5p
   let vtank = v(xdut.tankp) - v(xdut.tankn)
   let vcm = (v(xdut.tankp) + v(xdut.tankn)) / 2
   let g0p = v(xdut.xcore.xvar0_gatep)
