@@ -168,7 +168,8 @@ Fix: two running points that the model is not judged at (band 000 and band 111, 
 give the running excess `c_run` and the running bank unit: the capacitance that each point's
 frequency needs, less what the model gives from the stopped core there. The model's worst error
 over the 24 points then fell to 0.21% at ss_hot (band 000, Vtune 1.0 V; design run of the
-`model` bench, extracted core).
+`model` bench, extracted core). Those two frequencies no longer feed the model: see "Model
+1.07% above the transistors with a sine describing function".
 
 ## Reduced core 4.4% above its own extraction
 
@@ -340,3 +341,22 @@ figures show nothing of the mismatch. The ratio varies only in its seventh digit
 Fix: the bench also prints `out_mv`, the divider output's peak differential swing, an analog
 figure beside the count; at that crossing it reads 352 to 368 mV over the ten samples and the
 row is met (`signoff sim runs/crossings.toml divider --corner sf_1v08_hot`, design run).
+
+## Model 1.07% above the transistors with a sine describing function
+
+The design review asked that no frequency of the running core feed the model. `c_run` and the
+running bank unit then came from a describing function of the tank at band 000 and band 111,
+Vtune 0.4 V: the whole chain driven by a sine across the tank at the running amplitude, the
+coil's winding taken out exactly, C from the quadrature part of the fundamental current. The
+model read 0.35 to 1.07% high at all 24 points and missed `model_agreement` at ss_hot with
+1.065% (band 000, Vtune 0.6 V; design run of the `model` bench, extracted core, 2 ps step). The
+sine gave 998.4 fF in band 000 where the running point's frequency needs 1019.6 fF. The running
+tank voltage carries a third harmonic of 5.7% of the fundamental there (9.9% at ff_cold), and
+the harmonics' reactive power lowers the running frequency, which a sine drive cannot see.
+
+Fix: the drive is the running waveform, the fundamental with the third and fifth harmonics at
+the running point's size and phase, at the model's own frequency (after one short run, since
+at ff_cold the capacitance rose 1% as the drive's frequency fell 11%), on the 24 points' 5 ps
+step. The largest error is now 0.31% at tt, 0.48% at ss_cold, 0.15% at ss_hot and 0.60% at
+ff_cold (design runs of the `model` bench, extracted core); the stopped core alone is 4.7 to
+10.8% off. The attempts are recorded in "model_agreement, attempt 1" and "attempt 2".
