@@ -282,9 +282,17 @@ of the drawn core.
    * - RV-12
      - The model's agreement rests on two running frequencies of the judged core.
      - serious
-     - Open: the running capacitance is to come from a describing-function run of the tank
-       without its coil.
-     - None yet; the ``model`` row still calibrates on two running points.
+     - ``c_run`` and the running bank unit come from a describing function of the whole chain
+       with its coil, bank off and on, driven across the tank with the running waveform
+       (fundamental, third and fifth harmonics) at the model's own frequency; C is the
+       quadrature part of the fundamental current once the winding is taken out. The running
+       points give only amplitude, harmonics and the gates' swing. The bench prints the
+       stopped core's error, ``c_run`` and the describing function's C and G beside
+       ``error_pct``.
+     - Row ``model_agreement`` at the four corners (the CI run's figures are in the README);
+       ``tests/test_model.py`` (the reduction on synthetic signals of known C and G, and the
+       deck's drive lines on a known tank in ngspice); the fault ``bank_not_binary`` still
+       fails the row. A sine drive missed at ss_hot (1.065%): ``doc/attempts/``.
    * - RV-14
      - Electromigration is not stated.
      - lesser

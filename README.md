@@ -93,8 +93,11 @@ from the coil's L and R and the tank capacitance, which adds the bank, the stopp
 averaged over the varactor gates' swing, and what the running core holds beyond the stopped
 one; amplitude; and period jitter from the total phase-noise estimate (Leeson plus the bias
 inputs' FM). The `model` bench makes its parameters from block runs of the extracted core at
-each corner and judges it on 24 transistor points that give none of them. The datasheet (`doc/datasheet.md`) gives its equations, where
-each parameter comes from, and its figures.
+each corner and judges it on 24 transistor points that give none of them: what the running core
+holds beyond the stopped one comes from a describing function, the tank driven with the running
+waveform at the model's own frequency, and no frequency of the running core feeds the model.
+The datasheet (`doc/datasheet.md`) gives its equations, where each parameter comes from, and
+its figures.
 
 ## Layout
 

@@ -303,16 +303,30 @@ the period jitter, and toggles a differential output with that jitter from a fix
 L and R are the coil's winding from `model/coil.py` (R at the set's temperature). C_ss(Vtune)
 is the small-signal capacitance across the tank of the stopped core (the whole chain at its
 balanced operating point, bank off), from `.ac` at Vtune levels from -0.8 to 2.0 V, which set
-the varactor gates' level against their wells. C_swing averages it over the varactor gates'
-swing a and mean shift dVg, taken from two running points (band 000 and band 111 at Vtune
-0.4 V). The same two points give C_run, what the running core holds beyond the stopped one
-(about 90 fF at ss_hot), and the running bank unit C_unit: each is the capacitance that the
-point's frequency needs, less what the model gives from the stopped core there. The stopped
-bank unit (every unit on minus off, over seven) is the start for C_unit. L(1 MHz) is the total
-estimate of the `noise` bench's deck at that corner (`pn_total_dbc`: the Leeson term plus the
-baseband FM of the core's bias inputs), the parameter `pn_total_1mhz_dbc`; it is an estimate,
-since ngspice has no periodic noise analysis. Supply and temperature enter through the parameter set: each set is
-simulated at one supply and temperature, and the model refuses any other.
+the varactor gates' level against their wells; the stopped bank unit is every unit on minus
+off, over seven. Two running points (band 000 and band 111 at Vtune 0.4 V, 16 ns from a kick)
+give the tank amplitude, the third and fifth harmonics of the tank voltage, and the varactor
+gates' swing a and mean shift dVg, over which C_swing averages C_ss. Their frequency is used
+only to find whole periods.
+
+C_run, what the running core holds beyond the stopped one, and the running C_unit come from a
+describing function: the whole chain with its coil, bank off and bank on, is driven across the
+tank by the running points' waveform (fundamental, third and fifth harmonic at their own size
+and phase) at the model's own frequency, and C is the quadrature part of the fundamental
+current over the drive, after the coil's winding is taken out exactly. The model's frequency
+for the drive comes from a short first run of band 000, since at ff_cold the driven capacitance
+rises by 1% as the drive's frequency falls by 11%. No frequency of the running core feeds the
+model. C_run is about 87 fF at ss_hot and 202 fF at ff_cold, and without it the stopped core
+alone is 4.7 to 10.8% off (design runs of the `model` bench, extracted core). The harmonics
+matter: with a sine drive the model missed by 1.07% at ss_hot, because the running tank's third
+harmonic (5.7% of the fundamental there, 9.9% at ff_cold) lowers the frequency through its
+reactive power (Design failures, and the attempts in `doc/attempts/`).
+
+L(1 MHz) is the total estimate of the `noise` bench's deck at that corner (`pn_total_dbc`: the
+Leeson term plus the baseband FM of the core's bias inputs), the parameter `pn_total_1mhz_dbc`;
+it is an estimate, since ngspice has no periodic noise analysis. Supply and temperature enter
+through the parameter set: each set is simulated at one supply and temperature, and the model
+refuses any other.
 
 The `model` bench (`benches/model.py`, a command bench of `signoff/vco.toml`) makes the set at
 every corner on the extracted core and judges the model on 24 transistor points, every band at
