@@ -155,7 +155,7 @@ from those runs, and for the records from their last runs.
 | `make picture` | redraws `doc/img/vco_core_layout.png` | the KLayout module | seconds |
 | `make model-check` | the model's own tests | Icarus | seconds |
 | `make crossings`, `make settle` | the records outside CI (`doc/crossings.md`, `doc/settling.md`) | ngspice | about 35 and 12 minutes on 8 cores |
-| `make model-sweep` | parameter sets at 1.08, 1.2 and 1.32 V and -40, 27 and 85 C and the model over the tuning family (`doc/model_sweep.md`) | ngspice, Icarus | |
+| `make model-sweep` | parameter sets at 1.08, 1.2 and 1.32 V and -40, 27 and 85 C and the model over the tuning family (`doc/model_sweep.md`) | ngspice, Icarus | about 30 minutes (nine `model` runs one after another, beside `make crossings`) |
 | `make curves`, `make plots` | the datasheet's curves (`doc/curves.md`), then their PNGs | ngspice; matplotlib in `PLOT_PYTHON` | about 40 minutes on 4 cores |
 
 CI runs `.ci/run`, which installs the system packages, makes the same virtual environment (in a

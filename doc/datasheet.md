@@ -343,9 +343,10 @@ made the results table:
 The period jitter is the largest over the 24 points and the amplitude the least; both are the
 model's figures, the jitter from the total phase-noise estimate.
 
-On the design before the review of the drawn core, `make model-sweep` made sets at typical process for 1.08, 1.2 and 1.32 V at
--40, 27 and 85 C: the model covers 2.35 to 2.65 GHz at all nine with at least 45 MHz of band
-overlap, and agrees with the transistors within 0.46 % (Model sweep); it is not yet made again.
+`make model-sweep` makes sets at typical process for 1.08, 1.2 and 1.32 V at -40, 27 and
+85 C: the model covers 2.35 to 2.65 GHz at all nine with at least 12 MHz of band overlap (1.32 V,
+-40 C), and agrees with the transistors within 0.62% (1.32 V, -40 C; Model sweep, extracted
+core).
 
 ## Results
 
