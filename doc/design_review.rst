@@ -234,8 +234,8 @@ of the drawn core.
        every corner: 1.568 V worst at ss_cold, 1.32 V (``gate_stress``, extracted core). The
        bands in CI: band_low 2.217 GHz worst (ff_cold), band_high 2.750 GHz worst (ff_cold).
        ``make crossings`` (``doc/crossings.md``, extracted core): every row met at the 17
-       crossings; the band edges keep 49.2 MHz (lowest, ss with bcs passives, 1.32 V, 85 C)
-       and 49.9 MHz (highest, ff with wcs passives, 1.32 V, -40 C) from the band limits, against
+       crossings; the band edges keep 50.8 MHz (lowest, ss with bcs passives, 1.32 V, 85 C)
+       and 47.4 MHz (highest, ff with wcs passives, 1.32 V, -40 C) from the band limits, against
        the aim of 30 MHz; ``stress`` at the nine crossings that CI's corners do not cover reads
        at most 1.518 V (ss with bcs passives, -40 C, 1.32 V).
    * - RV-10

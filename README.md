@@ -79,8 +79,8 @@ further corners (slow and fast at the other supply and temperature ends, passive
 transistors, sf and fs) and records the band edges' margin to the band limits, aiming at
 30 MHz; `make settle` checks each frequency bench's window against a point 150 ns on and times
 the settling from enable and from band changes. Both are made on this design:
-`doc/crossings.md` meets every row at the 17 crossings, with the lowest band edge 49.2 MHz
-inside band_low's limit (ss with bcs passives, 1.32 V, 85 C), the highest 49.9 MHz beyond
+`doc/crossings.md` meets every row at the 17 crossings, with the lowest band edge 50.8 MHz
+inside band_low's limit (ss with bcs passives, 1.32 V, 85 C), the highest 47.4 MHz beyond
 band_high's (ff with wcs passives, 1.32 V, -40 C) against the 30 MHz aim, and `gate_stress` at
 most 1.518 V (ss with bcs passives, -40 C, 1.32 V); `doc/settling.md` puts every window within 0.078% of its
 point 150 ns on, and the frequency within 0.1% at most 18.9 ns after enable (ss_cold) and
