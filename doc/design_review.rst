@@ -34,22 +34,22 @@ of the drawn core.
      - serious
      - The tail is now 3.0 mA (the planned 2.2 mA gave a factor of 1.96 there) and the pairs
        are sized for a factor above 3 at that point.
-     - ``factor`` at every corner (least 3.13, ss_hot, extracted); ``bands`` at ss_hot
-       (816 mV).
+     - ``factor`` at every corner (least 3.12, ss_hot, extracted); ``bands`` at ss_hot
+       (815 mV).
    * - DR-3
      - One inversion-mode C-V step peaks above 350 MHz/V in band 000 when the swing is below
        about 0.6 V.
      - serious
      - Two varactor sections with their gates at ``vss`` and at ``vgb``.
-     - ``kvco`` at every corner (328 MHz/V worst, ss_hot, extracted; see RV-3).
+     - ``kvco`` at every corner (327 MHz/V worst, ss_hot, extracted; see RV-3).
    * - DR-4
      - A gate-switched tail mirror takes 28 to 54 ns to charge from 50 uA.
      - serious
      - ``en`` opens a switch in each tail's source; ``nbias`` stays charged.
      - ``startup`` prints ``tail_settle_ns`` beside ``t90_ns``; since the core is drawn,
        ``tail_settle_ns`` is read from the ``vdd`` current, of which the tail is about two
-       thirds. In every sample of the CI run of f378323 the tail reached 90% of its running
-       current about 1.1 ns before the tank reached t90 (ss_hot: ``tail_settle_ns`` 8.2 to
+       thirds. In every sample of the CI run of 35e12f4 the tail reached 90% of its running
+       current 0.9 to 1.4 ns before the tank reached t90 (ss_hot: ``tail_settle_ns`` 8.2 to
        9.7, ``t90_ns`` 9.3 to 11.0; ss_cold: 6.8 to 8.0 and 7.9 to 9.1), so t90 times the
        tank's growth and not the tail's settling.
    * - DR-5
@@ -138,7 +138,7 @@ of the drawn core.
      - The core is drawn (``layout/vco_core.tcl``) and every row on ``vco_core`` in
        ``signoff/vco.toml`` is judged on its extracted netlist; ``signoff/vco_core.toml`` (kind
        analog) holds DRC, LVS and ``core_startup_factor`` on the core alone
-       (3.18 least, ss_hot).
+       (3.17 least, ss_hot).
    * - Case 3
      - A varactor gate pulled below ground at ff_cold, Vtune 1.0 V, exceeds 1.65 V to its
        well.
@@ -176,7 +176,7 @@ of the drawn core.
        ``bias_shift_mv``, the largest
        period-averaged distance of ``vgb``, ``vbn``, ``nbias`` and ``vtune`` from their DC
        values in its window.
-     - ``kvco`` at every corner: ``kvco`` 328 MHz/V worst (ss_hot); row
+     - ``kvco`` at every corner: ``kvco`` 327 MHz/V worst (ss_hot); row
        ``kvco_bias_settled`` at most 5 mV (3.26 mV worst, ss_cold).
    * - RV-4
      - After enable the frequency moved 1.2% between 15 and 45 ns; after a band change the
@@ -194,7 +194,7 @@ of the drawn core.
      - lesser
      - Both conductances are evaluated where Im(Y) of the tank with the pairs on crosses zero.
      - ``tests/test_measure.py`` (a known-answer admittance whose two resonances differ);
-       ``factor`` in CI (3.13 least, ss_hot, extracted).
+       ``factor`` in CI (3.12 least, ss_hot, extracted).
    * - RV-6
      - ``vco_bias`` M6 and the buffer's MPO ran in triode at ss_cold (43.9 of 50 uA), and the
        documents gave 3.0 mA where the tail runs at 2.6 mA.
@@ -232,7 +232,7 @@ of the drawn core.
        11.65 um to re-centre the bands (options tried in ``doc/failures.md``).
      - ``stress`` in CI with Vtune at 0 and at VDD, bands 000 and 111, at 1.08 and 1.32 V of
        every corner: 1.568 V worst at ss_cold, 1.32 V (``gate_stress``, extracted core). The
-       bands in CI: band_low 2.217 GHz worst (ff_cold), band_high 2.750 GHz worst (ff_cold).
+       bands in CI: band_low 2.216 GHz worst (ff_cold), band_high 2.748 GHz worst (ff_cold).
        ``make crossings`` (``doc/crossings.md``, extracted core): every row met at the 17
        crossings; the band edges keep 50.8 MHz (lowest, ss with bcs passives, 1.32 V, 85 C)
        and 47.4 MHz (highest, ff with wcs passives, 1.32 V, -40 C) from the band limits, against
@@ -247,7 +247,7 @@ of the drawn core.
        and on ``ntail``, the tail mirror's gate (5.9 Mohm, 10.9 pF, bypassed while ``en`` is
        low and for 40 ns after it rises); the ``noise`` bench adds each bias input's
        ½(K·v_n/fm)² to the Leeson term as ``pn_total_dbc``; the model's jitter uses the total.
-     - ``phase_noise_total`` (own row) in CI at the four corners: -112.1 dBc/Hz worst (ff_cold), the Leeson term -116.8 dBc/Hz worst (ss_hot); each term and
+     - ``phase_noise_total`` (own row) in CI at the four corners: -112.2 dBc/Hz worst (ff_cold), the Leeson term -116.8 dBc/Hz worst (ss_hot); each term and
        df/d(``ibias``) in the datasheet. ``tests/test_measure.py``: K = 100 MHz/V with
        10 nV/√Hz at 1 MHz gives -123.0 dBc/Hz, two equal terms add 3.01 dB, a garbled or
        silent input fails.
@@ -289,10 +289,11 @@ of the drawn core.
        points give only amplitude, harmonics and the gates' swing. The bench prints the
        stopped core's error, ``c_run`` and the describing function's C and G beside
        ``error_pct``.
-     - Row ``model_agreement`` at the four corners (the CI run's figures are in the README);
-       ``tests/test_model.py`` (the reduction on synthetic signals of known C and G, and the
-       deck's drive lines on a known tank in ngspice); the fault ``bank_not_binary`` still
-       fails the row. A sine drive missed at ss_hot (1.065%): ``doc/attempts/``.
+     - Row ``model_agreement`` in CI: 0.31% at tt, 0.47% at ss_cold, 0.15% at ss_hot and
+       0.60% at ff_cold, where the stopped core alone is 7.6, 5.7, 4.6 and 10.7% off;
+       the fault ``bank_not_binary`` fails it with 3.2 to 4.0%. ``tests/test_model.py`` (the
+       reduction on synthetic signals of known C and G, and the deck's drive lines on a known
+       tank in ngspice). A sine drive missed at ss_hot (1.065%): ``doc/attempts/``.
    * - RV-14
      - Electromigration is not stated.
      - lesser

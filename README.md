@@ -33,7 +33,8 @@ below its Vdsat near each cycle's low point, and the datasheet's headroom curve 
 
 ## Results
 
-All figures come from one `.ci/run` on a clean clone of commit 8260fdc (later commits change only documents and a schematic's reason text): `signoff run signoff/vco.toml` judges
+All figures come from one `.ci/run` on a clean clone of commit 35e12f4 (later commits change
+only documents): `signoff run signoff/vco.toml` judges
 every row on `vco_core` on the core's extracted netlist (signoff's own extraction of the drawn
 core, with wiring capacitance, reduced by `layout/merge.py`) and the buffer, divider and bias
 on their schematics (wire loads estimated with cap_cpara), all with the coil model of
@@ -42,25 +43,25 @@ covers 20 fixed-seed mismatch samples at each slow corner, the divider 10 at ss_
 
 | Row | Limit | Worst | Where | Bench | Netlist |
 |---|---|---|---|---|---|
-| band_low: lowest band frequency | at most 2.35 GHz | 2.217 GHz | ff_cold | `bands` | core extracted, rest schematic |
-| band_high: highest band frequency | at least 2.65 GHz | 2.750 GHz | ff_cold | `bands` | core extracted, rest schematic |
+| band_low: lowest band frequency | at most 2.35 GHz | 2.216 GHz | ff_cold | `bands` | core extracted, rest schematic |
+| band_high: highest band frequency | at least 2.65 GHz | 2.748 GHz | ff_cold | `bands` | core extracted, rest schematic |
 | band_overlap: least overlap of neighbouring bands | at least 0 MHz | 18.7 MHz | ss_hot | `bands` | core extracted, rest schematic |
-| kvco: peak slope in band 000, 0.1 V steps | at most 350 MHz/V | 328 MHz/V | ss_hot | `kvco` | core extracted, rest schematic |
-| startup_factor: Rp over the pairs' negative resistance | at least 3 | 3.13 | ss_hot | `factor` | core extracted, rest schematic |
+| kvco: peak slope in band 000, 0.1 V steps | at most 350 MHz/V | 327 MHz/V | ss_hot | `kvco` | core extracted, rest schematic |
+| startup_factor: Rp over the pairs' negative resistance | at least 3 | 3.12 | ss_hot | `factor` | core extracted, rest schematic |
 | startup: enable to 90% amplitude from a 1 mV kick | at most 40 ns | 11.0 ns | ss_hot, sample 3 | `startup` | core extracted, rest schematic |
-| amplitude: least differential tank amplitude, peak | at least 500 mV | 816 mV | ss_hot | `bands` | core extracted, rest schematic |
+| amplitude: least differential tank amplitude, peak | at least 500 mV | 815 mV | ss_hot | `bands` | core extracted, rest schematic |
 | buffer_swing: least peak differential buffer output | at least 300 mV | 521 mV | ss_hot | `buffer` | core extracted, rest schematic |
 | supply_current: core, bias and buffer | at most 6 mA | 4.69 mA | tt | `supply` | core extracted, rest schematic |
-| main_typical: whole chain, band 100 at Vtune 0.6 V | 2.35 to 2.65 GHz | 2.442 GHz | tt | `whole` | core extracted, rest schematic |
-| main_divides: tank over divider frequency | 1.99 to 2.01 | 2.0000 | tt | `whole` | core extracted, rest schematic |
-| model_agreement: model against 24 transistor points | at most 1 % | 0.52 % | ff_cold | `model` | model against core extracted, rest schematic |
+| main_typical: whole chain, band 100 at Vtune 0.6 V | 2.35 to 2.65 GHz | 2.440 GHz | tt | `whole` | core extracted, rest schematic |
+| main_divides: tank over divider frequency | 1.99 to 2.01 | 2.0000 | ss_cold | `whole` | core extracted, rest schematic |
+| model_agreement: model against 24 transistor points | at most 1 % | 0.60 % | ff_cold | `model` | model against core extracted, rest schematic |
 | phase_noise (stretch): Leeson estimate at 1 MHz | at most -110 dBc/Hz | -116.8 dBc/Hz (estimate) | ss_hot | `noise` | core extracted, rest schematic |
-| phase_noise_total (own row): Leeson term plus the bias inputs' FM at 1 MHz | at most -110 dBc/Hz | -112.1 dBc/Hz (estimate) | ff_cold | `noise` | core extracted, rest schematic |
-| pushing (stretch) | at most 100 MHz/V | 35.7 MHz/V | tt | `pushing` | core extracted, rest schematic |
+| phase_noise_total (own row): Leeson term plus the bias inputs' FM at 1 MHz | at most -110 dBc/Hz | -112.2 dBc/Hz (estimate) | ff_cold | `noise` | core extracted, rest schematic |
+| pushing (stretch) | at most 100 MHz/V | 37.2 MHz/V | tt | `pushing` | core extracted, rest schematic |
 | gate_stress (own row): largest terminal voltage, Vtune at 0 and VDD, at 1.08 and 1.32 V | at most 1.65 V | 1.568 V | ss_cold, 1.32 V | `stress` | core extracted, rest schematic |
 | kvco_bias_settled (own row): bias nodes' distance from DC in the `kvco` window | at most 5 mV | 3.26 mV | ss_cold | `kvco` | core extracted, rest schematic |
-| divider_mismatch (own row): tank over divider frequency, 10 mismatch samples | 1.99 to 2.01 | 2.0000 | ss_hot, sample 4 | `divider` | core extracted, rest schematic |
-| core_startup_factor (`signoff/vco_core.toml`): core alone on its coil | at least 3 | 3.18 | ss_hot | `core` | core extracted, bias schematic |
+| divider_mismatch (own row): tank over divider frequency, 10 mismatch samples | 1.99 to 2.01 | 2.0001 | ss_hot, sample 4 | `divider` | core extracted, rest schematic |
+| core_startup_factor (`signoff/vco_core.toml`): core alone on its coil | at least 3 | 3.17 | ss_hot | `core` | core extracted, bias schematic |
 
 Every bench holds the whole chain, so signoff's table marks each row "on the schematic" (some
 of its cells are); its note names the schematic cells (bias, buffer, latch and the kit
@@ -171,14 +172,13 @@ faults) and `signoff run signoff/vco_core.toml` (the drawn core: DRC, LVS, its s
 on the extracted netlist and the layout fault) both gave SIGNOFF PASS, and `signoff/pending`
 listed nothing open.
 
-That run took 1751 s of wall time on 8 cores, within CI's 30 minutes; the clean-clone run
-before it, of 033d5e4, gave the same figures in 1591 s (it failed `signoff/vco_core.toml` on a
-bench reducer, mended since), so the wall time varies by about 10% from run to run on this
-machine and CI's margin is small. The ngspice CPU time of each bench, summed over corners and
-samples, was 3670 s for `model`, 1415 s for `bands`, 1302 s for `startup`, 953 s for `kvco`,
-616 s for `noise`, 605 s for `whole`, 476 s for `stress`, 142 s for `divider`, 47 s for
-`pushing`, 35 s for `factor`, 17 s for `buffer`, 11 s for `supply` and 10 s for `core`; the
-faults' reruns (517 s of wall time, mostly `model` at every corner under the bank fault) are
+That run took 1308 s of wall time on 8 cores, within CI's 30 minutes; earlier clean-clone runs
+of this project took 1421 to 1751 s with the same benches, so the wall time varies by about
+15% from run to run on this machine. The ngspice CPU time of each bench, summed over corners and
+samples, was 2724 s for `model`, 1191 s for `bands`, 1107 s for `startup`, 754 s for `kvco`,
+464 s for `noise`, 458 s for `whole`, 378 s for `stress`, 119 s for `divider`, 36 s for
+`pushing`, 25 s for `factor`, 16 s for `buffer`, 8 s for `supply` and 7 s for `core`; the
+faults' reruns (344 s of wall time, mostly `model` at every corner under the bank fault) are
 not in these sums. `.ci/run` prints these times for its own run.
 
 ## Design notes

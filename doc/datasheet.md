@@ -335,10 +335,10 @@ made the results table:
 
 | Corner | Largest error | Period jitter, model | Least amplitude, model |
 |---|---|---|---|
-| tt | 0.29 % | 13.4 fs rms | 1034 mV |
-| ss_cold | 0.32 % | 21.7 fs rms | 995 mV |
-| ss_hot | 0.12 % | 22.7 fs rms | 829 mV |
-| ff_cold | 0.52 % | 23.6 fs rms | 1217 mV |
+| tt | 0.31 % | 13.3 fs rms | 1031 mV |
+| ss_cold | 0.47 % | 22.1 fs rms | 979 mV |
+| ss_hot | 0.15 % | 22.7 fs rms | 812 mV |
+| ff_cold | 0.60 % | 23.4 fs rms | 1217 mV |
 
 The period jitter is the largest over the 24 points and the amplitude the least; both are the
 model's figures, the jitter from the total phase-noise estimate.
@@ -350,7 +350,7 @@ core).
 
 ## Results
 
-Every row of the specification's table, from one `.ci/run` on a clean clone of commit 8260fdc (`signoff run
+Every row of the specification's table, from one `.ci/run` on a clean clone of commit 35e12f4 (`signoff run
 signoff/vco.toml` and `signoff run signoff/vco_core.toml`). "Worst" is the worst value over the
 corners that the row runs at; start-up covers 20 fixed-seed mismatch samples at each slow
 corner, the divider 10 at ss_hot. The core is its extracted netlist, and the bias, buffer and
@@ -358,31 +358,31 @@ divider are schematics with estimated wire loads.
 
 | Row | Limit | Worst | Where | Bench | Netlist |
 |---|---|---|---|---|---|
-| band_low: lowest band frequency | at most 2.35 GHz | 2.217 GHz | ff_cold | `bands` | core extracted, rest schematic |
-| band_high: highest band frequency | at least 2.65 GHz | 2.750 GHz | ff_cold | `bands` | core extracted, rest schematic |
+| band_low: lowest band frequency | at most 2.35 GHz | 2.216 GHz | ff_cold | `bands` | core extracted, rest schematic |
+| band_high: highest band frequency | at least 2.65 GHz | 2.748 GHz | ff_cold | `bands` | core extracted, rest schematic |
 | band_overlap: least overlap of neighbouring bands | at least 0 MHz | 18.7 MHz | ss_hot | `bands` | core extracted, rest schematic |
-| kvco: peak slope in band 000, 0.1 V steps | at most 350 MHz/V | 328 MHz/V | ss_hot | `kvco` | core extracted, rest schematic |
-| startup_factor: Rp over the pairs' negative resistance | at least 3 | 3.13 | ss_hot | `factor` | core extracted, rest schematic |
+| kvco: peak slope in band 000, 0.1 V steps | at most 350 MHz/V | 327 MHz/V | ss_hot | `kvco` | core extracted, rest schematic |
+| startup_factor: Rp over the pairs' negative resistance | at least 3 | 3.12 | ss_hot | `factor` | core extracted, rest schematic |
 | startup: enable to 90% amplitude from a 1 mV kick | at most 40 ns | 11.0 ns | ss_hot, sample 3 | `startup` | core extracted, rest schematic |
-| amplitude: least differential tank amplitude, peak | at least 500 mV | 816 mV | ss_hot | `bands` | core extracted, rest schematic |
+| amplitude: least differential tank amplitude, peak | at least 500 mV | 815 mV | ss_hot | `bands` | core extracted, rest schematic |
 | buffer_swing: least peak differential buffer output | at least 300 mV | 521 mV | ss_hot | `buffer` | core extracted, rest schematic |
 | supply_current: core, bias and buffer | at most 6 mA | 4.69 mA | tt | `supply` | core extracted, rest schematic |
-| main_typical: whole chain, band 100 at Vtune 0.6 V | 2.35 to 2.65 GHz | 2.442 GHz | tt | `whole` | core extracted, rest schematic |
-| main_divides: tank over divider frequency | 1.99 to 2.01 | 2.0000 | tt | `whole` | core extracted, rest schematic |
-| model_agreement: model against 24 transistor points | at most 1 % | 0.52 % | ff_cold | `model` | model against core extracted, rest schematic |
+| main_typical: whole chain, band 100 at Vtune 0.6 V | 2.35 to 2.65 GHz | 2.440 GHz | tt | `whole` | core extracted, rest schematic |
+| main_divides: tank over divider frequency | 1.99 to 2.01 | 2.0000 | ss_cold | `whole` | core extracted, rest schematic |
+| model_agreement: model against 24 transistor points | at most 1 % | 0.60 % | ff_cold | `model` | model against core extracted, rest schematic |
 | phase_noise (stretch): Leeson estimate at 1 MHz | at most -110 dBc/Hz | -116.8 dBc/Hz (estimate) | ss_hot | `noise` | core extracted, rest schematic |
-| phase_noise_total (own row): Leeson term plus the bias inputs' FM at 1 MHz | at most -110 dBc/Hz | -112.1 dBc/Hz (estimate) | ff_cold | `noise` | core extracted, rest schematic |
-| pushing (stretch) | at most 100 MHz/V | 35.7 MHz/V | tt | `pushing` | core extracted, rest schematic |
+| phase_noise_total (own row): Leeson term plus the bias inputs' FM at 1 MHz | at most -110 dBc/Hz | -112.2 dBc/Hz (estimate) | ff_cold | `noise` | core extracted, rest schematic |
+| pushing (stretch) | at most 100 MHz/V | 37.2 MHz/V | tt | `pushing` | core extracted, rest schematic |
 | gate_stress (own row): largest terminal voltage, Vtune at 0 and VDD, at 1.08 and 1.32 V | at most 1.65 V | 1.568 V | ss_cold, 1.32 V | `stress` | core extracted, rest schematic |
 | kvco_bias_settled (own row): bias nodes' distance from DC in the `kvco` window | at most 5 mV | 3.26 mV | ss_cold | `kvco` | core extracted, rest schematic |
-| divider_mismatch (own row): tank over divider frequency, 10 mismatch samples | 1.99 to 2.01 | 2.0000 | ss_hot, sample 4 | `divider` | core extracted, rest schematic |
-| core_startup_factor (`signoff/vco_core.toml`): core alone on its coil | at least 3 | 3.18 | ss_hot | `core` | core extracted, bias schematic |
+| divider_mismatch (own row): tank over divider frequency, 10 mismatch samples | 1.99 to 2.01 | 2.0001 | ss_hot, sample 4 | `divider` | core extracted, rest schematic |
+| core_startup_factor (`signoff/vco_core.toml`): core alone on its coil | at least 3 | 3.17 | ss_hot | `core` | core extracted, bias schematic |
 
 Every frequency is read from an ngspice transient with gear integration and a 5 ps step,
 which reads a running tank slightly low: band 000 at Vtune 1.0 V at tt read 2.66687 GHz at
 5 ps, 2.66945 GHz at 2.5 ps and 2.67053 GHz at 1.25 ps (the `bands` deck's point, extracted
 core, design runs), so the benches read about 0.15% (4 MHz) below the step-free value, alike in
-every band. The lowest band edge then sits about 3 MHz higher than printed, inside the 49 MHz
+every band. The lowest band edge then sits about 3 MHz higher than printed, inside the 50.8 MHz
 that `make crossings` leaves to band_low's limit.
 
 The phase noise is an estimate. The Leeson term (the locked row `phase_noise`) comes from
@@ -396,10 +396,10 @@ nV/√Hz, terms in dBc/Hz):
 
 | Corner | Leeson | `ntail` K, v_n, term | `vbn` K, v_n, term | `vgb` K, v_n, term | `vgh` K, v_n, term | Total | df/d`ibias` |
 |---|---|---|---|---|---|---|---|
-| tt | -119.3 | -927, 0.72, -126.5 | -13, 22.2, -133.9 | 99, 8.80, -124.2 | 54, 8.92, -129.3 | -117.1 | -1.42 MHz/uA |
-| ss_cold | -119.7 | -342, 0.48, -138.7 | 170, 15.5, -114.6 | 104, 7.20, -125.5 | 29, 7.27, -136.6 | -113.1 | +0.49 MHz/uA |
-| ss_hot | -116.8 | -401, 0.67, -134.4 | 124, 18.4, -115.9 | 110, 9.98, -122.2 | 31, 10.0, -133.2 | -112.7 | +0.02 MHz/uA |
-| ff_cold | -121.4 | -1243, 0.76, -123.5 | -141, 21.5, -113.4 | 90, 7.27, -126.7 | 73, 7.46, -128.3 | -112.1 | -2.36 MHz/uA |
+| tt | -119.3 | -922, 0.72, -126.6 | -9, 22.2, -137.3 | 99, 8.80, -124.2 | 53, 8.92, -129.5 | -117.2 | -1.39 MHz/uA |
+| ss_cold | -119.7 | -340, 0.48, -138.8 | 174, 15.5, -114.4 | 104, 7.20, -125.5 | 30, 7.27, -136.3 | -113.0 | +0.52 MHz/uA |
+| ss_hot | -116.8 | -403, 0.67, -134.4 | 123, 18.4, -115.9 | 108, 9.98, -122.3 | 31, 10.0, -133.2 | -112.7 | +0.03 MHz/uA |
+| ff_cold | -121.5 | -1242, 0.76, -123.5 | -139, 21.5, -113.5 | 91, 7.27, -126.6 | 72, 7.46, -128.4 | -112.2 | -2.34 MHz/uA |
 
 `vtune`'s sensitivity is Kvco and `ibias`'s is df/d`ibias`: the noise of the loop filter and of
 the PLL's reference current enters there, and is the PLL's to add. `vbn`, the NMOS pair's gate
