@@ -143,7 +143,7 @@ make test
 ```
 
 On a clean clone with an empty HOME and no Python package installed beforehand, `make test`
-set up, built and passed in 24 s, and `make whole` after it took 108 s; the times below come
+set up, built and passed in 22 s (d349203), and `make whole` after it took 108 s (d1030b5); the times below come
 from those runs, and for the records from their last runs.
 
 | Target | Does | Needs | Time on this machine (8 cores) |
