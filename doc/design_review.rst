@@ -321,7 +321,9 @@ of the drawn core.
        level, which the ``vgb`` range names; ``make crossings`` rewrote its record, whose
        header matches its table and whose ``stress`` runs are one a corner.
      - A clean clone with an empty HOME, no Python package installed and a plain ``PATH``:
-       ``make test`` set up, built and passed 349 tests in 22 s (d349203); ``make whole`` then met
-       main_typical (2.4418 GHz at tt). ``make picture`` left the committed PNG unchanged.
+       ``make test`` set up, built and passed 349 tests in 22 s (d349203); on an earlier
+       clone (d1030b5) ``make whole`` after it met main_typical (2.4418 GHz at tt). ``make
+       picture`` left the committed PNG unchanged then, and redrew it after the wires of
+       RV-14 were widened.
        ``supply`` at the four corners (design runs): ``vgb`` 306 to 327 mV. ``.ci/run``
        itself.
