@@ -34,6 +34,9 @@ import tomllib
 
 import numpy as np
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+from measure import crossings  # noqa: E402
+
 # process specification, section "Maximum Current Densities": narrow lines have a current,
 # wider ones a density. layer: (widest narrow line um, its current mA, mA/um above)
 METAL_LIMITS = {
@@ -115,17 +118,10 @@ class Stats:
         return Stats(self.dc * factor, self.rms * factor, self.peak * factor)
 
 
-def rising_crossings(time, signal):
-    sign = signal >= 0
-    index = np.nonzero(~sign[:-1] & sign[1:])[0]
-    t0, t1, v0, v1 = time[index], time[index + 1], signal[index], signal[index + 1]
-    return t0 - v0 * (t1 - t0) / (v1 - v0)
-
-
 def period_window(time, vtank, start=WINDOW_START_NS * 1e-9):
     """First and last rising zero crossing of the tank voltage after start: whole periods."""
     keep = time >= start
-    edges = rising_crossings(time[keep], vtank[keep])
+    edges = crossings(time[keep], vtank[keep])
     if len(edges) < MIN_PERIODS + 1:
         raise EmError(f"{len(edges)} rising tank crossings after {start * 1e9:.0f} ns, "
                       f"need {MIN_PERIODS + 1}: the tank did not run")
