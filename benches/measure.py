@@ -13,6 +13,9 @@ MIN_AMPLITUDE = 0.400    # V peak differential, or the point did not oscillate
 MIN_T90_FINAL = 0.500    # V peak differential, below which t90 means nothing
 SETTLE_NS = 5.0          # amplitude and current windows start this long after the kick
 FREQUENCY_NS = 25.0      # frequency windows start here: varactor gates settle with amplitude
+TUNING_NS = 16.0         # the tuning bench reads slopes, whose neighbouring points settle alike
+TUNING_VTUNES = (0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0)
+BIT_LOW, BIT_HIGH = 0.3, 0.75    # V: a band bit pin held below or above these is a 0 or a 1
 WHOLE_NS = 25.0          # the whole chain is measured over its last 25 ns
 WHOLE_STOP_NS = 70.0     # of a run this long from enable
 OUTPUT_LEAST = 0.050     # V peak differential: a CML output that toggles at all
@@ -254,9 +257,69 @@ def kvco(folder):
         vtune = float(os.path.basename(path)[5:-4])
         curve.append((vtune, point(path, FREQUENCY_NS * 1e-9)[0]))
         shift = max(shift, bias_shift(read_table(path), path))
-    curve.sort()
-    steps = [abs(f1 - f0) / (v1 - v0) for (v0, f0), (v1, f1) in zip(curve[:-1], curve[1:])]
-    return {"peak_mhz_per_v": max(steps) / 1e6, "bias_shift_mv": shift * 1e3}
+    _, slope = slopes(curve)
+    return {"peak_mhz_per_v": float(np.abs(slope).max()) / 1e6, "bias_shift_mv": shift * 1e3}
+
+
+def slopes(curve):
+    """Midpoints and signed df/dVtune (Hz/V) between neighbouring (Vtune, frequency) points."""
+    curve = np.asarray(curve, dtype=float)
+    if curve.ndim != 2 or len(curve) < 2:
+        raise BenchError("a slope needs two Vtune points or more")
+    curve = curve[np.argsort(curve[:, 0])]
+    vtune, frequency = curve[:, 0], curve[:, 1]
+    if np.any(np.diff(vtune) <= 0):
+        raise BenchError("repeated Vtune point")
+    return (vtune[:-1] + vtune[1:]) / 2, np.diff(frequency) / np.diff(vtune)
+
+
+def band_code(table, path):
+    """Band code b2b1b0 from the bit pins written with the tank; each pin must hold still."""
+    code = 0
+    for bit in (2, 1, 0):
+        level = column(table, f"bit{bit}", path)
+        if np.all(level >= BIT_HIGH):
+            value = 1
+        elif np.all(level <= BIT_LOW):
+            value = 0
+        else:
+            raise BenchError(f"{path}: bit{bit} is neither held low nor high "
+                             f"({level.min():.3f} to {level.max():.3f} V)")
+        code = 2 * code + value
+    return code
+
+
+def tuning_curve(folder, start=TUNING_NS):
+    """One band from Vtune 0.2 to 1.0 V; files tuning_VTUNE.txt with vtank and bit0..bit2.
+
+    Returns the band code and rows (vtune, frequency in Hz, amplitude in V peak), each read
+    from `start` (ns) to the end of its run.
+    """
+    rows, codes = [], set()
+    for path in bench_files(folder, "tuning_*.txt", len(TUNING_VTUNES)):
+        try:
+            vtune = float(os.path.basename(path)[7:-4])
+        except ValueError:
+            raise BenchError(f"{path}: no Vtune in the name") from None
+        frequency, amplitude = point(path, start * 1e-9)
+        codes.add(band_code(read_table(path), path))
+        rows.append((vtune, frequency, amplitude))
+    rows.sort()
+    if [round(v, 3) for v, _, _ in rows] != list(TUNING_VTUNES):
+        raise BenchError(f"{folder}: Vtune points {[v for v, _, _ in rows]}, "
+                         f"expected {TUNING_VTUNES}")
+    if len(codes) != 1:
+        raise BenchError(f"{folder}: tables of bands {sorted(codes)} in one run")
+    return codes.pop(), np.array(rows)
+
+
+def tuning(folder):
+    """One band's slopes: slope_max_mhz_per_v is the largest signed df/dVtune over the 0.1 V
+    steps, below zero only where the frequency falls at every step."""
+    code, rows = tuning_curve(folder)
+    _, slope = slopes(rows[:, :2])
+    return {"band": code, "slope_max_mhz_per_v": float(slope.max()) / 1e6,
+            "peak_mhz_per_v": float(np.abs(slope).max()) / 1e6}
 
 
 def bias_shift(table, path, nodes=BIAS_NODES):
@@ -600,18 +663,26 @@ def stress(folder):
 
 # each frequency bench's own window (ns) and the late one it must agree with
 SETTLE_WINDOWS = {"bands": (FREQUENCY_NS, 37.0), "kvco": (FREQUENCY_NS, 37.0),
-                  "pushing": (FREQUENCY_NS, 37.0), "whole": (WHOLE_STOP_NS - WHOLE_NS, WHOLE_STOP_NS)}
+                  "pushing": (FREQUENCY_NS, 37.0), "tuning": (TUNING_NS, 27.0),
+                  "whole": (WHOLE_STOP_NS - WHOLE_NS, WHOLE_STOP_NS)}
 LATE_WINDOW = (150.0, 172.0)
+SETTLE_LEVELS = 5        # points whose frequency a bench reads
+SETTLE_SLOPE = ("tuning_111_0.2", "tuning_111_0.3")   # a step whose slope the tuning bench reads
 
 
 def settle(folder):
     """Frequency read in each bench's window against the same point after 150 ns.
 
-    Files settle_BENCH_CODE.txt; settle_error_pct is the largest relative difference.
+    Files settle_BENCH_CODE.txt and the two points of settle_tuning_111_VTUNE.txt;
+    settle_error_pct is the largest relative difference of a level, and
+    settle_slope_error_mhz_per_v how far the tuning step's slope in its window lies from
+    the slope after 150 ns.
     """
-    worst, where = None, None
-    for path in bench_files(folder, "settle_*.txt", 5):
-        bench = os.path.basename(path).split("_")[1]
+    paths = bench_files(folder, "settle_*.txt", SETTLE_LEVELS + len(SETTLE_SLOPE))
+    worst, where, slope = None, None, {}
+    for path in paths:
+        name = os.path.basename(path)[7:-4]
+        bench = name.split("_")[0]
         if bench not in SETTLE_WINDOWS:
             raise BenchError(f"{path}: no window for bench {bench}")
         table = read_table(path)
@@ -625,13 +696,23 @@ def settle(folder):
                 readings.append(oscillation(time[keep], vtank[keep], first * 1e-9)[0])
             except BenchError as error:
                 raise type(error)(f"{path}: {error}") from None
-        error = abs(readings[0] - readings[1]) / readings[1] * 100
         print(f"settle: {os.path.basename(path)} {readings[0] / 1e9:.5f} GHz in its window, "
               f"{readings[1] / 1e9:.5f} GHz after 150 ns", file=sys.stderr)
+        if name in SETTLE_SLOPE:
+            slope[name] = readings
+            continue
+        error = abs(readings[0] - readings[1]) / readings[1] * 100
         if worst is None or error > worst:
             worst, where = error, os.path.basename(path)
-    print(f"settle: worst {where}", file=sys.stderr)
-    return {"settle_error_pct": worst}
+    if sorted(slope) != sorted(SETTLE_SLOPE) or worst is None:
+        raise BenchError(f"{folder}: expected {SETTLE_LEVELS} levels and the points "
+                         f"{' '.join(SETTLE_SLOPE)}")
+    low, high = (slope[name] for name in SETTLE_SLOPE)
+    step = float(SETTLE_SLOPE[1].split("_")[-1]) - float(SETTLE_SLOPE[0].split("_")[-1])
+    window, late = ((high[index] - low[index]) / step for index in (0, 1))
+    print(f"settle: worst {where}; tuning step {window / 1e6:.1f} MHz/V in its window, "
+          f"{late / 1e6:.1f} MHz/V after 150 ns", file=sys.stderr)
+    return {"settle_error_pct": worst, "settle_slope_error_mhz_per_v": abs(window - late) / 1e6}
 
 
 def read_scalar(path, name):
@@ -652,6 +733,7 @@ BENCHES = {
     "bands": (bands, {"f_min_ghz": 99, "f_max_ghz": 0, "overlap_mhz": -9999,
                       "amp_min_mv": 0, "tail_vds_min_mv": -9999}),
     "kvco": (kvco, {"peak_mhz_per_v": 9999, "bias_shift_mv": 9999}),
+    "tuning": (tuning, {"band": -1, "slope_max_mhz_per_v": 9999, "peak_mhz_per_v": 9999}),
     "startup": (startup, {"t90_ns": 9999, "tail_settle_ns": 9999}),
     "buffer": (buffer, {"vpk_mv": 0}),
     "supply": (supply, {"idd_ma": 999}),
@@ -662,7 +744,7 @@ BENCHES = {
     "core": (core, {"startup_factor": 0}),
     "noise": (noise, {"pn_1mhz_dbc": 0, "pn_total_dbc": 0}),
     "stress": (stress, {"max_terminal_v": 99}),
-    "settle": (settle, {"settle_error_pct": 99}),
+    "settle": (settle, {"settle_error_pct": 99, "settle_slope_error_mhz_per_v": 9999}),
 }
 
 

@@ -13,18 +13,19 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* bench, band code b2 b1 b0, Vtune, kick, supply step, enable edge
-set names = ( bands_000 bands_111 kvco_000 pushing_100 whole_100 )
-set b2s = ( 0 1 0 1 1 )
-set b1s = ( 0 1 0 0 0 )
-set b0s = ( 0 1 0 0 0 )
-set vtunes = ( 0.2 1.0 0.7 0.6 0.6 )
-set kicks = ( 0.8p 0.8p 0.7p 0.8p 1.4f )
-set steps = ( 0 0 0 -0.06 0 )
-set starts = ( 0 0 0 0 1 )
-set kick_times = ( 0.2n 0.2n 0.2n 0.2n 1n )
+* bench, band code b2 b1 b0, Vtune, kick, supply step, enable edge; the last two are the
+* lowest band's flattest step, whose slope the tuning bench reads
+set names = ( bands_000 bands_111 kvco_000 pushing_100 whole_100 tuning_111_0.2 tuning_111_0.3 )
+set b2s = ( 0 1 0 1 1 1 1 )
+set b1s = ( 0 1 0 0 0 1 1 )
+set b0s = ( 0 1 0 0 0 1 1 )
+set vtunes = ( 0.2 1.0 0.7 0.6 0.6 0.2 0.3 )
+set kicks = ( 0.8p 0.8p 0.7p 0.8p 1.4f 0.8p 0.8p )
+set steps = ( 0 0 0 -0.06 0 0 0 )
+set starts = ( 0 0 0 0 1 0 0 )
+set kick_times = ( 0.2n 0.2n 0.2n 0.2n 1n 0.2n 0.2n )
 let index = 1
-repeat 5
+repeat 7
   alterparam band2 = $b2s[$&index]
   alterparam band1 = $b1s[$&index]
   alterparam band0 = $b0s[$&index]

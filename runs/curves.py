@@ -13,13 +13,13 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
-from measure import (FREQUENCY_NS, BenchError, DesignMiss, bench_files, column,  # noqa: E402
-                     crossings, half_cycle_peaks, oscillation, point, read_scalar, read_table,
-                     t90, varying, whole_period_mean)
+from measure import (BIT_HIGH, BIT_LOW, FREQUENCY_NS, TUNING_VTUNES, BenchError,  # noqa: E402
+                     DesignMiss, bench_files, column, crossings, half_cycle_peaks, oscillation,
+                     read_scalar, read_table, slopes, t90, tuning_curve, varying,
+                     whole_period_mean)
 
-VTUNES = (0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0)
+VTUNES = TUNING_VTUNES
 IBIAS_UA = (25, 35, 50, 70, 100)
-BIT_LOW, BIT_HIGH = 0.3, 0.75      # V: a band bit pin held below or above these is a 0 or a 1
 HEADROOM_CYCLES = 2                # the last whole cycles of a headroom run that the plot shows
 SETTLE_TOLERANCE = 1e-3            # the frequency must stay within 0.1% of its final value
 SETTLE_PERIODS = 10                # a sliding window holds this many tank periods
@@ -35,55 +35,16 @@ def _named(path, error):
 
 # tuning family and Kvco
 
-def band_code(table, path):
-    """Band code b2b1b0 from the bit pins written with the tank; each pin must hold still."""
-    code = 0
-    for bit in (2, 1, 0):
-        level = column(table, f"bit{bit}", path)
-        if np.all(level >= BIT_HIGH):
-            value = 1
-        elif np.all(level <= BIT_LOW):
-            value = 0
-        else:
-            raise BenchError(f"{path}: bit{bit} is neither held low nor high "
-                             f"({level.min():.3f} to {level.max():.3f} V)")
-        code = 2 * code + value
-    return code
-
-
-def tuning(folder):
-    """One band from Vtune 0.2 to 1.0 V; files tuning_VTUNE.txt with vtank and bit0..bit2.
-
-    Returns the band code and rows (vtune, frequency in Hz, amplitude in V peak), read in
-    the bands bench's window (25 to 37 ns).
-    """
-    rows, codes = [], set()
-    for path in bench_files(folder, "tuning_*.txt", len(VTUNES)):
-        try:
-            vtune = float(os.path.basename(path)[7:-4])
-        except ValueError:
-            raise BenchError(f"{path}: no Vtune in the name") from None
-        frequency, amplitude = point(path, FREQUENCY_NS * 1e-9)
-        codes.add(band_code(read_table(path), path))
-        rows.append((vtune, frequency, amplitude))
-    rows.sort()
-    if [round(v, 3) for v, _, _ in rows] != list(VTUNES):
-        raise BenchError(f"{folder}: Vtune points {[v for v, _, _ in rows]}, expected {VTUNES}")
-    if len(codes) != 1:
-        raise BenchError(f"{folder}: tables of bands {sorted(codes)} in one run")
-    return codes.pop(), np.array(rows)
+# one band, read as the tuning bench reads it: the band code and rows (vtune, Hz, V peak)
+tuning = tuning_curve
 
 
 def kvco(rows):
     """Slopes between neighbouring Vtune points (Hz/V), at the midpoints; signed."""
     rows = np.asarray(rows, dtype=float)
-    if rows.ndim != 2 or len(rows) < 2:
-        raise BenchError("Kvco needs two Vtune points or more")
-    order = np.argsort(rows[:, 0])
-    vtune, frequency = rows[order, 0], rows[order, 1]
-    if np.any(np.diff(vtune) <= 0):
-        raise BenchError("repeated Vtune point")
-    return (vtune[:-1] + vtune[1:]) / 2, np.diff(frequency) / np.diff(vtune)
+    if rows.ndim != 2:
+        raise BenchError("Kvco needs rows of Vtune and frequency")
+    return slopes(rows[:, :2])
 
 
 def overlap(family):
@@ -355,14 +316,6 @@ def settling(folder):
 
 # figures that each run prints
 
-def tuning_figures(folder):
-    code, rows = tuning(folder)
-    _, slope = kvco(rows)
-    return {"band": code, "f_vtune_0p2_ghz": rows[0, 1] / 1e9, "f_vtune_1p0_ghz": rows[-1, 1] / 1e9,
-            "kvco_peak_mhz_per_v": float(np.abs(slope).max()) / 1e6,
-            "amp_min_mv": rows[:, 2].min() * 1e3}
-
-
 def headroom_figures(folder):
     found = headroom(folder)
     return {"vds_min_mv": found["vds_min"] * 1e3, "vds_dc_mv": found["vds_dc"] * 1e3,
@@ -398,8 +351,8 @@ def settling_figures(folder):
     return {f"settle_{case}_ns": value[0] * 1e9 for case, value in settling(folder).items()}
 
 
-FIGURES = {"tuning": tuning_figures, "headroom": headroom_figures, "vdsat": vdsat_figures,
-           "cv": cv_figures, "ibias": ibias_figures, "settling": settling_figures}
+FIGURES = {"headroom": headroom_figures, "vdsat": vdsat_figures, "cv": cv_figures,
+           "ibias": ibias_figures, "settling": settling_figures}
 
 
 def main(argv):

@@ -176,8 +176,8 @@ def report():
            "schematics, except where a section says otherwise.", ""]
 
     out += ["## Tuning family (`tuning`, extracted core)", "",
-            "Frequency in GHz, read from 25 to 37 ns of a kicked run, each band at Vtune 0.2 to "
-            "1.0 V.", ""]
+            "Frequency in GHz, read from 16 to 27 ns of a kicked run as the `tuning` bench reads "
+            "it, each band at Vtune 0.2 to 1.0 V.", ""]
     families = {}
     for corner in CORNERS:
         rows = family(corner)

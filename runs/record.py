@@ -3,6 +3,7 @@
 
 import concurrent.futures
 import datetime
+import glob
 import os
 import subprocess
 import sys
@@ -12,11 +13,13 @@ OUT = "build/record"
 WORKERS = 8
 
 # block, bench: the shortest bench that shows each block working
-CROSSING_BENCHES = [("vco_core", "factor"), ("vco_core", "bands"), ("cml_buffer", "buffer"),
-                    ("cml_latch", "divider")]
+CROSSING_BENCHES = [("vco_core", "factor"), ("vco_core", "bands"), ("vco_core", "tuning"),
+                    ("cml_buffer", "buffer"), ("cml_latch", "divider")]
 STRESS = ("thin oxide", "stress")
 # the band edges keep this much from the specification's limits at every crossing
 EDGE_MARGIN_MHZ = 30
+# the tuning step's slope read in the tuning bench's window lies this close to its settled slope
+SLOPE_SETTLE_MHZ_PER_V = 5
 
 
 def corners(config):
@@ -48,15 +51,18 @@ def stress_corners(config, ci_config="signoff/vco.limits.toml"):
 
 
 def run(config, bench, corner):
-    """signoff's own figure and row lines for one bench at one corner."""
+    """signoff's own figure and row lines for one bench at one corner, its samples and a row's
+    `at` points run one after another, so that the workers bound the ngspice runs."""
     folder = os.path.join(OUT, f"{bench}-{corner}")
-    command = ["signoff", "sim", config, bench, "--corner", corner, "--out", folder]
+    command = ["signoff", "sim", config, bench, "--corner", corner, "-j", "1", "--out", folder]
     result = subprocess.run(command, capture_output=True, text=True)
     lines = (result.stdout + result.stderr).splitlines()
     figures = [line.split(":", 1)[1].strip() for line in lines if line.startswith(f"{bench} {corner}")]
     rows = [line[4:] for line in lines if line.startswith("row ")]
-    post = os.path.join(folder, "spec", bench, corner, "post.log")
-    detail = open(post).read().splitlines() if os.path.isfile(post) else []
+    detail = []
+    for post in sorted(glob.glob(os.path.join(folder, "spec", bench, corner + "*", "post.log"))):
+        with open(post) as handle:
+            detail += handle.read().splitlines()
     error = ""
     if result.returncode != 0 or not figures:
         error = f"run failed (exit {result.returncode}): {lines[-1] if lines else 'no output'}"
@@ -81,7 +87,8 @@ def crossings():
     out = ["# Crossings", "",
            f"Written by `runs/record.py crossings` (`make crossings`) on {datetime.date.today()}, "
            f"from `signoff sim {config}` runs of each block's shortest bench, one sample each "
-           "(ten for the divider), with the core as its extracted netlist (`make extract`) and "
+           "(ten for the divider), and of the `tuning` bench in each of the eight bands, with "
+           "the core as its extracted netlist (`make extract`) and "
            "the other blocks as schematics. The verdicts are signoff's own lines, which say "
            "'on the schematic' for every row in a `signoff sim` run. At a crossing signoff "
            "judges every row of the bench, so amplitude and buffer_swing, which CI sets at "
@@ -111,7 +118,39 @@ def crossings():
                    f"worst ({low_at}), the highest {high:.1f} MHz above band_high's ({high_at}); "
                    f"the aim is {EDGE_MARGIN_MHZ} MHz at every crossing: "
                    + ("met." if not short else f"{short} edge(s) short."))
+    slopes = [(corner, line) for (_, bench, corner), (figures, _, _, error)
+              in zip(jobs, results) if bench == "tuning" and not error for line in figures]
+    out += ["", "## Tuning slope", ""]
+    try:
+        slope, slope_at = slope_worst(slopes)
+    except ValueError as problem:
+        failures += 1
+        out.append(f"Not read: {problem}.")
+    else:
+        out.append(f"The largest signed df/dVtune of any band over the 0.1 V steps from 0.2 to "
+                   f"1.0 V is {slope:.1f} MHz/V ({slope_at}); kvco_falls holds it at "
+                   f"{kvco_falls_limit():g} MHz/V or less.")
     return "doc/crossings.md", out, failures
+
+
+def slope_worst(readings):
+    """The largest slope_max_mhz_per_v over (corner, figure line) pairs of tuning runs, with the
+    corner and the band that gave it. A line without the figure raises ValueError."""
+    if not readings:
+        raise ValueError("no tuning run")
+    worst = None
+    for corner, line in readings:
+        values = figure_values([line], ("band", "slope_max_mhz_per_v"))
+        entry = (values["slope_max_mhz_per_v"], f"{corner}, band {int(values['band']):03b}")
+        worst = entry if worst is None else max(worst, entry)
+    return worst
+
+
+def kvco_falls_limit(config="signoff/vco.toml"):
+    """kvco_falls's max, MHz/V, from the project's configuration."""
+    with open(config, "rb") as handle:
+        specs = {spec["name"]: spec for spec in tomllib.load(handle).get("spec", [])}
+    return specs["kvco_falls"]["max"]
 
 
 def figure_values(figures, names):
@@ -188,16 +227,26 @@ def settle():
     out += ["", "## Each frequency bench's window", "",
             f"From `signoff sim {config} settle`. Each frequency bench's point is run for 172 ns "
             "and read in the bench's own window and again from 150 ns; the two must agree "
-            "within 0.1%.", "",
-            "| Corner | Worst difference | Readings |", "|---|---|---|"]
+            "within 0.1%. The tuning bench reads slopes from a shorter window, so its step of "
+            "the lowest band from Vtune 0.2 to 0.3 V (band 111, its flattest at the slow "
+            "corners) is run the same way, and the slope read in the window must lie within "
+            f"{SLOPE_SETTLE_MHZ_PER_V} MHz/V of the slope after 150 ns.", "",
+            "| Corner | Worst level difference | Tuning step's slope difference | Readings |",
+            "|---|---|---|---|"]
     for (_, _, corner), (figures, _, detail, error) in zip(jobs, results):
         readings = [line.removeprefix("settle: ") for line in detail if " GHz " in line]
-        worst = error or "; ".join(figures)
-        value = float(figures[0].split("=")[1]) if figures and not error else None
-        failures += value is None or value > 0.1
-        out.append(f"| {corner} | {worst} | {'<br>'.join(readings)} |")
+        try:
+            values = figure_values(figures, ("settle_error_pct", "settle_slope_error_mhz_per_v"))
+        except ValueError as problem:
+            failures += 1
+            out.append(f"| {corner} | {error or problem} | | {'<br>'.join(readings)} |")
+            continue
+        level, slope = values["settle_error_pct"], values["settle_slope_error_mhz_per_v"]
+        failures += level > 0.1 or slope > SLOPE_SETTLE_MHZ_PER_V
+        out.append(f"| {corner} | {level:.3f}% | {slope:.1f} MHz/V | {'<br>'.join(readings)} |")
     out += ["", f"{len(jobs) + len(timing)} runs at {len(corners_ci)} corners; {failures} "
-            "failed, or read above 0.1% in a bench's window."]
+            "failed, read a level above 0.1% in a bench's window, or read the tuning step's "
+            f"slope more than {SLOPE_SETTLE_MHZ_PER_V} MHz/V from its settled value."]
     return "doc/settling.md", out, failures
 
 

@@ -31,7 +31,7 @@ def tuning_folder(folder, code=0b110, f0=2.6e9, slope=-300e6, amplitude=0.8, ski
         if vtune == skip:
             continue
         frequency = f0 + slope * (vtune - 0.2)
-        time, vtank = chirp(lambda t: np.full_like(t, frequency), 37e-9, amplitude)
+        time, vtank = chirp(lambda t: np.full_like(t, frequency), 27e-9, amplitude)
         bits = {f"bit{bit}": np.full_like(time, 1.2 * ((code >> bit) & 1)) for bit in range(3)}
         write_table(os.path.join(folder, f"tuning_{vtune}.txt"), {"time": time, "vtank": vtank, **bits})
 
@@ -345,18 +345,28 @@ def test_envelope_from_enable(tmp_path):
 
 def test_main_fails_on_a_missing_folder(tmp_path):
     script = os.path.join(HERE, "..", "runs", "curves.py")
-    result = subprocess.run([sys.executable, script, "tuning", str(tmp_path / "none")],
+    result = subprocess.run([sys.executable, script, "ibias", str(tmp_path / "none")],
                             capture_output=True, text=True)
     assert result.returncode == 1
     assert "0 files" in result.stderr
 
 
-def test_main_prints_figures(tmp_path):
-    tuning_folder(tmp_path, code=0b100)
+def test_main_unknown_curve_fails(tmp_path):
     script = os.path.join(HERE, "..", "runs", "curves.py")
     result = subprocess.run([sys.executable, script, "tuning", str(tmp_path)],
                             capture_output=True, text=True)
+    assert result.returncode == 2
+
+
+def test_main_prints_figures(tmp_path):
+    for current in curves.IBIAS_UA:
+        time, vtank = chirp(lambda t: np.full_like(t, 2.45e9), 37e-9, 0.9)
+        idd = current * 80e-6 * (1 + 0.3 * np.sin(4 * math.pi * 2.45e9 * time))
+        write_table(tmp_path / f"ibias_{current}.txt", {"time": time, "vtank": vtank, "idd": idd})
+    script = os.path.join(HERE, "..", "runs", "curves.py")
+    result = subprocess.run([sys.executable, script, "ibias", str(tmp_path)],
+                            capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert float(figures["band"]) == 4
-    assert float(figures["kvco_peak_mhz_per_v"]) == pytest.approx(300, rel=1e-3)
+    assert float(figures["idd_50ua_ma"]) == pytest.approx(4.0, rel=1e-3)
+    assert float(figures["amp_25ua_mv"]) == pytest.approx(900, rel=1e-2)

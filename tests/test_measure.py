@@ -178,6 +178,79 @@ def test_kvco_peak_both_orders(tmp_path, steep_first):
     assert measure.kvco(str(tmp_path))["peak_mhz_per_v"] == pytest.approx(320, rel=2e-3)
 
 
+def tuning_files(folder, slopes, code=0b010, f_top=2.75e9):
+    """Nine tables of one band from Vtune 0.2 V, each step of 0.1 V at its slope (Hz/V)."""
+    frequency = f_top
+    for index, vtune in enumerate(measure.TUNING_VTUNES):
+        time, vtank = sine(frequency, 0.8, stop=27e-9)
+        bits = {f"bit{bit}": np.full_like(time, 1.2 * ((code >> bit) & 1)) for bit in range(3)}
+        write_table(os.path.join(folder, f"tuning_{vtune}.txt"), {"time": time, "vtank": vtank, **bits})
+        if index < 8:
+            frequency += slopes[index] * 0.1
+
+
+def test_tuning_known_slope(tmp_path):
+    tuning_files(str(tmp_path), [-150e6] * 8)
+    figures = measure.tuning(str(tmp_path))
+    assert figures["band"] == 0b010                   # 0b010 reads the same both ways
+    assert figures["slope_max_mhz_per_v"] == pytest.approx(-150, rel=2e-3)
+    assert figures["peak_mhz_per_v"] == pytest.approx(150, rel=2e-3)
+
+
+@pytest.mark.parametrize("where", [0, 7])
+def test_tuning_one_rising_step_shows(tmp_path, where):
+    slopes = [-200e6] * 8
+    slopes[where] = 30e6
+    tuning_files(str(tmp_path), slopes)
+    assert measure.tuning(str(tmp_path))["slope_max_mhz_per_v"] == pytest.approx(30, abs=0.5)
+
+
+@pytest.mark.parametrize("where", [0, 7])
+def test_tuning_flattest_step_both_orders(tmp_path, where):
+    slopes = [-250e6] * 8
+    slopes[where] = -40e6
+    tuning_files(str(tmp_path), slopes, code=0b110)
+    figures = measure.tuning(str(tmp_path))
+    assert figures["band"] == 0b110                   # 011 if the bits were read backwards
+    assert figures["slope_max_mhz_per_v"] == pytest.approx(-40, abs=0.5)
+    assert figures["peak_mhz_per_v"] == pytest.approx(250, rel=2e-3)
+
+
+def test_tuning_missing_point_fails(tmp_path):
+    tuning_files(str(tmp_path), [-150e6] * 8)
+    os.remove(tmp_path / "tuning_0.6.txt")
+    with pytest.raises(measure.BenchError, match="8 files"):
+        measure.tuning(str(tmp_path))
+
+
+def test_tuning_garbled_point_fails(tmp_path):
+    tuning_files(str(tmp_path), [-150e6] * 8)
+    shutil.copy(os.path.join(CASES, "garbled_table.txt"), tmp_path / "tuning_0.4.txt")
+    with pytest.raises(measure.BenchError):
+        measure.tuning(str(tmp_path))
+
+
+def test_tuning_two_bands_fail(tmp_path):
+    tuning_files(str(tmp_path), [-150e6] * 8, code=0b000)
+    other = tmp_path / "other"
+    other.mkdir()
+    tuning_files(str(other), [-150e6] * 8, code=0b001)
+    shutil.copy(other / "tuning_0.9.txt", tmp_path / "tuning_0.9.txt")
+    with pytest.raises(measure.BenchError, match="bands"):
+        measure.tuning(str(tmp_path))
+
+
+def test_tuning_dead_point_prints_failing_value(tmp_path, capsys):
+    tuning_files(str(tmp_path), [-150e6] * 8)
+    time = np.arange(0, 27e-9, STEP)
+    flat = np.full_like(time, 0.0)
+    write_table(tmp_path / "tuning_0.5.txt",
+                {"time": time, "vtank": 1e-4 * np.sin(2 * math.pi * 2.5e9 * time),
+                 "bit0": flat, "bit1": flat + 1.2, "bit2": flat})
+    assert measure.main(["measure.py", "tuning", str(tmp_path)]) == 0
+    assert "slope_max_mhz_per_v = 9999" in capsys.readouterr().out
+
+
 SETTLED = {"vgb": 0.25, "vgh": 0.55, "vbn": 0.6, "nbias": 0.55, "ntail": 0.55, "vtune_node": 0.6}
 
 
@@ -673,15 +746,18 @@ def test_divider_silent_output_fails(tmp_path):
         measure.divider(str(tmp_path))
 
 
-SETTLE_POINTS = ["bands_000", "bands_111", "kvco_000", "pushing_100", "whole_100"]
+SETTLE_POINTS = ["bands_000", "bands_111", "kvco_000", "pushing_100", "whole_100",
+                 "tuning_111_0.2", "tuning_111_0.3"]
 
 
-def settle_files(folder, drifting, early, late):
-    """A tank at `late` Hz, except `drifting`, which starts at `early` and moves to `late`."""
+def settle_files(folder, drifting, early, late, step=-30e6):
+    """A tank at `late` Hz, except `drifting`, which starts early/late above its final value; the
+    tuning step's second point settles `step` Hz from its first."""
     time = np.arange(0, 172.5e-9, STEP)
     for name in SETTLE_POINTS:
-        start = early if name == drifting else late
-        frequency = late + (start - late) * np.exp(-time / 30e-9)
+        final = late + step if name == "tuning_111_0.3" else late
+        start = final * early / late if name == drifting else final
+        frequency = final + (start - final) * np.exp(-time / 30e-9)
         phase = 2 * math.pi * np.cumsum(frequency) * STEP
         write_table(os.path.join(folder, f"settle_{name}.txt"),
                     {"time": time, "vtank": 0.8 * np.sin(phase)})
@@ -700,7 +776,29 @@ def test_settle_finds_drifting_point(tmp_path, drifting):
 
 def test_settle_steady_tank_reads_zero(tmp_path):
     settle_files(str(tmp_path), "bands_000", 2.5e9, 2.5e9)
-    assert measure.settle(str(tmp_path))["settle_error_pct"] == pytest.approx(0, abs=1e-3)
+    figures = measure.settle(str(tmp_path))
+    assert figures["settle_error_pct"] == pytest.approx(0, abs=1e-3)
+    assert figures["settle_slope_error_mhz_per_v"] == pytest.approx(0, abs=0.5)
+
+
+@pytest.mark.parametrize("drifting", ["tuning_111_0.2", "tuning_111_0.3"])
+def test_settle_tuning_step_slope_error(tmp_path, drifting):
+    # one point of the step starts 1% high (about 25 MHz, 250 MHz/V over the 0.1 V step) and
+    # decays with 30 ns; the levels' figure does not count it
+    settle_files(str(tmp_path), drifting, 2.525e9, 2.5e9)
+    figures = measure.settle(str(tmp_path))
+    window = measure.SETTLE_WINDOWS["tuning"]
+    low = 250 * math.exp(-window[1] / 30)
+    high = 250 * math.exp(-window[0] / 30)
+    assert low * 0.9 < figures["settle_slope_error_mhz_per_v"] < high * 1.1
+    assert figures["settle_error_pct"] == pytest.approx(0, abs=1e-3)
+
+
+def test_settle_missing_tuning_point_fails(tmp_path):
+    settle_files(str(tmp_path), "bands_000", 2.5e9, 2.5e9)
+    os.remove(tmp_path / "settle_tuning_111_0.3.txt")
+    with pytest.raises(measure.BenchError, match="files"):
+        measure.settle(str(tmp_path))
 
 
 def test_settle_short_run_fails(tmp_path):

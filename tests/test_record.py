@@ -62,3 +62,26 @@ def test_edge_margins_missing_or_garbled_fails():
 
 def test_band_limits_from_the_lock():
     assert record.band_limits() == (2.35, 2.65)
+
+
+def test_slope_worst_known_answer_either_order():
+    runs = [("tt", "band=0, slope_max_mhz_per_v=-130, peak_mhz_per_v=250"),
+            ("ss_hot", "band=7, slope_max_mhz_per_v=-26.5, peak_mhz_per_v=140"),
+            ("ss_cold", "band=6, slope_max_mhz_per_v=-31, peak_mhz_per_v=150")]
+    for order in (runs, runs[::-1]):
+        assert record.slope_worst(order) == (pytest.approx(-26.5), "ss_hot, band 111")
+
+
+def test_slope_worst_rising_step_wins():
+    runs = [("a", "band=1, slope_max_mhz_per_v=-60"), ("b", "band=4, slope_max_mhz_per_v=3.5")]
+    assert record.slope_worst(runs) == (pytest.approx(3.5), "b, band 100")
+
+
+def test_slope_worst_missing_or_garbled_fails():
+    for runs in ([], [("a", "band=1")], [("a", "band=1, slope_max_mhz_per_v=steep")]):
+        with pytest.raises(ValueError):
+            record.slope_worst(runs)
+
+
+def test_kvco_falls_limit_from_the_configuration():
+    assert record.kvco_falls_limit() == -20
