@@ -13,9 +13,9 @@ PYTHON ?= $(abspath $(VENV))/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 PYENV := $(VENV)/ready
 
-LEAVES := vco_bias cross_pair_n cross_pair_p tail_mirror varactor_pair bank_unit \
-          cml_buffer cml_latch
-CORE_LEAVES := cross_pair_n cross_pair_p tail_mirror varactor_pair bank_unit
+LEAVES := vco_bias cross_pair_n cross_pair_p tail_mirror varactor_pair varactor_pair_vdd \
+          bank_unit cml_buffer cml_latch
+CORE_LEAVES := cross_pair_n cross_pair_p tail_mirror varactor_pair varactor_pair_vdd bank_unit
 CELLS := vco_bias vco_core cml_buffer cml_latch
 
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)

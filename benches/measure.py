@@ -646,7 +646,8 @@ def stress(folder):
             raise BenchError(f"{path}: no device columns")
         case_worst, case_where = None, None
         for name in names:
-            # a varactor's drain, source and bulk share one net, so only its gate must move
+            # a varactor's drain and source share vtune and its bulk sits on vtune or vdd, so
+            # only its gate must move
             nodes = {"g": varying(table, f"{name}_g", path)}
             nodes.update({part: column(table, f"{name}_{part}", path) for part in "dsb"})
             for first, second in ("gs", "gd", "gb", "ds", "db", "sb"):

@@ -15,13 +15,14 @@ set wr_singlescale
 set wr_vecnames
 
 * node voltages, named as in the extracted core (x1/n is x1_n there): gate, drain, source,
-* bulk. The seven bank units are alike and switch together in these two bands; only the
-* band0 unit keeps its plate names through extraction, so it stands for all seven.
+* bulk; section 0's wells sit on vtune and section 1's on vdd. The seven bank units are
+* alike and switch together in these two bands; only the band0 unit keeps its plate names
+* through extraction, so it stands for all seven.
 set names = ( var0p var0n var1p var1n pairnp pairnn pairpp pairpn bank0 bufferp buffern )
 set gates = ( xdut.xcore.xvar0_gatep xdut.xcore.xvar0_gaten xdut.xcore.xvar1_gatep xdut.xcore.xvar1_gaten xdut.xcore.xpairn_gatep xdut.xcore.xpairn_gaten xdut.tankn xdut.tankp band0 xdut.xbuf.gp xdut.xbuf.gn )
 set drains = ( vtune vtune vtune vtune xdut.tankp xdut.tankn xdut.tankp xdut.tankn xdut.xcore.xbank0_platep xdut.clkn xdut.clkp )
 set sources = ( vtune vtune vtune vtune xdut.xcore.tail xdut.xcore.tail vdd vdd xdut.xcore.xbank0_platen xdut.xbuf.tail xdut.xbuf.tail )
-set bulks = ( vtune vtune vtune vtune ground ground vdd vdd ground ground ground )
+set bulks = ( vtune vtune vdd vdd ground ground vdd vdd ground ground ground )
 
 * Vtune at 0 and at VDD, bands 000 and 111: files stress_RAIL_CODE.txt
 foreach rail 0 1

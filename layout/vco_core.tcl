@@ -355,11 +355,12 @@ proc draw_tail_mirror {} {
     dict set ::size tail_mirror [list -$xw 0 $xw $height]
 }
 
-# varactor section
+# varactor sections: varactor_pair with its wells on vtune, varactor_pair_vdd with them on vdd
 set tank(varactor_finger)   5.4   ;# 32 x 5.4 um = 172.8 um a side, against the smaller coupling MIM
 set tank(varactor_fingers)  32
 set tank(varactor_length)   0.3   ;# longer than minimum for a wider inversion-mode swing
-set tank(varactor_mim)      22.9  ;# 0.79 pF coupling: gate swing about 0.56 of the tank's
+set tank(varactor_mim)      18.6  ;# 0.52 pF: section 0's gate within 1.65 V of a railed Vtune
+set tank(varactor_mim_vdd)  22.9  ;# 0.79 pF: section 1's span against the bank step
 set tank(varactor_bias)     5.4   ;# rppd 0.5 um wide, 2.8 kohm gate bias from vgate
 
 # switched bank unit
@@ -413,21 +414,21 @@ proc vss_rail {cell width} {
 }
 
 
-proc draw_varactor_pair {} {
+proc draw_varactor_pair {cell s well} {
     global tank
-    set cell varactor_pair
     load $cell -silent
-    set s $tank(varactor_mim)
     set nf $tank(varactor_fingers)
     set pitch [expr {$tank(varactor_length) + 0.38}]
     set half [expr {$nf * $pitch / 2.0}]        ;# outer stripe centres
     set height [expr {$s + 1.8}]
-    set xc [expr {-(2.4 + $s / 2.0)}]            ;# MIM and varactor centre, tankp side
+    # devices and MIMs centred where the wider MIM puts them, whatever this section's MIM
+    set xc [expr {-(2.4 + $tank(varactor_mim_vdd) / 2.0)}]
     set yc [expr {$height / 2.0}]
     set fw $tank(varactor_finger)
     set yv [expr {2.9 + $fw / 2.0}]               ;# varactor origin, its diffusion from y 2.9
     set xr [expr {$xc - $half - 2.1}]            ;# bias resistor, outside the well
     set yr [expr {0.45 + $fw}]                   ;# top end level with the gate strap
+    set yt [expr {$yv + $fw / 2.0 + 1.3}]        ;# well tie on vdd, above the gate strap
     set width 64.0
     set w [expr {$width / 2.0}]
 
@@ -442,12 +443,16 @@ proc draw_varactor_pair {} {
         inst $bias [expr {$side * $xr}] $yr
     }
 
-    # vtune: well tie under the varactor, joined to every source and drain
+    # vtune: a strip under the varactor joined to every source and drain, which ties the
+    # well too where the well is on vtune
     set x1 [expr {$xc - $half}]
     set x2 [expr {$xc + $half}]
-    mrect nwell [expr {$x1 - 0.46}] 1.4 [expr {$x2 + 0.46}] [expr {$yv + $fw / 2.0 + 0.2}]
-    mrect nsd [expr {$x1 - 0.07}] 1.78 [expr {$x2 + 0.07}] 2.44
-    mrect nsc $x1 1.85 $x2 2.37
+    set top [expr {$well eq "vtune" ? $yv + $fw / 2.0 + 0.2 : $yt + 1.06}]
+    mrect nwell [expr {$x1 - 0.46}] 1.4 [expr {$x2 + 0.46}] $top
+    if {$well eq "vtune"} {
+        mrect nsd [expr {$x1 - 0.07}] 1.78 [expr {$x2 + 0.07}] 2.44
+        mrect nsc $x1 1.85 $x2 2.37
+    }
     mrect m1 [expr {$x1 - 0.15}] 1.8 [expr {$x2 + 0.15}] 2.45
     mrect m2 [expr {$x1 - 0.15}] 1.8 [expr {$x2 + 0.15}] 2.45
     mrect via1 $x1 1.85 $x2 2.4
@@ -458,11 +463,11 @@ proc draw_varactor_pair {} {
         mrect m2 [expr {$x - 0.1}] 2.45 [expr {$x + 0.1}] [expr {$yv - $fw / 2.0 - 0.065}]
     }
 
-    # gate strap on metal1, five short stacks up to the MIM bottom plate;
+    # gate strap on metal1, five short stacks up to the MIM bottom plate, spread over the MIM;
     # a full-length stack would add about 5 fF from each gate to ground
     mrect m1 $x1 [expr {$yv + $fw / 2.0 + 0.045}] $x2 [expr {$yv + $fw / 2.0 + 0.75}]
     foreach dx {-9 -4.5 0 4.5 9} {
-        set x [expr {$xc + $dx}]
+        set x [expr {$xc + $dx * $s / $tank(varactor_mim_vdd)}]
         pair_stack 1 4 [expr {$x - 0.5}] [expr {$yv + $fw / 2.0 + 0.1}] [expr {$x + 0.5}] [expr {$yv + $fw / 2.0 + 0.75}]
         mrect via4 [expr {$x - 0.45}] [expr {$yv + $fw / 2.0 + 0.15}] [expr {$x + 0.45}] [expr {$yv + $fw / 2.0 + 0.7}]
     }
@@ -472,8 +477,15 @@ proc draw_varactor_pair {} {
     mrect m2 [expr {$xr - 0.18}] [expr {$yr + 2.85}] $x1 [expr {$yr + 3.125}]
     mrect m2 [expr {$xr - 0.3}] 0.95 [expr {$xr + 0.3}] [expr {$yr - 2.75}]
     mrect via2 [expr {$xr - 0.2}] 1.0 [expr {$xr + 0.2}] 1.4
-    set rb [expr {$yr - 3.13}]
-    set rt [expr {$yr + 3.13}]
+
+    # well on vdd: a tie strip across each varactor, joined on Metal2 to a rail at the edge
+    if {$well eq "vdd"} {
+        mrect nsd [expr {$x1 - 0.07}] $yt [expr {$x2 + 0.07}] [expr {$yt + 0.66}]
+        mrect nsc $x1 [expr {$yt + 0.07}] $x2 [expr {$yt + 0.59}]
+        mrect m1 [expr {$x1 - 0.15}] [expr {$yt + 0.02}] [expr {$x2 + 0.15}] [expr {$yt + 0.67}]
+        mrect via1 $x1 [expr {$yt + 0.07}] $x2 [expr {$yt + 0.62}]
+        pin $cell vdd m2 -$w [expr {$yt + 0.02}] $w [expr {$yt + 0.67}]
+    }
 
     # rails, tracks and pins
     vss_rail $cell $width
@@ -674,7 +686,9 @@ proc tie_rail {leaf y0 pin} {
 
 proc draw_vco_core {} {
     global top
-    foreach leaf {cross_pair_p cross_pair_n tail_mirror varactor_pair bank_unit} { draw_$leaf }
+    foreach leaf {cross_pair_p cross_pair_n tail_mirror bank_unit} { draw_$leaf }
+    draw_varactor_pair varactor_pair $::tank(varactor_mim) vtune
+    draw_varactor_pair varactor_pair_vdd $::tank(varactor_mim_vdd) vdd
     load vco_core -silent
     set decouple [device cap_cmim w $top(decouple) l $top(decouple)]
 
@@ -685,7 +699,7 @@ proc draw_vco_core {} {
         xbank0 bank_unit {bit band0} xbank1 bank_unit {bit band1} xbank2 bank_unit {bit band1}
         xbank3 bank_unit {bit band2} xbank4 bank_unit {bit band2} xbank5 bank_unit {bit band2}
         xbank6 bank_unit {bit band2}
-        xvar1 varactor_pair {vtune vtune vgate vgh}
+        xvar1 varactor_pair_vdd {vtune vtune vgate vgh}
         xvar0 varactor_pair {vtune vtune vgate vgb}
         xpairp cross_pair_p {}
     }

@@ -7,13 +7,13 @@ xpairn tankp tankn tail vbn vss cross_pair_n
 xpairp vdd tankp tankn cross_pair_p
 xtail tail nbias en vss tail_mirror
 
-* varactor sections: gates on vgb and vgh, about 0.2 and 0.4 V while running; each section's
-* 22.9 um coupling MIM against 172.8 um of varactor holds its gate swing near 0.56 of the
-* tank's, so that a gate sits at most 1.50 V from a railed Vtune (stress, ss_cold, 1.32 V,
-* Vtune 1.32 V, extracted core, design run with the bank plates still on rppd; the row's
-* worst in CI is the buffer input's gate to bulk, 1.568 V)
+* varactor sections, their steps staggered across Vtune: section 0 (wells on vtune, gates on
+* vgb near 0.14 V) covers the lower half and section 1 (inversion-mode, wells on vdd, gates on
+* vgh near 0.44 V) the upper half. Neither reaches the accumulation side of its C-V, so the
+* frequency falls at every step from Vtune 0.2 to 1.0 V. Each gate's bias and coupling MIM keep
+* it within 1.65 V of its channel and well with Vtune railed at 0 or VDD (gate_stress)
 xvar0 tankp tankn vtune vgb vdd vss varactor_pair
-xvar1 tankp tankn vtune vgh vdd vss varactor_pair
+xvar1 tankp tankn vtune vgh vdd vss varactor_pair_vdd
 
 * band bank, binary weighted
 xbank0 tankp tankn band0 vdd vss bank_unit

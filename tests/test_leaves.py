@@ -21,6 +21,7 @@ PORTS = {
     "cross_pair_p": "vdd:B tankp:B tankn:B",
     "tail_mirror": "tail:B nbias:I en:I vss:B",
     "varactor_pair": "tankp:B tankn:B vtune:I vgate:I vdd:B vss:B",
+    "varactor_pair_vdd": "tankp:B tankn:B vtune:I vgate:I vdd:B vss:B",
     "bank_unit": "tankp:B tankn:B bit:I vdd:B vss:B",
     "cml_buffer": "vdd:B vss:B inp:I inn:I outp:O outn:O nbias:I en:I",
     "cml_latch": "vdd:B vss:B clkp:I clkn:I dp:I dn:I qp:O qn:O nbias:I en:I",

@@ -5,8 +5,10 @@ V {}
 S {}
 E {}
 T {varactor_pair} -300 -380 0 0 0.6 0.6 {}
-T {inversion-mode PMOS varactor section: source, drain and n-well at vtune,
-gates AC-coupled to the tank and biased through rppd from vgate} -300 -330 0 0 0.3 0.3 {}
+T {PMOS varactor section for the lower half of the Vtune range: source, drain and n-well
+at vtune, gates AC-coupled to the tank and biased through rppd from vgate (about 0.14 V).
+With its gates this low the section works between depletion and inversion over Vtune 0.2 to
+1.0 V, and its capacitance averaged over the running gate swing rises with Vtune} -300 -330 0 0 0.3 0.3 {}
 C {iopin.sym} -300 -160 0 1 {name=p1 lab=tankp}
 C {iopin.sym} 900 -160 0 0 {name=p2 lab=tankn}
 C {ipin.sym} -300 220 0 0 {name=p3 lab=vtune}
@@ -23,7 +25,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 T {172.8 um (32 x 5.4 um): large against
-the 22.9 um MIM} -30 -110 0 1 0.25 0.25 {layer=4}
+the 18.6 um MIM} -30 -110 0 1 0.25 0.25 {layer=4}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M2
 l=0.3u
 w=172.8u
@@ -33,25 +35,27 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 T {172.8 um (32 x 5.4 um): large against
-the 22.9 um MIM} 630 -110 0 0 0.25 0.25 {layer=4}
+the 18.6 um MIM} 630 -110 0 0 0.25 0.25 {layer=4}
 C {sg13g2_pr/cap_cmim.sym} 160 -80 0 1 {name=C1
 model=cap_cmim
-w=22.9u
-l=22.9u
+w=18.6u
+l=18.6u
 m=1
 spiceprefix=X
 }
-T {0.79 pF: gate swing
-near 0.56 of the tank's} 175 -110 0 0 0.25 0.25 {layer=4}
+T {0.52 pF: gate swing 0.5 (inversion)
+to 0.7 of the tank's, so that the gate stays
+within 1.65 V of a railed Vtune} 175 -140 0 0 0.25 0.25 {layer=4}
 C {sg13g2_pr/cap_cmim.sym} 440 -80 0 0 {name=C2
 model=cap_cmim
-w=22.9u
-l=22.9u
+w=18.6u
+l=18.6u
 m=1
 spiceprefix=X
 }
-T {0.79 pF: gate swing
-near 0.56 of the tank's} 425 -110 0 1 0.25 0.25 {layer=4}
+T {0.52 pF: gate swing 0.5 (inversion)
+to 0.7 of the tank's, so that the gate stays
+within 1.65 V of a railed Vtune} 425 -140 0 1 0.25 0.25 {layer=4}
 C {sg13g2_pr/rppd.sym} 160 80 0 1 {name=R1
 w=0.5u
 l=5.4u

@@ -6,7 +6,7 @@ S {}
 E {}
 T {vco_bias} -300 -640 0 0 0.6 0.6 {}
 T {core bias: the nbias reference diode from ibias with its bypass, the vbn replica for the NMOS pair's gates,
-the vgb follower (about 0.32 V) for the first varactor section's gates and the vgh follower (about 0.62 V)
+the vgb follower (about 0.14 V) for the first varactor section's gates and the vgh follower (about 0.44 V)
 for the second section's. The switch copies' gates sit at vdd,
 so every bias stays up while en is low. The reference chain's noise is low-passed (14 kHz) at the gates that
 drive the core's bias nodes: M6's gate for the vbn replica, M11's and M16's for the followers, so that vbn, vgb
@@ -177,15 +177,16 @@ spiceprefix=X
 T {matches M11's Vgs} 1510 -210 0 0 0.22 0.22 {layer=4}
 C {sg13g2_pr/rppd.sym} 1420 -60 0 0 {name=R3
 w=0.5u
-l=9.6u
+l=3u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-T {sets vgb near 0.32 V
-at 50 uA} 1435 -15 0 0 0.22 0.22 {layer=4}
+T {sets vgb near 0.14 V at 50 uA:
+section 0's gates stay below
+its well on vtune} 1435 -15 0 0 0.22 0.22 {layer=4}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -200 0 0 {name=M11
 l=0.5u
 w=20u
@@ -602,15 +603,16 @@ spiceprefix=X
 T {matches M16's Vgs} 2610 -210 0 0 0.22 0.22 {layer=4}
 C {sg13g2_pr/rppd.sym} 2520 -60 0 0 {name=R4
 w=0.5u
-l=18.6u
+l=14u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-T {sets vgh near 0.62 V
-at 50 uA} 2535 -15 0 0 0.22 0.22 {layer=4}
+T {sets vgh near 0.44 V at 50 uA:
+section 1's gates stay within 1.65 V
+of their wells on vdd with Vtune at 0} 2535 -15 0 0 0.22 0.22 {layer=4}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -200 0 0 {name=M16
 l=0.5u
 w=20u
@@ -750,17 +752,17 @@ spiceprefix=X
 b=0
 m=1
 }
-T {the gate feed's 5.4 um rppd times 22.9 squared over 20.9 squared: the gates' time constant} 2020 730 0 0 0.22 0.22 {layer=4}
+T {the gate feed's 5.4 um rppd times 18.6 squared over 17 squared: the gates' time constant} 2020 730 0 0 0.22 0.22 {layer=4}
 N 2000 750 2000 770 {lab=kg}
 C {lab_wire.sym} 2000 760 0 0 {name=l512 sig_type=std_logic lab=kg}
 C {sg13g2_pr/cap_cmim.sym} 2000 800 0 0 {name=KG
 model=cap_cmim
-w=20.9u
-l=20.9u
+w=17u
+l=17u
 m=1
 spiceprefix=X
 }
-T {the charge of a section's two 22.9 um coupling MIMs as the tank common mode falls 0.5 V at enable, from en's 1.2 V: 2 x 0.5/1.2 = 0.83 of one (at 26 um vgb rose 41 mV and took 20 ns to fall back, tt)} 2020 810 0 0 0.22 0.22 {layer=4}
+T {the charge of section 0's two 18.6 um coupling MIMs as the tank common mode falls 0.5 V at enable, from en's 1.2 V: 2 x 0.5/1.2 = 0.83 of one} 2020 810 0 0 0.22 0.22 {layer=4}
 N 2000 830 2000 1300 {lab=enf}
 N 3060 -130 3060 690 {lab=}
 N 3060 690 3100 690 {lab=}
@@ -773,7 +775,7 @@ spiceprefix=X
 b=0
 m=1
 }
-T {varactor gates' rppd, scaled, as vgb's} 3120 730 0 0 0.22 0.22 {layer=4}
+T {the gate feed's 5.4 um rppd times 22.9 squared over 20.9 squared} 3120 730 0 0 0.22 0.22 {layer=4}
 N 3100 750 3100 770 {lab=kh}
 C {lab_wire.sym} 3100 760 0 0 {name=l513 sig_type=std_logic lab=kh}
 C {sg13g2_pr/cap_cmim.sym} 3100 800 0 0 {name=KH
@@ -783,5 +785,5 @@ l=20.9u
 m=1
 spiceprefix=X
 }
-T {as KG, for the second section's gates} 3120 810 0 0 0.22 0.22 {layer=4}
+T {as KG, for section 1's two 22.9 um coupling MIMs} 3120 810 0 0 0.22 0.22 {layer=4}
 N 3100 830 3100 1300 {lab=enf}
