@@ -515,15 +515,18 @@ class Run:
         # the NMOS row's stripe: drains and coupling plate of one side
         out["nmos_row"] = worst(*(self.stats(w + c) for (w, _), c in zip(n_sides, coupling)))
         # the bank's plates carry Magic's names but unit 0's: every other MIM on the tank
-        varactors = [w for net in TANK_NETS for w in self.mims(net, "xvar*")]
+        sections = [[w for net in TANK_NETS for w in self.mims(net, f"xvar{index}_*")]
+                    for index in (0, 1)]
         others = set(self.select("cap_cmim", "tankp") + self.select("cap_cmim", "tankn"))
         others -= set(self.select("cap_cmim", "tankp", b=("xvar*", "xpairn_*")))
         others -= set(self.select("cap_cmim", "tankn", b=("xvar*", "xpairn_*")))
         banks = [self.wave(name) for name in sorted(others)]
-        if len(banks) < 2 or len(varactors) < 2:
-            raise EmError(f"{self.label}: {len(banks)} bank and {len(varactors)} varactor MIMs")
+        if len(banks) < 2 or min(len(section) for section in sections) < 2:
+            raise EmError(f"{self.label}: {len(banks)} bank and {len(sections[0])} and "
+                          f"{len(sections[1])} varactor MIMs")
         out["bank"] = worst(*(self.stats(w) for w in banks))
-        out["varactor"] = worst(*(self.stats(w) for w in varactors))
+        for index, section in enumerate(sections):
+            out[f"varactor{index}"] = worst(*(self.stats(w) for w in section))
         switch = self.select("sg13_lv_nmos", "xbank0_platep", channel="xbank0_platen")
         out["bank_column"] = out["bank"].scaled(2 / self.fingers(switch)) if switch else None
         if out["bank_column"] is None:
@@ -661,16 +664,30 @@ WIRES = [
     Wire("PMOS row tank stripe", "TopMetal1", "cross_pair_p", (-7.5, 3.0), "pmos", "x"),
     Wire("PMOS row stripe to bus", "TopVia2", "cross_pair_p", (-7.5, 7.15), "pmos"),
     # tank: varactor sections, bank units, the bus
-    Wire("varactor row tank stripe", "TopMetal1", "varactor_pair", (-7.5, 0.4), "varactor", "x"),
-    Wire("varactor row stripe to bus", "TopVia2", "varactor_pair", (-7.5, 12.35), "varactor"),
-    Wire("varactor MIM to gate strap, one stack", "Via4", "varactor_pair", (-13.85, 8.72),
-         "varactor", share=VARACTOR_STACK),
-    Wire("varactor MIM to gate strap, one stack", "Via3", "varactor_pair", (-13.85, 8.72),
-         "varactor", share=VARACTOR_STACK),
-    Wire("varactor MIM to gate strap, one stack", "Via2", "varactor_pair", (-13.85, 8.72),
-         "varactor", share=VARACTOR_STACK),
-    Wire("varactor MIM to gate strap, one stack", "Via1", "varactor_pair", (-13.85, 8.72),
-         "varactor", share=VARACTOR_STACK),
+    Wire("varactor section 0 row tank stripe", "TopMetal1", "varactor_pair", (-7.5, 0.4),
+         "varactor0", "x"),
+    Wire("varactor section 0 row stripe to bus", "TopVia2", "varactor_pair", (-7.5, 10.2),
+         "varactor0"),
+    Wire("varactor section 0 MIM to gate strap, one stack", "Via4", "varactor_pair",
+         (-13.85, 8.72), "varactor0", share=VARACTOR_STACK),
+    Wire("varactor section 0 MIM to gate strap, one stack", "Via3", "varactor_pair",
+         (-13.85, 8.72), "varactor0", share=VARACTOR_STACK),
+    Wire("varactor section 0 MIM to gate strap, one stack", "Via2", "varactor_pair",
+         (-13.85, 8.72), "varactor0", share=VARACTOR_STACK),
+    Wire("varactor section 0 MIM to gate strap, one stack", "Via1", "varactor_pair",
+         (-13.85, 8.72), "varactor0", share=VARACTOR_STACK),
+    Wire("varactor section 1 row tank stripe", "TopMetal1", "varactor_pair_vdd", (-7.5, 0.4),
+         "varactor1", "x"),
+    Wire("varactor section 1 row stripe to bus", "TopVia2", "varactor_pair_vdd", (-7.5, 10.2),
+         "varactor1"),
+    Wire("varactor section 1 MIM to gate strap, one stack", "Via4", "varactor_pair_vdd",
+         (-13.85, 8.72), "varactor1", share=VARACTOR_STACK),
+    Wire("varactor section 1 MIM to gate strap, one stack", "Via3", "varactor_pair_vdd",
+         (-13.85, 8.72), "varactor1", share=VARACTOR_STACK),
+    Wire("varactor section 1 MIM to gate strap, one stack", "Via2", "varactor_pair_vdd",
+         (-13.85, 8.72), "varactor1", share=VARACTOR_STACK),
+    Wire("varactor section 1 MIM to gate strap, one stack", "Via1", "varactor_pair_vdd",
+         (-13.85, 8.72), "varactor1", share=VARACTOR_STACK),
     Wire("bank row tank stripe", "TopMetal1", "bank_unit", (-7.5, 0.5), "bank", "x"),
     Wire("bank row stripe to bus", "TopVia2", "bank_unit", (-7.5, 6.85), "bank"),
     Wire("bank MIM to plate spine, one stack", "Via4", "bank_unit", (-2.2, 3.7), "bank"),

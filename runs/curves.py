@@ -25,8 +25,8 @@ SETTLE_TOLERANCE = 1e-3            # the frequency must stay within 0.1% of its 
 SETTLE_PERIODS = 10                # a sliding window holds this many tank periods
 SETTLE_FINAL_NS = 30.0             # the final value is the frequency over the last 30 ns
 SETTLE_CASES = ("enable", "bands_100_111", "bands_111_000")
-CV_FREQUENCY = 2.5e9
-TUNE_LOW, TUNE_HIGH = 0.2, 1.0     # V: the Vtune range of the specification
+SECTION_GATES = ("vgb", "vgh")   # varactor section 0's gate bias, section 1's
+CV_RUNNING_NS = 4.0                # the running gates are read over whole periods of the last 4 ns
 
 
 def _named(path, error):
@@ -47,8 +47,16 @@ def kvco(rows):
     return slopes(rows[:, :2])
 
 
+def band_ends(rows):
+    """A band's frequency at its lowest and at its highest Vtune (Hz), where the specification
+    measures the bands."""
+    rows = rows[np.argsort(rows[:, 0])]
+    return rows[0, 1], rows[-1, 1]
+
+
 def overlap(family):
-    """Least overlap of neighbouring bands: top of code c+1 over the bottom of code c (Hz).
+    """Least overlap of neighbouring bands at their Vtune ends: the top of code c+1 (its lowest
+    Vtune) over the bottom of code c (its highest Vtune), in Hz.
 
     family maps code to rows (vtune, frequency, amplitude); the frequency falls with
     Vtune and with the code. A gap is negative.
@@ -57,8 +65,8 @@ def overlap(family):
     for code in sorted(family):
         if code + 1 not in family:
             continue
-        bottom = family[code][:, 1].min()
-        top_below = family[code + 1][:, 1].max()
+        bottom = band_ends(family[code])[1]
+        top_below = band_ends(family[code + 1])[0]
         value = top_below - bottom
         worst = value if worst is None else min(worst, value)
     if worst is None:
@@ -172,39 +180,95 @@ def envelope(folder):
 
 # varactor C-V
 
-def cv(folder):
-    """Differential C-V of one varactor section; cv.txt (vgv, cdiff) and cv_gates.txt (vgb, vgh).
-
-    Returns the curve, the gate biases, and for each section (section 0's gates at vgb,
-    section 1's at vgh) the range of gate-to-Vtune voltage that Vtune 0.2 to 1.0 V covers with
-    its capacitance there.
-    """
-    path = os.path.join(folder, "cv.txt")
+def cv_sweep(path):
+    """One cv_VTUNE.txt table: gate levels (rising) and each section's capacitance there."""
     table = read_table(path)
-    vgv, cdiff = column(table, "vgv", path), column(table, "cdiff", path)
-    if len(vgv) < 10 or np.any(np.diff(vgv) <= 0):
-        raise BenchError(f"{path}: gate-to-Vtune points do not rise")
-    if np.any(cdiff <= 0):
+    gate = column(table, "vgate", path)
+    if len(gate) < 10 or np.any(np.diff(gate) <= 0):
+        raise BenchError(f"{path}: gate levels do not rise")
+    curves = [column(table, f"c{index}", path) for index in range(len(SECTION_GATES))]
+    if any(np.any(curve <= 0) for curve in curves):
         raise BenchError(f"{path}: a capacitance is not positive")
-    gates = {name: read_scalar(os.path.join(folder, "cv_gates.txt"), name) for name in ("vgb", "vgh")}
+    return gate, curves
+
+
+def running_gates(path):
+    """Mean and half peak-to-peak of each section's gate over the whole tank periods of the
+    last CV_RUNNING_NS of a running table (vtank, g0, g1)."""
+    table = read_table(path)
+    time = column(table, "time", path)
+    keep = time >= time[-1] - CV_RUNNING_NS * 1e-9
+    edges = crossings(time[keep], column(table, "vtank", path)[keep])
+    if len(edges) < 4:
+        raise DesignMiss(f"{path}: {len(edges)} rising crossings in the last {CV_RUNNING_NS} ns")
+    window = (time >= edges[0]) & (time <= edges[-1])
+    levels = []
+    for index in range(len(SECTION_GATES)):
+        gate = varying(table, f"g{index}", path)
+        levels.append((whole_period_mean(time, gate, [edges[0], edges[-1]]),
+                       float(np.ptp(gate[window])) / 2))
+    return levels
+
+
+def large_signal(gate, capacitance, mean, swing, path):
+    """The small-signal C-V averaged over a sinusoidal gate swing: C(mean + a sin th), weighted
+    2 cos^2 th over a cycle (the fundamental's charge over its voltage)."""
+    theta = np.linspace(0, 2 * math.pi, 721)[:-1]
+    level = mean + swing * np.sin(theta)
+    if level.min() < gate[0] or level.max() > gate[-1]:
+        raise BenchError(f"{path}: the gate swings from {level.min():.2f} to {level.max():.2f} V, "
+                         f"beyond the sweep's {gate[0]:.2f} to {gate[-1]:.2f} V")
+    return float(np.mean(np.interp(level, gate, capacitance) * 2 * np.cos(theta) ** 2))
+
+
+def cv(folder):
+    """Each varactor section's C-V at its gate bias, and with its running gate swing.
+
+    Files: cv_gates.txt (vgb, vgh, from the chain's DC point); cv_VTUNE.txt (vgate, c0, c1:
+    each section alone, its capacitance against its gate level at that Vtune);
+    cv_running_CODE_VTUNE.txt (vtank, g0, g1: the chain running in band 000, CODE 0, and 111,
+    CODE 1). For each section it returns the gate bias, the small-signal capacitance at that
+    bias against Vtune, and for each band the running gates' mean and swing and the large-signal
+    capacitance, the small-signal C-V averaged over that swing at each Vtune, with its least
+    slope over the 0.1 V steps: positive where the section stays off the accumulation side.
+    """
+    gates = {name: read_scalar(os.path.join(folder, "cv_gates.txt"), name) for name in SECTION_GATES}
     for name, level in gates.items():
         if not 0 < level < 1.0:
             raise BenchError(f"{folder}: {name} {level:g} V is outside 0 to 1 V")
     if gates["vgh"] <= gates["vgb"]:
         raise BenchError(f"{folder}: vgh {gates['vgh']:g} V is not above vgb {gates['vgb']:g} V")
+    sweeps = {}
+    for path in bench_files(folder, "cv_[0-9]*.txt", len(VTUNES)):
+        sweeps[round(float(os.path.basename(path)[3:-4]), 3)] = (path, *cv_sweep(path))
+    if sorted(sweeps) != list(VTUNES):
+        raise BenchError(f"{folder}: C-V tables at Vtune {sorted(sweeps)}, expected {VTUNES}")
+    running = {}
+    for path in bench_files(folder, "cv_running_*_*.txt", 2 * len(VTUNES)):
+        code, vtune = os.path.basename(path)[11:-4].split("_")
+        running[(int(code), round(float(vtune), 3))] = (path, running_gates(path))
+    if sorted(running) != [(code, vtune) for code in (0, 1) for vtune in VTUNES]:
+        raise BenchError(f"{folder}: running tables {sorted(running)} are not bands 000 and 111 "
+                         f"at {VTUNES}")
+    vtune = np.array(VTUNES)
     sections = []
-    for gate in (gates["vgb"], gates["vgh"]):
-        low, high = gate - TUNE_HIGH, gate - TUNE_LOW
-        if low < vgv[0] or high > vgv[-1]:
-            raise BenchError(f"{path}: the sweep does not cover {low:.2f} to {high:.2f} V")
-        inside = np.linspace(low, high, 81)
-        values = np.interp(inside, vgv, cdiff)
-        sections.append({"gate": gate, "low": low, "high": high,
-                         "c_at_low_vtune": float(np.interp(high, vgv, cdiff)),
-                         "c_at_high_vtune": float(np.interp(low, vgv, cdiff)),
-                         "c_min": float(values.min()), "c_max": float(values.max())})
-    return {"vgv": vgv, "cdiff": cdiff, "vgb": gates["vgb"], "vgh": gates["vgh"],
-            "sections": sections}
+    for index, name in enumerate(SECTION_GATES):
+        small = np.array([np.interp(gates[name], sweeps[v][1], sweeps[v][2][index]) for v in VTUNES])
+        bands, least = {}, None
+        for code, band in ((0, "000"), (1, "111")):
+            levels = [running[(code, v)][1][index] for v in VTUNES]
+            large = np.array([large_signal(sweeps[v][1], sweeps[v][2][index], mean, swing,
+                                           running[(code, v)][0])
+                              for v, (mean, swing) in zip(VTUNES, levels)])
+            slope = np.diff(large) / np.diff(vtune)
+            where = int(np.argmin(slope))
+            if least is None or slope[where] < least[0]:
+                least = (float(slope[where]), band, float((vtune[where] + vtune[where + 1]) / 2))
+            bands[band] = {"mean": np.array([m for m, _ in levels]),
+                           "swing": np.array([a for _, a in levels]), "large": large}
+        sections.append({"gate": gates[name], "small": small, "bands": bands,
+                         "least_slope": least[0], "least_band": least[1], "least_at": least[2]})
+    return {"vtune": vtune, "vgb": gates["vgb"], "vgh": gates["vgh"], "sections": sections}
 
 
 # amplitude and current against ibias
@@ -333,8 +397,10 @@ def cv_figures(folder):
     found = cv(folder)
     figures = {"vgb_v": found["vgb"], "vgh_v": found["vgh"]}
     for index, section in enumerate(found["sections"]):
-        figures[f"section{index}_c_min_ff"] = section["c_min"] * 1e15
-        figures[f"section{index}_c_max_ff"] = section["c_max"] * 1e15
+        large = section["bands"]["000"]["large"]
+        figures[f"section{index}_c_vtune_0p2_ff"] = large[0] * 1e15
+        figures[f"section{index}_c_vtune_1p0_ff"] = large[-1] * 1e15
+        figures[f"section{index}_least_slope_ff_per_v"] = section["least_slope"] * 1e15
     return figures
 
 

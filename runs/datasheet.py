@@ -52,7 +52,9 @@ JOBS = ([Job("settling", corner) for corner in CORNERS]
         + [Job("ibias", corner) for corner in ("tt", "ss_hot")]
         + [Job("headroom", "ss_cold"),
            Job("vdsat", "ss_cold", args=["--schematic"], netlist="schematic"),
-           Job("cv", "tt", netlist="varactor_pair schematic; vgb and vgh from the chain, extracted core")])
+           ]
+        + [Job("cv", corner, netlist="the sections' schematics; gate levels and swings from the "
+               "chain, extracted core") for corner in CORNERS])
 
 
 def run(job, missing=False):
@@ -191,10 +193,11 @@ def report():
             else:
                 out.append(f"| {code:03b} | failed, see below |" + " |" * len(curves.VTUNES))
         if len(rows) == 8:
-            low = min(r[:, 1].min() for r in rows.values())
-            high = max(r[:, 1].max() for r in rows.values())
-            out += ["", f"Lowest {low / 1e9:.4f} GHz, highest {high / 1e9:.4f} GHz, least overlap "
-                    f"of neighbouring bands {curves.overlap(rows) / 1e6:.0f} MHz."]
+            low = min(curves.band_ends(r)[1] for r in rows.values())
+            high = max(curves.band_ends(r)[0] for r in rows.values())
+            out += ["", f"At the bands' Vtune ends: lowest {low / 1e9:.4f} GHz, highest "
+                    f"{high / 1e9:.4f} GHz, least overlap of neighbouring bands "
+                    f"{curves.overlap(rows) / 1e6:.1f} MHz."]
         out.append("")
 
     out += ["## Kvco in band 000 (`tuning`, extracted core)", "",
@@ -248,19 +251,30 @@ def report():
                        f"{np.median(peak[when >= when[-1] - 5e-9]) * 1e3:.0f} mV |")
     out.append("")
 
-    out += ["## Varactor section C-V at tt (`cv`, `varactor_pair` schematic)", "",
-            "Small-signal differential capacitance of one section at 2.5 GHz against gate-to-Vtune "
-            "voltage; section 0's gates at vgb and section 1's at vgh, both from the whole chain's "
-            "operating point (extracted core).", ""]
-    found = reduce(find("cv", "tt"), curves.cv)
-    if found:
-        out += [f"vgb = {found['vgb']:.3f} V, vgh = {found['vgh']:.3f} V.", "",
-                "| Section | Gate | Gate to Vtune at Vtune 1.0 to 0.2 V | C at Vtune 0.2 V | "
-                "C at Vtune 1.0 V |", "|---|---|---|---|---|"]
+    out += ["## Varactor sections' C-V (`cv`, the sections' schematics)", "",
+            "Each section alone at 2.5 GHz, small signal, at its gate bias (`vgb` for section 0, "
+            "wells on vtune; `vgh` for section 1, wells on vdd), both from the whole chain's "
+            "operating point; and large signal, the small-signal C-V at each Vtune averaged over "
+            "the section's own running gate swing, read from the chain running in band 000 and "
+            "band 111 (extracted core). The least slope of the large-signal capacitance over "
+            "the 0.1 V steps from 0.2 to 1.0 V is positive where the section stays off the "
+            "accumulation side of its C-V.", "",
+            "| Corner | Section | Gate bias | Running gate swing | Small signal, 0.2 / 1.0 V | "
+            "Large signal, band 000, 0.2 / 1.0 V | Least large-signal slope |",
+            "|---|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        found = reduce(find("cv", corner), curves.cv)
+        if not found:
+            out.append(f"| {corner} | failed | | | | | |")
+            continue
         for index, section in enumerate(found["sections"]):
-            out.append(f"| {index} | {section['gate']:.3f} V | {section['low']:.2f} to "
-                       f"{section['high']:.2f} V | {section['c_at_low_vtune'] * 1e15:.1f} fF | "
-                       f"{section['c_at_high_vtune'] * 1e15:.1f} fF |")
+            swings = np.concatenate([band["swing"] for band in section["bands"].values()])
+            large = section["bands"]["000"]["large"]
+            out.append(f"| {corner} | {index} | {section['gate']:.3f} V | {swings.min() * 1e3:.0f} "
+                       f"to {swings.max() * 1e3:.0f} mV | {section['small'][0] * 1e15:.1f} / "
+                       f"{section['small'][-1] * 1e15:.1f} fF | {large[0] * 1e15:.1f} / "
+                       f"{large[-1] * 1e15:.1f} fF | {section['least_slope'] * 1e15:.1f} fF/V "
+                       f"(band {section['least_band']}, {section['least_at']:.2f} V) |")
     out.append("")
 
     out += ["## Amplitude and vdd current against ibias (`ibias`, extracted core)", "",

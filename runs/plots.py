@@ -128,18 +128,25 @@ def startup():
 
 
 def cv():
-    found = load("cv", "tt", curves.cv)
-    fig, axes = figure()
-    if found is not None:
-        axes.plot(found["vgv"], found["cdiff"] * 1e15, "k-", marker=".", ms=3)
-        for index, (section, colour) in enumerate(zip(found["sections"], ("C0", "C1"))):
-            axes.axvspan(section["low"], section["high"], color=colour, alpha=0.15,
-                         label=f"section {index}, gate {section['gate']:.2f} V: Vtune 1.0 to 0.2 V")
-    axes.set_xlabel("Gate to Vtune (V)")
-    axes.set_ylabel("Differential capacitance (fF)")
-    axes.set_title("One varactor section, small signal at 2.5 GHz, tt")
-    axes.legend(fontsize=8, loc="upper right")
-    save(fig, "cv", "bench cv, tt, varactor_pair schematic; vgb and vgh from the chain (extracted core)")
+    fig, panels = plt.subplots(1, 2, figsize=SIZE, dpi=DPI, sharey=True)
+    titles = ("Section 0: wells on vtune, gates on vgb", "Section 1: wells on vdd, gates on vgh")
+    for corner in datasheet.CORNERS:
+        found = load("cv", corner, curves.cv)
+        if found is None:
+            continue
+        for section, axes in zip(found["sections"], panels):
+            axes.plot(found["vtune"], section["bands"]["000"]["large"] * 1e15, CORNER_STYLE[corner],
+                      marker="o", ms=3, label=f"{corner}, running")
+            if corner == "tt":
+                axes.plot(found["vtune"], section["small"] * 1e15, ":", color="k",
+                          label="tt, small signal at the bias")
+    for axes, title in zip(panels, titles):
+        axes.set_title(title, fontsize=9)
+        axes.set_xlabel("Vtune (V)")
+        axes.legend(fontsize=7, loc="lower right")
+    panels[0].set_ylabel("Differential capacitance (fF)")
+    save(fig, "cv", "bench cv, the sections' schematics at 2.5 GHz; the running swing of band 000 "
+         "from the chain (extracted core)")
 
 
 def ibias():

@@ -102,6 +102,15 @@ def test_overlap_takes_the_least_in_either_order():
     assert curves.overlap(family) == pytest.approx(-20e6)
 
 
+def test_overlap_at_the_vtune_ends():
+    # band 1 peaks 8 MHz above its 0.2 V point at 0.3 V, and band 0 dips below its 1.0 V point
+    # at 0.9 V: the overlap is read at the ends, where the specification measures the bands
+    family = {0: np.array([(0.2, 2.70e9, 0.8), (0.9, 2.595e9, 0.8), (1.0, 2.60e9, 0.8)]),
+              1: np.array([(1.0, 2.53e9, 0.8), (0.3, 2.638e9, 0.8), (0.2, 2.63e9, 0.8)])}
+    assert curves.overlap(family) == pytest.approx(30e6)
+    assert curves.band_ends(family[1]) == pytest.approx((2.63e9, 2.53e9))
+
+
 # tail headroom
 
 F_TANK = 2.5e9
@@ -170,32 +179,96 @@ def test_headroom_missing_file_fails(tmp_path):
 
 # varactor C-V
 
-def cv_folder(folder, vgb=0.32, vgh=0.55):
-    vgv = np.arange(-1.4, 0.4001, 0.025)
-    # inversion below about -0.4 V: 170 fF; depletion above: 75 fF
-    cdiff = 75e-15 + 95e-15 / (1 + np.exp((vgv + 0.4) / 0.05))
-    with open(os.path.join(folder, "cv.txt"), "w") as handle:
-        handle.write("vgv cdiff\n")
-        for v, c in zip(vgv, cdiff):
-            handle.write(f"{v:.4f} {c:.6e}\n")
-    with open(os.path.join(folder, "cv_gates.txt"), "w") as handle:
-        handle.write(f"vgb = {vgb}\nvgh = {vgh}\n")
+def linear_cv(vgate, vtune):
+    """A C-V straight in the gate and in Vtune: 120 fF at gate 0.2 V below Vtune, 40 fF/V."""
+    return 120e-15 + 40e-15 * (vtune - vgate - 0.2)
 
 
-def test_cv_sections_and_ends(tmp_path):
+def accumulating_cv(vgate, vtune):
+    """A MOS capacitor on a well at Vtune: inversion below -0.4 V, least near -0.1 V, and a
+    branch that rises again above it."""
+    x = vgate - vtune
+    return 80e-15 + 90e-15 / (1 + np.exp((x + 0.4) / 0.05)) + 200e-15 * np.clip(x + 0.1, 0, None) ** 2
+
+
+def cv_folder(folder, vgb=0.14, vgh=0.44, cvs=(linear_cv, linear_cv), swings=(0.3, 0.3),
+              band_swing=None, f0=2.6e9):
+    """The cv bench's tables: gates at vgb and vgh, C-V tables from `cvs`, and running gates
+    at their bias with the given swings; band_swing = (section, band code, swing) overrides one."""
+    (folder / "cv_gates.txt").write_text(f"vgb = {vgb}\nvgh = {vgh}\n")
+    vgate = np.arange(-0.8, 1.4001, 0.025)
+    for vtune in curves.VTUNES:
+        columns = {"vgate": vgate}
+        for index, shape in enumerate(cvs):
+            columns[f"c{index}"] = shape(vgate, vtune)
+        write_table(folder / f"cv_{vtune}.txt", columns)
+        for code in (0, 1):
+            time, vtank = chirp(lambda t: np.full_like(t, f0), 16e-9, 1.0)
+            phase = 2 * math.pi * f0 * time
+            columns = {"time": time, "vtank": vtank}
+            for index, (bias, swing) in enumerate(zip((vgb, vgh), swings)):
+                if band_swing is not None and band_swing[:2] == (index, code):
+                    swing = band_swing[2]
+                columns[f"g{index}"] = bias + swing * np.sin(phase)
+            write_table(folder / f"cv_running_{code}_{vtune}.txt", columns)
+
+
+def test_cv_linear_known_answer(tmp_path):
+    # a straight C-V averages to its value at the mean, whatever the swing
     cv_folder(tmp_path)
     found = curves.cv(tmp_path)
-    assert (found["vgb"], found["vgh"]) == pytest.approx((0.32, 0.55))
+    assert (found["vgb"], found["vgh"]) == pytest.approx((0.14, 0.44))
     zero, one = found["sections"]
-    assert (zero["low"], zero["high"]) == pytest.approx((-0.68, 0.12))
-    assert (one["low"], one["high"]) == pytest.approx((-0.45, 0.35))
-    # Vtune 1.0 V puts the gate furthest below the well: inversion, the larger capacitance
-    # in fF: pytest.approx would take any two values below 1e-12 as equal
-    assert zero["c_at_low_vtune"] * 1e15 == pytest.approx(75, rel=1e-2)
-    assert zero["c_at_high_vtune"] * 1e15 == pytest.approx(75 + 95 / (1 + math.exp(-5.6)), rel=1e-2)
-    assert one["c_at_low_vtune"] * 1e15 == pytest.approx(75, rel=1e-2)
-    assert one["c_at_high_vtune"] * 1e15 == pytest.approx(75 + 95 / (1 + math.exp(-1)), rel=1e-2)
-    assert one["c_max"] > one["c_min"]
+    assert zero["small"][0] * 1e15 == pytest.approx(120 + 40 * (0.2 - 0.14 - 0.2), rel=1e-3)
+    assert one["small"][-1] * 1e15 == pytest.approx(120 + 40 * (1.0 - 0.44 - 0.2), rel=1e-3)
+    for section in (zero, one):
+        for band in ("000", "111"):
+            assert section["bands"][band]["swing"] == pytest.approx(0.3, rel=2e-2)
+            assert section["bands"][band]["large"] * 1e15 == pytest.approx(section["small"] * 1e15, rel=2e-3)
+        # in fF/V: pytest.approx would take any two values below 1e-12 as equal
+        assert section["least_slope"] * 1e15 == pytest.approx(40, rel=2e-2)
+
+
+def test_cv_accumulation_shows_as_a_falling_slope(tmp_path):
+    # section 1's gate at 0.6 V swings into the rising branch at low Vtune
+    cv_folder(tmp_path, vgh=0.6, cvs=(linear_cv, accumulating_cv), swings=(0.3, 0.4))
+    found = curves.cv(tmp_path)
+    zero, one = found["sections"]
+    assert zero["least_slope"] > 0
+    assert one["least_slope"] < 0
+    assert one["least_at"] == pytest.approx(0.25)
+
+
+@pytest.mark.parametrize("code, band", [(0, "000"), (1, "111")])
+def test_cv_worst_band_either_way(tmp_path, code, band):
+    # gates at 0.35 V sit on the rising branch at low Vtune, and the smaller swing reaches
+    # less of the inversion step to outweigh it: whichever band has it is the worst
+    cv_folder(tmp_path, vgh=0.35, cvs=(linear_cv, accumulating_cv), swings=(0.3, 0.5),
+              band_swing=(1, code, 0.15))
+    section = curves.cv(tmp_path)["sections"][1]
+    assert section["least_band"] == band
+    other = "111" if band == "000" else "000"
+    assert section["least_slope"] < np.diff(section["bands"][other]["large"]).min() / 0.1
+
+
+def test_cv_swing_beyond_the_sweep_fails(tmp_path):
+    cv_folder(tmp_path, swings=(0.3, 1.2))
+    with pytest.raises(curves.BenchError, match="beyond the sweep"):
+        curves.cv(tmp_path)
+
+
+def test_cv_missing_table_fails(tmp_path):
+    cv_folder(tmp_path)
+    os.remove(tmp_path / "cv_0.5.txt")
+    with pytest.raises(curves.BenchError, match="8 files"):
+        curves.cv(tmp_path)
+
+
+def test_cv_missing_running_table_fails(tmp_path):
+    cv_folder(tmp_path)
+    os.remove(tmp_path / "cv_running_1_0.7.txt")
+    with pytest.raises(curves.BenchError, match="17 files"):
+        curves.cv(tmp_path)
 
 
 def test_cv_missing_gate_biases_fail(tmp_path):
@@ -205,25 +278,23 @@ def test_cv_missing_gate_biases_fail(tmp_path):
         curves.cv(tmp_path)
 
 
-def test_cv_missing_vgh_fails(tmp_path):
-    cv_folder(tmp_path)
-    with open(tmp_path / "cv_gates.txt", "w") as handle:
-        handle.write("vgb = 0.32\n")
-    with pytest.raises(curves.BenchError, match="vgh"):
-        curves.cv(tmp_path)
-
-
 def test_cv_swapped_gate_biases_fail(tmp_path):
     # section 1's gates sit above section 0's: the other order is a wiring slip
-    cv_folder(tmp_path, vgb=0.55, vgh=0.32)
+    cv_folder(tmp_path, vgb=0.44, vgh=0.14)
     with pytest.raises(curves.BenchError, match="not above"):
         curves.cv(tmp_path)
 
 
+def test_cv_constant_gate_fails(tmp_path):
+    cv_folder(tmp_path, swings=(0.0, 0.3))
+    with pytest.raises(curves.BenchError, match="constant"):
+        curves.cv(tmp_path)
+
+
 def test_cv_falling_sweep_fails(tmp_path):
-    with open(tmp_path / "cv.txt", "w") as handle:
-        handle.write("vgv cdiff\n" + "".join(f"{-0.1 * i:.2f} 1e-13\n" for i in range(20)))
-    (tmp_path / "cv_gates.txt").write_text("vgb = 0.32\nvgh = 0.55\n")
+    cv_folder(tmp_path)
+    table = curves.read_table(tmp_path / "cv_0.4.txt")
+    write_table(tmp_path / "cv_0.4.txt", {name: values[::-1] for name, values in table.items()})
     with pytest.raises(curves.BenchError, match="do not rise"):
         curves.cv(tmp_path)
 
