@@ -6,8 +6,8 @@ the plan later. Each finding below names the failing case, its severity, the fix
 or run that covers it now. Figures come from the CI run that made the README's table, where
 ``signoff run signoff/vco.toml`` judges every row on ``vco_core`` on the extracted core and the
 rest on the schematics, unless the row names another run. RV-1 to RV-8 come from the review of
-the first cut, when every row was still judged on the schematic; RV-9 to RV-13 from the review
-of the drawn core.
+the first cut, when every row was still judged on the schematic; RV-9 to RV-15 from the review
+of the drawn core; RV-16 from the review of the repaired core.
 
 .. list-table::
    :header-rows: 1
@@ -40,7 +40,7 @@ of the drawn core.
      - One inversion-mode C-V step peaks above 350 MHz/V in band 000 when the swing is below
        about 0.6 V.
      - serious
-     - Two varactor sections with their gates at ``vss`` and at ``vgb``.
+     - Two varactor sections with their gates at ``vgb`` and at ``vgh``, their steps staggered.
      - ``kvco`` at every corner (327 MHz/V worst, ss_hot, extracted; see RV-3).
    * - DR-4
      - A gate-switched tail mirror takes 28 to 54 ns to charge from 50 uA.
@@ -171,8 +171,9 @@ of the drawn core.
      - ``kvco`` read its slope while ``vgb`` was still pumped about 50 mV above its DC value,
        and after an enable edge band 000 peaked at 395 MHz/V at ss_hot.
      - serious
-     - ``vgb`` comes from an always-on NMOS follower (0.31 to 0.33 V over the four corners:
-       the DC operating point that ``supply`` prints, extracted core, design runs), and ``vbn`` from a replica four times stronger. ``kvco`` prints
+     - ``vgb`` comes from an always-on NMOS follower (0.13 to 0.15 V over the four corners:
+       the chain's DC operating point in ``cv`` of runs/datasheet.toml, extracted core), and
+       ``vbn`` from a replica four times stronger. ``kvco`` prints
        ``bias_shift_mv``, the largest
        period-averaged distance of ``vgb``, ``vbn``, ``nbias`` and ``vtune`` from their DC
        values in its window.
@@ -227,9 +228,10 @@ of the drawn core.
        1.32 V, on every cycle; ``gate_stress`` ran only at Vtune 1.0 V.
      - serious
      - Section 0's gates on ``vgb`` and section 1's on ``vgh``, each from an NMOS follower;
-       a 22.9 um coupling MIM against 32 fingers of 5.4 um a side, so that the gate follows
-       the tank by about 0.56 instead of 0.75; the trim MIM removed and the bank MIM grown to
-       11.65 um to re-centre the bands (options tried in ``doc/failures.md``).
+       coupling MIMs of 18.6 um (section 0) and 22.9 um (section 1) against 32 fingers of
+       5.4 um a side, so that a gate follows the tank by 0.5 to 0.8 rather than 0.75 to 0.9;
+       the trim MIM removed and the bank MIM grown to 11.65 um to re-centre the bands (options
+       tried in ``doc/failures.md``).
      - ``stress`` in CI with Vtune at 0 and at VDD, bands 000 and 111, at 1.08 and 1.32 V of
        every corner: 1.568 V worst at ss_cold, 1.32 V (``gate_stress``, extracted core). The
        bands in CI: band_low 2.216 GHz worst (ff_cold), band_high 2.748 GHz worst (ff_cold).
@@ -325,5 +327,11 @@ of the drawn core.
        clone (d1030b5) ``make whole`` after it met main_typical (2.4418 GHz at tt). ``make
        picture`` left the committed PNG unchanged then, and redrew it after the wires of
        RV-14 were widened.
-       ``supply`` at the four corners (design runs): ``vgb`` 306 to 327 mV. ``.ci/run``
+       ``cv`` of runs/datasheet.toml at the four corners, the chain's DC point: ``vgb`` 128 to
+       145 mV. ``.ci/run``
        itself.
+   * - RV-16
+     - Frequency rose from Vtune 0.2 to 0.3 V: both sections' gates sat above their wells.
+     - serious
+     - Section 1 inversion-mode, wells on ``vdd``; section 0's gates near 0.14 V.
+     - ``kvco_falls``, every band, CI: -27.5 MHz/V worst (ss_cold, band 111).

@@ -3,8 +3,8 @@
 catchstart-lc-vco is a 2.5 GHz LC VCO for the PLL of a 2.5 Gb/s optical-link transceiver, on
 IHP SG13G2 with sg13_lv devices only. It tunes 2.35 to 2.65 GHz from Vtune 0.2 to 1.0 V at
 VDD 1.08 to 1.32 V and -40 to 85 C. A complementary cross-coupled core runs on a 3 nH coil
-(a pi model derived from its geometry), PMOS inversion-mode varactors tune inside a band, and a
-three-bit binary cap_cmim bank picks one of eight bands. A CML buffer with rsil loads drives a
+(a pi model derived from its geometry), two sections of PMOS varactor pairs tune inside a band,
+and a three-bit binary cap_cmim bank picks one of eight bands. A CML buffer with rsil loads drives a
 CML divide-by-two, whose f/2 outputs go to the PLL.
 
 The NMOS pair's gates are AC-coupled from the opposite tank node through cap_cmim and biased
@@ -75,17 +75,19 @@ the baseband FM of each bias input of the core, ½(K·v_n/fm)², with v_n from `
 running chain's operating point and K = df/dV from a small offset in a transient. The datasheet
 gives each term and df/d(`ibias`) at the four corners.
 
-Outside CI, `make crossings` runs each block's shortest bench and the `stress` bench at 17
-further corners (slow and fast at the other supply and temperature ends, passives against
-transistors, sf and fs) and records the band edges' margin to the band limits, aiming at
-30 MHz; `make settle` checks each frequency bench's window against a point 150 ns on and times
-the settling from enable and from band changes. Both are made on this design:
-`doc/crossings.md` meets every row at the 17 crossings, with the lowest band edge 50.8 MHz
-inside band_low's limit (ss with bcs passives, 1.32 V, 85 C), the highest 47.4 MHz beyond
-band_high's (ff with wcs passives, 1.32 V, -40 C) against the 30 MHz aim, and `gate_stress` at
-most 1.518 V (ss with bcs passives, -40 C, 1.32 V); `doc/settling.md` puts every window within 0.078% of its
-point 150 ns on, and the frequency within 0.1% at most 18.9 ns after enable (ss_cold) and
-42.5 ns after a band change (111 to 000, ss_hot).
+Outside CI, `make crossings` runs each block's shortest bench, the `tuning` bench in every band
+and the `stress` bench at 17 further corners (slow and fast at the other supply and temperature
+ends, passives against transistors, sf and fs) and records the band edges' margin to the band
+limits, aiming at 30 MHz; `make settle` checks each frequency bench's window against a point
+150 ns on and times the settling from enable and from band changes. Both are made on this
+design: `doc/crossings.md` meets every row at the 17 crossings, with the lowest band edge
+38.7 MHz inside band_low's limit (ss with bcs passives, 1.32 V, 85 C), the highest 64.4 MHz
+beyond band_high's (ff with wcs passives, 1.32 V, -40 C) against the 30 MHz aim, the flattest
+tuning step at -32.6 MHz/V (ss with bcs passives, 1.08 V, -40 C, band 111) and `gate_stress` at
+most 1.588 V (ff with wcs passives, -40 C, 1.32 V); `doc/settling.md` puts every window within
+0.069% of its point 150 ns on, the `tuning` bench's flattest step within 2.3 MHz/V of its
+settled slope, and the frequency within 0.1% at most 17.7 ns after enable (ss_cold) and 41.9 ns
+after a band change (111 to 000, ss_hot).
 
 ## Model
 
@@ -102,10 +104,11 @@ its figures.
 
 ## Layout
 
-`layout/vco_core.tcl` draws the core in Magic from the kit's device generators: 50 011 um² (184
-by 272 um). One column holds from the bottom the `vtune` decoupling MIMs, the tail (mirror
+`layout/vco_core.tcl` draws the core in Magic from the kit's device generators: 49 220 um² (184
+by 267.5 um). One column holds from the bottom the `vtune` decoupling MIMs, the tail (mirror
 units interleaved with their enable switches), the NMOS pair, the seven bank
-units, the two varactor sections and the PMOS pair, each mirror-symmetric about the tank's
+units, the two varactor sections (section 1's wells tied on Metal2 to the `vdd` strap) and the
+PMOS pair, each mirror-symmetric about the tank's
 centre line; both pairs are common-centroid with dummies. The tank runs on two TopMetal2 buses
 either side of the centre line, the controls come in on Metal4 from the left and the bias lines
 from the right, and `vss` rails with substrate ties run along the rows. `signoff run
@@ -114,7 +117,7 @@ or wide-line spacing violation (worst LU.b distance 7.85 um of 20 um). `make em`
 datasheet's electromigration table: every wire and via array on the tail, supply and tank
 paths, its width or cuts measured on the GDS and its currents from ammeters in the extracted
 core at ff_cold and at ff, 1.32 V, 85 C, is within the process specification's limits on DC and
-on RMS; the least margin is the NMOS pair's 1.5 um gate track at 89% of its limit (RMS), and on
+on RMS; the least margin is the NMOS pair's 1.5 um gate track at 90% of its limit (RMS), and on
 DC the 2 um `vss` link at 78%.
 
 ![core layout](doc/img/vco_core_layout.png)
@@ -155,9 +158,9 @@ from those runs, and for the records from their last runs.
 | `make rules` | LU.b and wide-line spacing on the core's GDS | the KLayout module | seconds |
 | `make picture` | redraws `doc/img/vco_core_layout.png` | the KLayout module | seconds |
 | `make model-check` | the model's own tests | Icarus | seconds |
-| `make crossings`, `make settle` | the records outside CI (`doc/crossings.md`, `doc/settling.md`) | ngspice | about 35 and 12 minutes on 8 cores |
-| `make model-sweep` | parameter sets at 1.08, 1.2 and 1.32 V and -40, 27 and 85 C and the model over the tuning family (`doc/model_sweep.md`) | ngspice, Icarus | about 30 minutes (nine `model` runs one after another, beside `make crossings`) |
-| `make curves`, `make plots` | the datasheet's curves (`doc/curves.md`), then their PNGs | ngspice; matplotlib in `PLOT_PYTHON` | about 40 minutes on 4 cores |
+| `make crossings`, `make settle` | the records outside CI (`doc/crossings.md`, `doc/settling.md`) | ngspice | about 80 minutes on 8 cores, and 30 minutes beside `make curves` |
+| `make model-sweep` | parameter sets at 1.08, 1.2 and 1.32 V and -40, 27 and 85 C and the model over the tuning family (`doc/model_sweep.md`) | ngspice, Icarus | about 40 minutes (nine `model` runs one after another, beside `make curves`) |
+| `make curves`, `make plots` | the datasheet's curves (`doc/curves.md`), then their PNGs | ngspice; matplotlib in `PLOT_PYTHON` | about 55 minutes on 4 cores |
 
 CI runs `.ci/run`, which installs the system packages, makes the same virtual environment (in a
 temporary folder, named with `VENV`), builds from source, runs `make test` and `make rules`,
@@ -191,10 +194,10 @@ The plan's budgets held except where the first simulations showed otherwise, and
 | core tail | 2.2 mA, 44 units | 3.0 mA, 60 units at the DC point; 2.62 mA averaged while running (ss_hot, band 000, Vtune 0.6 V, schematic design run) | start-up factor of 3 at ss_hot; the tail leaves saturation near each cycle's low point |
 | pairs | L at most 0.15 um, width from the gm budget | 176 um / 0.13 um each | negative conductance after gds and the coupling divider |
 | coil | 12 um width, 3 um spacing | 10.4 um width, 5 um spacing, 224.6/142.2 um | TopMetal2 wide-line spacing; Q of 10 at 2.5 GHz |
-| varactor n-well | `vdd` | `vtune` | gate to well stays under 1.65 V at ff_cold |
+| varactor n-wells | `vdd` | section 0 on `vtune`, section 1 on `vdd` | a well on `vtune` lets the gate rise above it, into accumulation, at low Vtune, so section 1 (gates near 0.44 V) has its wells on `vdd`; there a gate near 0.33 V already saw 1.684 V to its well (ss_cold, 1.32 V, Vtune at 0, design run), so section 0 (gates near 0.14 V) keeps its wells on `vtune` |
 | reference unit | diode at its own Vgs | held at the tail's Vds under a replica | mirror copies 3.0 mA without DIBL error |
-| varactor gate biases | section 0 on `vss`, section 1 on a resistor ladder | section 0 on `vgb`, section 1 on `vgh`, each from an NMOS follower, always on | the gate oxide stays under 1.65 V with Vtune railed to 0 or VDD; a ladder was pumped by the varactor gates |
-| varactor sections | coupling MIM sized for the span | 22.9 um square coupling MIM against 32 fingers of 5.4 by 0.3 um a side | the gate follows the tank by about 0.56 rather than 0.75 |
+| varactor gate biases | section 0 on `vss`, section 1 on a resistor ladder | section 0 on `vgb` (about 0.14 V), section 1 on `vgh` (about 0.44 V), each from an NMOS follower, always on | each gate stays within 1.65 V of its channel and well with Vtune railed to 0 or VDD, and neither section reaches the accumulation side of its C-V; a ladder was pumped by the varactor gates |
+| varactor sections | coupling MIM sized for the span | 18.6 um (section 0) and 22.9 um (section 1) square coupling MIMs against 32 fingers of 5.4 by 0.3 um a side | section 0's gate follows the tank by about 0.5 in inversion, which holds it within 1.65 V of a railed Vtune |
 | bias inputs of the core | taken straight from `vco_bias` | low-passes at the gates that drive `vbn`, `vgb` and `vgh` (2.1 Mohm, 5.4 pF) and on `ntail` (5.9 Mohm, 10.9 pF, bypassed while `en` is low and for 40 ns after it rises); kick MIMs from `en` give `vbn`, `vgb` and `vgh` the charge that the pair and varactor gates draw at enable | the bias nodes' baseband noise frequency-modulated the tank; without the kicks the filtered nodes held the frequency for 40 to 60 ns after enable |
 | bank plate-bias resistors | rppd | rhigh, three segments of 10 um (98 kohm at tt) | a sixth of rppd's body capacitance on each off plate, and a core that simulates twice as fast extracted |
 | bank plates | held at `vss` through 99 kohm when on | a clamp to `vss` on each plate, gated by the bit | an on switch saw 1.70 V at the enable step at slow, 1.32 V, -40 C |

@@ -2,9 +2,9 @@
 
 catchstart-lc-vco is a 2.5 GHz LC VCO with a divide-by-two output for the PLL of a 2.5 Gb/s
 optical-link transceiver, on IHP SG13G2 with sg13_lv devices only. A complementary
-cross-coupled core on a 3 nH coil tunes inside a band with two sections of PMOS inversion-mode
-varactors (wells on `vtune`) and picks one of eight bands with a three-bit binary bank of
-cap_cmim units. Together the bands cover 2.35 to 2.65 GHz from Vtune 0.2 to 1.0 V at VDD
+cross-coupled core on a 3 nH coil tunes inside a band with two sections of PMOS varactor
+pairs, section 0 with its wells on `vtune` and section 1 inversion-mode with its wells on `vdd`,
+and picks one of eight bands with a three-bit binary bank of cap_cmim units. Together the bands cover 2.35 to 2.65 GHz from Vtune 0.2 to 1.0 V at VDD
 1.08 to 1.32 V and -40 to 85 C. A CML buffer with rsil loads drives a CML divide-by-two on its
 own supply, whose f/2 outputs go to the PLL. The bias block runs from a 50 uA reference from
 the PLL and stays biased while the tails are switched off.
@@ -16,7 +16,7 @@ the PLL and stays biased while the tails are switched off.
 | `vdd` | supply | 1.08 to 1.32 V | core, bias and buffer |
 | `vss` | ground | 0 V | ground and substrate |
 | `vdd_div` | supply | 1.08 to 1.32 V | CML divider |
-| `vtune` | analog input | 0.2 to 1.0 V in lock; 0 to VDD without harm | tuning inside a band, from the loop filter; carries the varactor wells and 2.4 pF of on-chip decoupling; the frequency falls as Vtune rises; a charge pump may rail it during acquisition (the `gate_stress` row runs at Vtune 0 and VDD) |
+| `vtune` | analog input | 0.2 to 1.0 V in lock; 0 to VDD without harm | tuning inside a band, from the loop filter; carries every varactor's channel, section 0's wells and 2.4 pF of on-chip decoupling; the frequency falls as Vtune rises, at every 0.1 V step from 0.2 to 1.0 V in every band (row `kvco_falls`); a charge pump may rail it during acquisition (the `gate_stress` row runs at Vtune 0 and VDD) |
 | `band[2:0]` | digital input | 0 / VDD, static | band code; 000 is the highest band, 111 the lowest |
 | `en` | digital input | 0 / VDD | high runs the core, buffer and divider tails; low switches them off, the bias stays on |
 | `ibias` | current input | 50 uA into the pin | reference current from the PLL |
@@ -53,13 +53,15 @@ runs.
 ![tuning family at ff_cold](img/tuning_ff_cold.png)
 
 The eight bands from Vtune 0.2 to 1.0 V in 0.1 V steps at tt, ss_cold, ss_hot and ff_cold
-(bench `tuning`, extracted core), each point read from 25 to 37 ns of a kicked run as in
-`bands`. The eight bands span 2.204 to 2.804 GHz at tt, 2.167 to 2.835 GHz at ss_cold, 2.180
-to 2.861 GHz at ss_hot and 2.216 to 2.748 GHz at ff_cold, so 2.35 to 2.65 GHz (shaded) is
-covered at every corner; neighbouring bands overlap by at least 19 MHz (ss_hot, every junction
-counted). The least amplitude, in band 111, is 1018 mV peak differential at tt, 986 mV at
-ss_cold, 815 mV at ss_hot and 1202 mV at ff_cold. Every point is tabulated in Datasheet
-curves, section Tuning family.
+(bench `tuning`, extracted core), each point read from 16 to 27 ns of a kicked run, as the
+`kvco_falls` row reads it. At their Vtune ends the eight bands span 2.213 to 2.828 GHz at tt,
+2.174 to 2.859 GHz at ss_cold, 2.188 to 2.889 GHz at ss_hot and 2.229 to 2.765 GHz at ff_cold,
+so 2.35 to 2.65 GHz (shaded) is covered at every corner, and neighbouring bands overlap there
+by at least 24.1 MHz (ss_cold). This window reads a point up to about 0.05% above its level
+after 150 ns (`doc/settling.md`); the band rows are judged on the `bands` bench, read from 25 to
+37 ns, in the results table. The least amplitude, in band 111, is 1026 mV peak differential at
+tt, 987 mV at ss_cold, 815 mV at ss_hot and 1214 mV at ff_cold. Every point is tabulated in
+Datasheet curves, section Tuning family.
 
 ### Kvco
 
@@ -67,20 +69,14 @@ curves, section Tuning family.
 
 The slope between neighbouring 0.1 V points in band 000, plotted at the midpoints, from the same
 `tuning` runs at the four corners (extracted core); negative because the frequency falls as
-Vtune rises. The largest |Kvco| is 271 MHz/V at tt, 318 at ss_cold, 327 at ss_hot and 231 at
-ff_cold, at Vtune 0.7 to 0.9 V, where both sections' C-V steps lie; it falls to 173 to
-300 MHz/V at the top of the range.
+Vtune rises. Section 0 sets the slope below about 0.5 V and section 1 above it. The largest
+|Kvco| is 250 MHz/V at tt, 296 at ss_cold, 279 at ss_hot and 227 at ff_cold, at Vtune 0.5 to
+0.8 V; the least, from 0.2 to 0.3 V, is 66 MHz/V at ss_cold and 110 MHz/V at ff_cold.
 
-Below about 0.35 V the slope flattens, and at tt and at the slow corners it changes sign in
-every band: from Vtune 0.2 to 0.3 V the frequency rises by up to 10 MHz/V at tt, 33 MHz/V at
-ss_cold and 53 MHz/V at ss_hot (band 000), and at ss_hot bands 101 to 111 stay flat up to
-0.4 V; only ff_cold falls over the whole range. There both sections' gates sit above the well,
-where the C-V rises again (see the C-V curve below), so lowering Vtune adds capacitance. The
-frequency given up is small (at most 5.3 MHz, band 000 at ss_hot), but the loop's sign turns: a
-PLL that lets Vtune fall below about 0.4 V at the slow corners, for instance while it acquires
-a target above its band's top, can run Vtune to 0 and stay there. The band is to be chosen
-with Vtune held at 0.6 V, and the loop should keep Vtune above 0.4 V. Every point is in
-Datasheet curves, section Tuning family.
+The frequency falls at every step, in every band and at every corner (row `kvco_falls`). The
+flattest step is band 111's from 0.2 to 0.3 V: -27.5 MHz/V at ss_cold, -31.0 at ss_hot, -51.2
+at tt and -63.0 at ff_cold. The band is to be chosen with Vtune held at 0.6 V. Every point is
+in Datasheet curves, section Tuning family.
 
 ### Tail mirror headroom at ss_cold
 
@@ -91,14 +87,14 @@ The tail's Vds over two cycles of the running core at ss_cold, band 000 at Vtune
 mirror's Vdsat, the PSP model's vdss of tail_mirror's XM1, which exists only in the schematic
 netlist (`vdsat`, dotted); grey is the tank of the extracted run. At the DC point (tails on,
 before the kick) the tail sits at a Vds of 268 mV against a Vdsat of 160 mV (schematic); running
-at 1.06 V peak differential, its Vds swings from 35 to 263 mV on the extracted core, and on the
-schematic it is below Vdsat for 61% of each period.
+at 1.06 V peak differential, its Vds swings from 34 to 264 mV on the extracted core, and on the
+schematic it is below Vdsat for 60% of each period.
 
 The tank's common mode sits near VDD - |Vgs,p|, about 0.45 to 0.5 V at 1.08 V, so at the low
 point of each swing the conducting NMOS's drain falls towards its source and pulls the tail node
 down with it, and the mirror leaves saturation twice a period. The mirror then delivers less
 than it copies: averaged over whole periods from 25 to 37 ns the tail carries 2.16 mA against
-2.97 mA at the DC point (schematic, the device's own current), and the `vdd` pin draws 4.19 mA
+2.97 mA at the DC point (schematic, the device's own current), and the `vdd` pin draws 4.18 mA
 against 4.68 mA (extracted core), so the running core has 27% less tail current than its DC
 point.
 
@@ -109,25 +105,34 @@ point.
 The half-cycle peaks of the differential tank from the enable edge with a 1 mV kick, bands 111
 and 000 at Vtune 0.6 V, at ss_cold and ss_hot (bench `startup` of the sign-off configuration,
 one nominal sample, `--samples 0`, extracted core). The kick rings down for the first 2 to 3 ns,
-while the `en` pin rises and the tails turn on. The envelope reaches 90% of its final value 6.5
-ns (band 000) and 8.6 ns (band 111) after enable at ss_cold, and 6.9 and 10.3 ns at ss_hot,
-where band 111 settles at 825 mV peak; the sign-off row over 20 mismatch samples is given in the
+while the `en` pin rises and the tails turn on. The envelope reaches 90% of its final value 6.3
+ns (band 000) and 8.4 ns (band 111) after enable at ss_cold, and 6.9 and 10.3 ns at ss_hot,
+where band 111 settles at 829 mV peak; the sign-off row over 20 mismatch samples is given in the
 results table.
 
-### Varactor section C-V
+### Varactor sections' C-V
 
 ![varactor C-V](img/cv.png)
 
-The small-signal differential capacitance of one varactor section (the `varactor_pair`
-schematic: two PMOS varactors, their cap_cmim couplers and gate rppd) at 2.5 GHz against
-gate-to-Vtune voltage at tt (bench `cv`); the shaded spans are what Vtune 0.2 to 1.0 V covers
-for section 0, gates at `vgb`, and section 1, gates at `vgh`. The whole chain's operating point
-puts `vgb` at 0.323 V and `vgh` at 0.548 V (extracted core, tt). Each section steps from about
-176 fF in inversion to 89 fF at the curve's minimum, the step centred near -0.35 V from gate to
-Vtune: section 0 crosses it at Vtune of about 0.67 V and section 1 at about 0.90 V, so the two
-steps spread the tuning slope over the upper part of the range. Above about -0.15 V the gate
-lies above the well and the capacitance rises again slowly, which is what turns the slope at
-the bottom of the range.
+Each varactor section alone (the `varactor_pair` and `varactor_pair_vdd` schematics: two PMOS
+varactors, their cap_cmim couplers and gate rppd), differential capacitance at 2.5 GHz against
+Vtune (bench `cv`). The dotted curve is the small-signal capacitance at the section's gate bias
+at tt; the whole chain's operating point puts `vgb` at 0.143 V and `vgh` at 0.438 V there
+(extracted core). The others are the large-signal capacitance at each corner: at each Vtune the
+small-signal C-V averaged over the section's own gate swing in the running chain, band 000
+(over bands 000 and 111 the gates swing 254 to 393 mV in section 0 and 337 to 461 mV in
+section 1 at tt).
+
+Section 0, its wells on `vtune`, steps from 85 to 143 fF over Vtune 0.2 to 1.0 V at tt, mostly
+below 0.8 V. Section 1, its wells on `vdd`, stays between 81 and 86 fF up to 0.5 V and steps
+above it to 150 fF, its step moved up by its gates' higher bias and by the well's body effect.
+At its DC gate level section 0 sits at the flat minimum of its C-V from Vtune 0.2 to 0.3 V, but
+its gates swing into inversion there, and averaged over that swing its capacitance rises with
+Vtune. Section 1's gates never rise above its wells, so it cannot accumulate. Over 0.2 to
+1.0 V each section's large-signal capacitance rises at every 0.1 V step, in bands 000 and 111
+at the four corners: by at least 6.6 fF/V in section 0 (near 1.0 V at ff_cold, where it is fully
+inverted) and 8.0 fF/V in section 1 (near 0.35 V at ss_hot). Every figure is in Datasheet
+curves, section Varactor sections' C-V.
 
 ### Amplitude and supply current against ibias
 
@@ -135,9 +140,9 @@ the bottom of the range.
 
 The peak differential tank amplitude and the `vdd` pin's current (core, bias and buffer,
 averaged over whole periods) against `ibias`, band 100 at Vtune 0.6 V, at tt and ss_hot (bench
-`ibias`, extracted core). The current follows `ibias` (2.63, 3.50, 4.68, 6.32 and 8.79 mA at 25,
-35, 50, 70 and 100 uA, tt; 2.54 to 8.03 mA at ss_hot), but the amplitude peaks at the nominal 50
-uA (1066 mV at tt, 874 mV at ss_hot) and falls beyond it (963 and 811 mV at 100 uA): the core is
+`ibias`, extracted core). The current follows `ibias` (2.62, 3.49, 4.66, 6.32 and 8.81 mA at 25,
+35, 50, 70 and 100 uA, tt; 2.54 to 8.05 mA at ss_hot), but the amplitude peaks at the nominal 50
+uA (1071 mV at tt, 878 mV at ss_hot) and falls beyond it (963 and 812 mV at 100 uA): the core is
 voltage-limited, and a larger `ibias` buys current, not swing.
 
 ### Frequency settling
@@ -153,18 +158,18 @@ swing. This answers finding RV-4 of the design review.
 
 | Corner | From enable | Band 100 to 111 | Band 111 to 000 |
 |---|---|---|---|
-| tt | 14.5 ns | 0.9 ns | 30.6 ns |
-| ss_cold | 18.9 ns | 2.2 ns | 42.4 ns |
-| ss_hot | 16.0 ns | 2.3 ns | 42.5 ns |
-| ff_cold | 16.1 ns | 0.4 ns | 9.3 ns |
+| tt | 14.5 ns | 0.9 ns | 29.5 ns |
+| ss_cold | 17.7 ns | 2.2 ns | 41.0 ns |
+| ss_hot | 8.2 ns | 1.9 ns | 41.9 ns |
+| ff_cold | 16.5 ns | 0.8 ns | 9.6 ns |
 
 The `en` pin crosses half its swing 0.7 to 1.5 ns after the fixture's driver edge, since one
 sg13g2_inv_1 drives the three blocks' tail switches. After enable the frequency falls from
 several tenths of a percent high as the amplitude grows and the AC-coupled varactor and NMOS
-gates recharge, and at the slow corners undershoots by up to about 0.19% before it recovers.
-Switching bank units on (100 to 111) settles within 2.3 ns; switching them off (111 to 000)
+gates recharge, and at the slow corners undershoots by up to about 0.14% before it recovers.
+Switching bank units on (100 to 111) settles within 2.2 ns; switching them off (111 to 000)
 leaves the frequency low by up to about 0.28% for tens of nanoseconds, consistent with the
-released plates rising slowly to their off level, and takes 9 to 43 ns. A PLL should allow
+released plates rising slowly to their off level, and takes 10 to 42 ns. A PLL should allow
 20 ns from enable and 45 ns from a band change before it trusts the frequency to 0.1%.
 `make settle` records the same times together with each frequency bench's window
 (`doc/settling.md`).
@@ -201,79 +206,85 @@ array carry that row's current alone.
 
 | Wire | Layer | Width or cuts | Share | DC mA | RMS mA | Peak mA | Limit mA | Used | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| vss rail of the tail mirror | Metal1 | 2.00 um | 0.444 | 1.386 | 1.387 | 1.517 | 2.00 | 69% | ff_1v32_hot, 111, 1.0 V |
-| vss rail of the tail mirror | Metal2 | 2.00 um | 0.556 | 1.733 | 1.734 | 1.896 | 4.00 | 43% | ff_1v32_hot, 111, 1.0 V |
-| vss rail of the tail mirror, via band | Via1 | 281 cuts | 1 | 3.119 | 3.122 | 3.413 | 112.40 | 3% | ff_1v32_hot, 111, 1.0 V |
-| vss link, rail to strap | Metal2 | 2.00 um | 1 | 3.119 | 3.122 | 3.413 | 4.00 | 78% | ff_1v32_hot, 111, 1.0 V |
-| vss strap | Metal2 | 4.00 um | 1 | 3.119 | 4.584 | 7.911 | 8.00 | 57% | ff_cold, 000, 0.2 V |
+| vss rail of the tail mirror | Metal1 | 2.00 um | 0.444 | 1.384 | 1.385 | 1.516 | 2.00 | 69% | ff_1v32_hot, 111, 1.0 V |
+| vss rail of the tail mirror | Metal2 | 2.00 um | 0.556 | 1.730 | 1.731 | 1.894 | 4.00 | 43% | ff_1v32_hot, 111, 1.0 V |
+| vss rail of the tail mirror, via band | Via1 | 281 cuts | 1 | 3.113 | 3.117 | 3.410 | 112.40 | 3% | ff_1v32_hot, 111, 1.0 V |
+| vss link, rail to strap | Metal2 | 2.00 um | 1 | 3.113 | 3.117 | 3.410 | 4.00 | 78% | ff_1v32_hot, 111, 1.0 V |
+| vss strap | Metal2 | 4.00 um | 1 | 3.113 | 4.491 | 7.846 | 8.00 | 56% | ff_cold, 000, 0.2 V |
 | tail switch source column, two fingers | Metal1 | 0.30 um | 1 | 0.104 | 0.104 | 0.114 | 0.36 | 29% | ff_1v32_hot, 111, 1.0 V |
 | tail switch drain lane, two fingers | Metal2 | 0.20 um | 1 | 0.104 | 0.104 | 0.114 | 0.60 | 17% | ff_1v32_hot, 111, 1.0 V |
 | tail switch drain lane via | Via2 | 1 cut | 1 | 0.104 | 0.104 | 0.114 | 0.40 | 26% | ff_1v32_hot, 111, 1.0 V |
-| mirror source track | Metal3 | 2.00 um | 1 | 3.119 | 3.147 | 4.485 | 4.00 | 79% | ff_1v32_hot, 111, 1.0 V |
-| mirror source lane via | Via2 | 1 cut | 1 | 0.104 | 0.105 | 0.150 | 0.40 | 26% | ff_1v32_hot, 111, 1.0 V |
-| mirror drain lane, two fingers | Metal2 | 0.20 um | 1 | 0.104 | 0.105 | 0.150 | 0.60 | 17% | ff_1v32_hot, 111, 1.0 V |
-| mirror drain lane via | Via2 | 1 cut | 1 | 0.104 | 0.105 | 0.150 | 0.40 | 26% | ff_1v32_hot, 111, 1.0 V |
-| mirror tail track at its pin | Metal3 | 3.00 um | 1 | 3.119 | 3.147 | 4.485 | 6.00 | 52% | ff_1v32_hot, 111, 1.0 V |
-| tail link between the rows | Metal3 | 3.00 um | 1 | 3.119 | 3.147 | 4.485 | 6.00 | 52% | ff_1v32_hot, 111, 1.0 V |
-| NMOS pair tail track at its pin | Metal3 | 3.00 um | 1 | 3.119 | 3.147 | 4.485 | 6.00 | 52% | ff_1v32_hot, 111, 1.0 V |
-| NMOS pair tail track | Metal1 | 3.00 um | 0.286 | 0.891 | 0.899 | 1.282 | 3.00 | 30% | ff_1v32_hot, 111, 1.0 V |
-| NMOS pair tail track | Metal2 | 3.00 um | 0.357 | 1.114 | 1.124 | 1.602 | 6.00 | 19% | ff_1v32_hot, 111, 1.0 V |
-| NMOS pair tail track | Metal3 | 3.00 um | 0.357 | 1.114 | 1.124 | 1.602 | 6.00 | 19% | ff_1v32_hot, 111, 1.0 V |
-| NMOS pair tail track, via band | Via1 | 1145 cuts | 1 | 3.119 | 3.147 | 4.485 | 458.00 | 1% | ff_1v32_hot, 111, 1.0 V |
-| NMOS pair tail track, via band | Via2 | 1145 cuts | 1 | 3.119 | 3.147 | 4.485 | 458.00 | 1% | ff_1v32_hot, 111, 1.0 V |
-| NMOS source column, two fingers | Metal1 | 0.30 um | 1 | 0.035 | 0.060 | 0.137 | 0.36 | 17% | ff_cold, 000, 0.2 V |
+| mirror source track | Metal3 | 2.00 um | 1 | 3.113 | 3.144 | 4.472 | 4.00 | 79% | ff_1v32_hot, 111, 1.0 V |
+| mirror source lane via | Via2 | 1 cut | 1 | 0.104 | 0.105 | 0.149 | 0.40 | 26% | ff_1v32_hot, 111, 1.0 V |
+| mirror drain lane, two fingers | Metal2 | 0.20 um | 1 | 0.104 | 0.105 | 0.149 | 0.60 | 17% | ff_1v32_hot, 111, 1.0 V |
+| mirror drain lane via | Via2 | 1 cut | 1 | 0.104 | 0.105 | 0.149 | 0.40 | 26% | ff_1v32_hot, 111, 1.0 V |
+| mirror tail track at its pin | Metal3 | 3.00 um | 1 | 3.113 | 3.144 | 4.472 | 6.00 | 52% | ff_1v32_hot, 111, 1.0 V |
+| tail link between the rows | Metal3 | 3.00 um | 1 | 3.113 | 3.144 | 4.472 | 6.00 | 52% | ff_1v32_hot, 111, 1.0 V |
+| NMOS pair tail track at its pin | Metal3 | 3.00 um | 1 | 3.113 | 3.144 | 4.472 | 6.00 | 52% | ff_1v32_hot, 111, 1.0 V |
+| NMOS pair tail track | Metal1 | 3.00 um | 0.286 | 0.889 | 0.898 | 1.278 | 3.00 | 30% | ff_1v32_hot, 111, 1.0 V |
+| NMOS pair tail track | Metal2 | 3.00 um | 0.357 | 1.112 | 1.123 | 1.597 | 6.00 | 19% | ff_1v32_hot, 111, 1.0 V |
+| NMOS pair tail track | Metal3 | 3.00 um | 0.357 | 1.112 | 1.123 | 1.597 | 6.00 | 19% | ff_1v32_hot, 111, 1.0 V |
+| NMOS pair tail track, via band | Via1 | 1145 cuts | 1 | 3.113 | 3.144 | 4.472 | 458.00 | 1% | ff_1v32_hot, 111, 1.0 V |
+| NMOS pair tail track, via band | Via2 | 1145 cuts | 1 | 3.113 | 3.144 | 4.472 | 458.00 | 1% | ff_1v32_hot, 111, 1.0 V |
+| NMOS source column, two fingers | Metal1 | 0.30 um | 1 | 0.035 | 0.060 | 0.136 | 0.36 | 17% | ff_cold, 000, 0.2 V |
 | NMOS drain lane, two fingers | Metal2 | 0.20 um | 1 | 0.035 | 0.089 | 0.208 | 0.60 | 15% | ff_cold, 000, 0.2 V |
 | NMOS drain lane via | Via2 | 1 cut | 1 | 0.035 | 0.089 | 0.208 | 0.40 | 22% | ff_cold, 000, 0.2 V |
-| NMOS tank track | Metal3 | 3.00 um | 1 | 1.559 | 3.927 | 9.166 | 6.00 | 65% | ff_cold, 000, 0.2 V |
-| NMOS tank crossover | Metal3 | 1.50 um | 0.5 | 0.780 | 1.963 | 4.583 | 3.00 | 65% | ff_cold, 000, 0.2 V |
-| NMOS tank crossover | Via3 | 18 cuts | 0.5 | 0.780 | 1.963 | 4.583 | 7.20 | 27% | ff_cold, 000, 0.2 V |
-| NMOS tank crossover bridge | Metal4 | 2.00 um | 0.5 | 0.780 | 1.963 | 4.583 | 4.00 | 49% | ff_cold, 000, 0.2 V |
-| NMOS track to stripe | Via3 | 70 cuts | 1 | 1.559 | 3.927 | 9.166 | 28.00 | 14% | ff_cold, 000, 0.2 V |
-| NMOS track to stripe | Via4 | 70 cuts | 1 | 1.559 | 3.927 | 9.166 | 28.00 | 14% | ff_cold, 000, 0.2 V |
-| NMOS track to stripe | TopVia1 | 14 cuts | 1 | 1.559 | 3.927 | 9.166 | 19.60 | 20% | ff_cold, 000, 0.2 V |
-| coupling MIM to gate track | Via4 | 51 cuts | 1 | 0.001 | 2.676 | 5.371 | 20.40 | 13% | ff_cold, 000, 0.2 V |
-| coupling MIM to gate track | Via3 | 51 cuts | 1 | 0.001 | 2.676 | 5.371 | 20.40 | 13% | ff_cold, 000, 0.2 V |
-| NMOS gate track | Metal3 | 1.50 um | 1 | 0.001 | 2.676 | 5.371 | 3.00 | 89% | ff_cold, 000, 0.2 V |
-| NMOS gate crossover | Metal3 | 1.50 um | 0.5 | 0.001 | 1.338 | 2.686 | 3.00 | 45% | ff_cold, 000, 0.2 V |
-| NMOS gate crossover | Via3 | 9 cuts | 0.5 | 0.001 | 1.338 | 2.686 | 3.60 | 37% | ff_cold, 000, 0.2 V |
-| NMOS gate crossover bridge | Metal4 | 2.00 um | 0.5 | 0.001 | 1.338 | 2.686 | 4.00 | 33% | ff_cold, 000, 0.2 V |
-| NMOS gate lane | Metal2 | 0.20 um | 0.125 | 0.000 | 0.335 | 0.671 | 0.60 | 56% | ff_cold, 000, 0.2 V |
-| NMOS gate lane via to track | Via2 | 1 cut | 0.125 | 0.000 | 0.335 | 0.671 | 0.40 | 84% | ff_cold, 000, 0.2 V |
-| NMOS gate lane via to gate bar | Via1 | 1 cut | 0.125 | 0.000 | 0.335 | 0.671 | 0.40 | 84% | ff_cold, 000, 0.2 V |
-| NMOS row tank stripe | TopMetal1 | 7.00 um | 1 | 1.559 | 5.806 | 11.002 | 105.00 | 6% | ff_cold, 000, 0.2 V |
-| NMOS row stripe to bus | TopVia2 | 39 cuts | 1 | 1.559 | 5.806 | 11.002 | 390.00 | 1% | ff_cold, 000, 0.2 V |
-| vdd strap | Metal2 | 4.00 um | 1 | 3.118 | 5.809 | 9.532 | 8.00 | 73% | ff_cold, 000, 0.2 V |
-| vdd link, strap to rail | Metal2 | 4.00 um | 1 | 3.118 | 6.139 | 9.979 | 8.00 | 77% | ff_cold, 000, 0.2 V |
-| vdd rail of the PMOS pair | Metal1 | 4.00 um | 0.444 | 1.386 | 2.728 | 4.435 | 4.00 | 68% | ff_cold, 000, 0.2 V |
-| vdd rail of the PMOS pair | Metal2 | 4.00 um | 0.556 | 1.732 | 3.410 | 5.544 | 8.00 | 43% | ff_cold, 000, 0.2 V |
-| vdd rail of the PMOS pair, via band | Via1 | 1245 cuts | 1 | 3.118 | 6.139 | 9.979 | 498.00 | 1% | ff_cold, 000, 0.2 V |
-| PMOS source column, two fingers | Metal1 | 0.30 um | 1 | 0.035 | 0.099 | 0.221 | 0.36 | 28% | ff_cold, 000, 0.2 V |
-| PMOS drain lane, two fingers | Metal2 | 0.20 um | 1 | 0.035 | 0.117 | 0.275 | 0.60 | 20% | ff_cold, 000, 0.2 V |
-| PMOS drain lane via | Via2 | 1 cut | 1 | 0.035 | 0.117 | 0.275 | 0.40 | 29% | ff_cold, 000, 0.2 V |
-| PMOS tank track | Metal3 | 3.00 um | 1 | 1.559 | 5.165 | 12.102 | 6.00 | 86% | ff_cold, 000, 0.2 V |
-| PMOS tank crossover | Metal3 | 1.50 um | 0.5 | 0.780 | 2.583 | 6.051 | 3.00 | 86% | ff_cold, 000, 0.2 V |
-| PMOS tank crossover | Via3 | 18 cuts | 0.5 | 0.780 | 2.583 | 6.051 | 7.20 | 36% | ff_cold, 000, 0.2 V |
-| PMOS tank crossover bridge | Metal4 | 2.00 um | 0.5 | 0.780 | 2.583 | 6.051 | 4.00 | 65% | ff_cold, 000, 0.2 V |
-| PMOS track to stripe | Via3 | 70 cuts | 1 | 1.559 | 5.165 | 12.102 | 28.00 | 18% | ff_cold, 000, 0.2 V |
-| PMOS track to stripe | Via4 | 70 cuts | 1 | 1.559 | 5.165 | 12.102 | 28.00 | 18% | ff_cold, 000, 0.2 V |
-| PMOS track to stripe | TopVia1 | 14 cuts | 1 | 1.559 | 5.165 | 12.102 | 19.60 | 26% | ff_cold, 000, 0.2 V |
-| PMOS row tank stripe | TopMetal1 | 7.00 um | 1 | 1.559 | 5.165 | 12.102 | 105.00 | 5% | ff_cold, 000, 0.2 V |
-| PMOS row stripe to bus | TopVia2 | 21 cuts | 1 | 1.559 | 5.165 | 12.102 | 210.00 | 2% | ff_cold, 000, 0.2 V |
-| varactor row tank stripe | TopMetal1 | 7.00 um | 1 | 0.001 | 2.054 | 3.953 | 105.00 | 2% | ff_cold, 111, 1.0 V |
-| varactor row stripe to bus | TopVia2 | 36 cuts | 1 | 0.001 | 2.054 | 3.953 | 360.00 | 1% | ff_cold, 111, 1.0 V |
-| varactor MIM to gate strap, one stack | Via4 | 2 cuts | 0.2 | 0.000 | 0.411 | 0.791 | 0.80 | 51% | ff_cold, 111, 1.0 V |
-| varactor MIM to gate strap, one stack | Via3 | 2 cuts | 0.2 | 0.000 | 0.411 | 0.791 | 0.80 | 51% | ff_cold, 111, 1.0 V |
-| varactor MIM to gate strap, one stack | Via2 | 2 cuts | 0.2 | 0.000 | 0.411 | 0.791 | 0.80 | 51% | ff_cold, 111, 1.0 V |
-| varactor MIM to gate strap, one stack | Via1 | 2 cuts | 0.2 | 0.000 | 0.411 | 0.791 | 0.80 | 51% | ff_cold, 111, 1.0 V |
-| bank row tank stripe | TopMetal1 | 7.00 um | 1 | 0.000 | 1.171 | 2.067 | 105.00 | 1% | ff_cold, 111, 1.0 V |
-| bank row stripe to bus | TopVia2 | 18 cuts | 1 | 0.000 | 1.171 | 2.067 | 180.00 | 1% | ff_cold, 111, 1.0 V |
-| bank MIM to plate spine, one stack | Via4 | 24 cuts | 1 | 0.000 | 1.171 | 2.067 | 9.60 | 12% | ff_cold, 111, 1.0 V |
-| bank MIM to plate spine, one stack | Via3 | 24 cuts | 1 | 0.000 | 1.171 | 2.067 | 9.60 | 12% | ff_cold, 111, 1.0 V |
-| bank MIM to plate spine, one stack | Via2 | 24 cuts | 1 | 0.000 | 1.171 | 2.067 | 9.60 | 12% | ff_cold, 111, 1.0 V |
-| bank plate spine | Metal2 | 1.00 um | 1 | 0.000 | 1.171 | 2.067 | 2.00 | 59% | ff_cold, 111, 1.0 V |
-| bank plate comb stripe, two fingers | Metal2 | 0.24 um | 1 | 0.000 | 0.117 | 0.207 | 0.60 | 20% | ff_cold, 111, 1.0 V |
-| bank plate comb stripe via | Via1 | 2 cuts | 1 | 0.000 | 0.117 | 0.207 | 0.80 | 15% | ff_cold, 111, 1.0 V |
-| tank bus at the coil terminal | TopMetal2 | 9.00 um | 1 | 0.003 | 20.945 | 29.934 | 144.00 | 15% | ff_cold, 111, 1.0 V |
+| NMOS tank track | Metal3 | 3.00 um | 1 | 1.556 | 3.923 | 9.151 | 6.00 | 65% | ff_cold, 000, 0.2 V |
+| NMOS tank crossover | Metal3 | 1.50 um | 0.5 | 0.778 | 1.961 | 4.575 | 3.00 | 65% | ff_cold, 000, 0.2 V |
+| NMOS tank crossover | Via3 | 18 cuts | 0.5 | 0.778 | 1.961 | 4.575 | 7.20 | 27% | ff_cold, 000, 0.2 V |
+| NMOS tank crossover bridge | Metal4 | 2.00 um | 0.5 | 0.778 | 1.961 | 4.575 | 4.00 | 49% | ff_cold, 000, 0.2 V |
+| NMOS track to stripe | Via3 | 70 cuts | 1 | 1.556 | 3.923 | 9.151 | 28.00 | 14% | ff_cold, 000, 0.2 V |
+| NMOS track to stripe | Via4 | 70 cuts | 1 | 1.556 | 3.923 | 9.151 | 28.00 | 14% | ff_cold, 000, 0.2 V |
+| NMOS track to stripe | TopVia1 | 14 cuts | 1 | 1.556 | 3.923 | 9.151 | 19.60 | 20% | ff_cold, 000, 0.2 V |
+| coupling MIM to gate track | Via4 | 51 cuts | 1 | 0.002 | 2.708 | 5.540 | 20.40 | 13% | ff_cold, 000, 0.2 V |
+| coupling MIM to gate track | Via3 | 51 cuts | 1 | 0.002 | 2.708 | 5.540 | 20.40 | 13% | ff_cold, 000, 0.2 V |
+| NMOS gate track | Metal3 | 1.50 um | 1 | 0.002 | 2.708 | 5.540 | 3.00 | 90% | ff_cold, 000, 0.2 V |
+| NMOS gate crossover | Metal3 | 1.50 um | 0.5 | 0.001 | 1.354 | 2.770 | 3.00 | 45% | ff_cold, 000, 0.2 V |
+| NMOS gate crossover | Via3 | 9 cuts | 0.5 | 0.001 | 1.354 | 2.770 | 3.60 | 38% | ff_cold, 000, 0.2 V |
+| NMOS gate crossover bridge | Metal4 | 2.00 um | 0.5 | 0.001 | 1.354 | 2.770 | 4.00 | 34% | ff_cold, 000, 0.2 V |
+| NMOS gate lane | Metal2 | 0.20 um | 0.125 | 0.000 | 0.339 | 0.692 | 0.60 | 56% | ff_cold, 000, 0.2 V |
+| NMOS gate lane via to track | Via2 | 1 cut | 0.125 | 0.000 | 0.339 | 0.692 | 0.40 | 85% | ff_cold, 000, 0.2 V |
+| NMOS gate lane via to gate bar | Via1 | 1 cut | 0.125 | 0.000 | 0.339 | 0.692 | 0.40 | 85% | ff_cold, 000, 0.2 V |
+| NMOS row tank stripe | TopMetal1 | 7.00 um | 1 | 1.556 | 5.834 | 11.069 | 105.00 | 6% | ff_cold, 000, 0.2 V |
+| NMOS row stripe to bus | TopVia2 | 39 cuts | 1 | 1.556 | 5.834 | 11.069 | 390.00 | 1% | ff_cold, 000, 0.2 V |
+| vdd strap | Metal2 | 4.00 um | 1 | 3.113 | 5.701 | 9.431 | 8.00 | 71% | ff_cold, 000, 0.2 V |
+| vdd link, strap to rail | Metal2 | 4.00 um | 1 | 3.112 | 6.351 | 10.308 | 8.00 | 79% | ff_cold, 000, 0.2 V |
+| vdd rail of the PMOS pair | Metal1 | 4.00 um | 0.444 | 1.383 | 2.823 | 4.581 | 4.00 | 71% | ff_cold, 000, 0.2 V |
+| vdd rail of the PMOS pair | Metal2 | 4.00 um | 0.556 | 1.729 | 3.528 | 5.727 | 8.00 | 44% | ff_cold, 000, 0.2 V |
+| vdd rail of the PMOS pair, via band | Via1 | 1245 cuts | 1 | 3.112 | 6.351 | 10.308 | 498.00 | 1% | ff_cold, 000, 0.2 V |
+| PMOS source column, two fingers | Metal1 | 0.30 um | 1 | 0.035 | 0.103 | 0.228 | 0.36 | 28% | ff_cold, 000, 0.2 V |
+| PMOS drain lane, two fingers | Metal2 | 0.20 um | 1 | 0.035 | 0.121 | 0.282 | 0.60 | 20% | ff_cold, 000, 0.2 V |
+| PMOS drain lane via | Via2 | 1 cut | 1 | 0.035 | 0.121 | 0.282 | 0.40 | 30% | ff_cold, 000, 0.2 V |
+| PMOS tank track | Metal3 | 3.00 um | 1 | 1.556 | 5.328 | 12.416 | 6.00 | 89% | ff_cold, 000, 0.2 V |
+| PMOS tank crossover | Metal3 | 1.50 um | 0.5 | 0.778 | 2.664 | 6.208 | 3.00 | 89% | ff_cold, 000, 0.2 V |
+| PMOS tank crossover | Via3 | 18 cuts | 0.5 | 0.778 | 2.664 | 6.208 | 7.20 | 37% | ff_cold, 000, 0.2 V |
+| PMOS tank crossover bridge | Metal4 | 2.00 um | 0.5 | 0.778 | 2.664 | 6.208 | 4.00 | 67% | ff_cold, 000, 0.2 V |
+| PMOS track to stripe | Via3 | 70 cuts | 1 | 1.556 | 5.328 | 12.416 | 28.00 | 19% | ff_cold, 000, 0.2 V |
+| PMOS track to stripe | Via4 | 70 cuts | 1 | 1.556 | 5.328 | 12.416 | 28.00 | 19% | ff_cold, 000, 0.2 V |
+| PMOS track to stripe | TopVia1 | 14 cuts | 1 | 1.556 | 5.328 | 12.416 | 19.60 | 27% | ff_cold, 000, 0.2 V |
+| PMOS row tank stripe | TopMetal1 | 7.00 um | 1 | 1.556 | 5.328 | 12.416 | 105.00 | 5% | ff_cold, 000, 0.2 V |
+| PMOS row stripe to bus | TopVia2 | 21 cuts | 1 | 1.556 | 5.328 | 12.416 | 210.00 | 3% | ff_cold, 000, 0.2 V |
+| varactor section 0 row tank stripe | TopMetal1 | 7.00 um | 1 | 0.001 | 1.719 | 3.264 | 105.00 | 2% | ff_cold, 111, 1.0 V |
+| varactor section 0 row stripe to bus | TopVia2 | 27 cuts | 1 | 0.001 | 1.719 | 3.264 | 270.00 | 1% | ff_cold, 111, 1.0 V |
+| varactor section 0 MIM to gate strap, one stack | Via4 | 2 cuts | 0.2 | 0.000 | 0.344 | 0.653 | 0.80 | 43% | ff_cold, 111, 1.0 V |
+| varactor section 0 MIM to gate strap, one stack | Via3 | 2 cuts | 0.2 | 0.000 | 0.344 | 0.653 | 0.80 | 43% | ff_cold, 111, 1.0 V |
+| varactor section 0 MIM to gate strap, one stack | Via2 | 2 cuts | 0.2 | 0.000 | 0.344 | 0.653 | 0.80 | 43% | ff_cold, 111, 1.0 V |
+| varactor section 0 MIM to gate strap, one stack | Via1 | 2 cuts | 0.2 | 0.000 | 0.344 | 0.653 | 0.80 | 43% | ff_cold, 111, 1.0 V |
+| varactor section 1 row tank stripe | TopMetal1 | 7.00 um | 1 | 0.001 | 1.937 | 3.409 | 105.00 | 2% | ff_cold, 111, 1.0 V |
+| varactor section 1 row stripe to bus | TopVia2 | 36 cuts | 1 | 0.001 | 1.937 | 3.409 | 360.00 | 1% | ff_cold, 111, 1.0 V |
+| varactor section 1 MIM to gate strap, one stack | Via4 | 2 cuts | 0.2 | 0.000 | 0.387 | 0.682 | 0.80 | 48% | ff_cold, 111, 1.0 V |
+| varactor section 1 MIM to gate strap, one stack | Via3 | 2 cuts | 0.2 | 0.000 | 0.387 | 0.682 | 0.80 | 48% | ff_cold, 111, 1.0 V |
+| varactor section 1 MIM to gate strap, one stack | Via2 | 2 cuts | 0.2 | 0.000 | 0.387 | 0.682 | 0.80 | 48% | ff_cold, 111, 1.0 V |
+| varactor section 1 MIM to gate strap, one stack | Via1 | 2 cuts | 0.2 | 0.000 | 0.387 | 0.682 | 0.80 | 48% | ff_cold, 111, 1.0 V |
+| bank row tank stripe | TopMetal1 | 7.00 um | 1 | 0.000 | 1.187 | 2.081 | 105.00 | 1% | ff_cold, 111, 1.0 V |
+| bank row stripe to bus | TopVia2 | 18 cuts | 1 | 0.000 | 1.187 | 2.081 | 180.00 | 1% | ff_cold, 111, 1.0 V |
+| bank MIM to plate spine, one stack | Via4 | 24 cuts | 1 | 0.000 | 1.187 | 2.081 | 9.60 | 12% | ff_cold, 111, 1.0 V |
+| bank MIM to plate spine, one stack | Via3 | 24 cuts | 1 | 0.000 | 1.187 | 2.081 | 9.60 | 12% | ff_cold, 111, 1.0 V |
+| bank MIM to plate spine, one stack | Via2 | 24 cuts | 1 | 0.000 | 1.187 | 2.081 | 9.60 | 12% | ff_cold, 111, 1.0 V |
+| bank plate spine | Metal2 | 1.00 um | 1 | 0.000 | 1.187 | 2.081 | 2.00 | 59% | ff_cold, 111, 1.0 V |
+| bank plate comb stripe, two fingers | Metal2 | 0.24 um | 1 | 0.000 | 0.119 | 0.208 | 0.60 | 20% | ff_cold, 111, 1.0 V |
+| bank plate comb stripe via | Via1 | 2 cuts | 1 | 0.000 | 0.119 | 0.208 | 0.80 | 15% | ff_cold, 111, 1.0 V |
+| tank bus at the coil terminal | TopMetal2 | 9.00 um | 1 | 0.004 | 20.971 | 29.979 | 144.00 | 15% | ff_cold, 111, 1.0 V |
 
 Written by `make em` (`layout/em.py table`) on 2026-12-26, from `signoff sim runs/em.toml em` at
 ff_1v32_hot (ff, 1.32 V, 85 C) and ff_cold (ff, 1.32 V, -40 C): the fast corners at 1.32 V,
@@ -286,7 +297,7 @@ every device terminal on the tail, supply and tank nets and in its tank and supp
 over the runs, over whole tank periods from 17 ns to the end of the run at 30 ns; "Run" names
 the run that gave the larger of its DC and RMS.
 
-Every wire meets its limit. The least margin is the NMOS gate track (Metal3, 1.50 um), at 89% of
+Every wire meets its limit. The least margin is the NMOS gate track (Metal3, 1.50 um), at 90% of
 its limit; on DC alone the least is the vss link, rail to strap (Metal2, 2.00 um), at 78%.
 
 ## Model
@@ -303,11 +314,13 @@ the period jitter, and toggles a differential output with that jitter from a fix
 L and R are the coil's winding from `model/coil.py` (R at the set's temperature). C_ss(Vtune)
 is the small-signal capacitance across the tank of the stopped core (the whole chain at its
 balanced operating point, bank off), from `.ac` at Vtune levels from -0.8 to 2.0 V, which set
-the varactor gates' level against their wells; the stopped bank unit is every unit on minus
+the varactor gates' level against their channels; the stopped bank unit is every unit on minus
 off, over seven. Two running points (band 000 and band 111 at Vtune 0.4 V, 16 ns from a kick)
 give the tank amplitude, the third and fifth harmonics of the tank voltage, and the varactor
-gates' swing a and mean shift dVg, over which C_swing averages C_ss. Their frequency is used
-only to find whole periods.
+gates' swing a and mean shift dVg (each the mean over both sections' gates), over which C_swing
+averages C_ss. Their frequency is used only to find whole periods. C_swing takes a gate's swing
+as an equal swing of Vtune the other way, which holds for section 0, whose wells sit on
+`vtune`, and leaves out the body effect of section 1's wells on `vdd`.
 
 C_run, what the running core holds beyond the stopped one, and the running C_unit come from a
 describing function: the whole chain with its coil, bank off and bank on, is driven across the

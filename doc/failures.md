@@ -367,23 +367,43 @@ signoff/vco.toml bands --corner tt`, extracted core, design runs before and afte
 2.2050 to 2.2037 GHz, highest 2.8065 to 2.8040 GHz, least overlap 29.74 to 29.68 MHz, least
 amplitude 1020.5 to 1019.5 mV.
 
-## The tuning slope turns at the bottom of the Vtune range (open)
+## The tuning slope turns at the bottom of the Vtune range
 
-The datasheet's curves, run again on this design (`make curves`, bench `tuning`, extracted
-core), show the frequency rising with Vtune between 0.2 and 0.3 V in every band at tt (up to
-10 MHz/V) and at the slow corners (up to 33 MHz/V at ss_cold and 53 MHz/V at ss_hot, band 000);
-at ss_hot bands 101 to 111 stay flat up to 0.4 V. Only ff_cold falls over the whole range. The
-cause is the gate biases that keep the thin oxide within 1.65 V with Vtune railed (`vgb` about
-0.32 V and `vgh` about 0.55 V): at the bottom of the range both sections' gates sit above the
-well, on the C-V's slowly rising side, so no section is stepping there and the rise wins. The
-curves made before that change, with section 0's gates on `vss`, fell over the whole range.
+With both sections' wells on `vtune` and their gates on `vgb` (about 0.32 V) and `vgh` (about
+0.55 V), chosen to keep the thin oxide within 1.65 V with Vtune railed, the frequency rose with
+Vtune between 0.2 and 0.3 V in every band at tt (up to 10 MHz/V) and at the slow corners (up to
+33 MHz/V at ss_cold and 53 MHz/V at ss_hot, band 000), and at ss_hot bands 101 to 111 stayed
+flat up to 0.4 V (`make curves`, bench `tuning`, extracted core). At the bottom of the range
+both sections' gates sat above their wells, on the accumulation side of the C-V, so lowering
+Vtune added capacitance. The `kvco` reducer took |df| per step, so no row saw the sign. The
+row `kvco_falls` (the largest signed slope in every band, at most -20 MHz/V) read up to
++10.5 MHz/V at tt, band 111 (`signoff sim signoff/vco.toml tuning --corner tt`).
 
-The frequency lost is at most 5.3 MHz, so the band edges and overlaps hardly move, but a PLL
-whose Vtune falls below about 0.4 V at a slow corner sees the loop's sign turn. No fix is in
-yet: moving section 0's step back to the bottom of the range needs its gates near 0 V, which
-the oxide limit forbids at Vtune = VDD, so a fix has to change the varactor's arrangement (for
-example a third section, or less gate swing), and the datasheet tells the PLL to keep Vtune
-above 0.4 V meanwhile.
+Tried (design runs at the four corners, the extracted core and its schematic edited alike,
+nominal sample):
+- Section 0 with its wells on `vtune`, its gates fed from `vss` and an 18.6 um coupling MIM;
+  section 1 with its wells on `vdd` and its gates on `vgb` (0.33 V): both bands 000 and 111
+  fell at every step (least |slope| 64 MHz/V, band 111 at ff_cold), but `stress` at ss_cold,
+  1.32 V read 1.735 V from section 0's gate to its channel with Vtune at VDD (1.663 V once
+  settled, the rest at the enable step) and 1.684 V from section 1's gate to its well with
+  Vtune at 0 (1.53 V settled). Dropped.
+- The final biases with both coupling MIMs at 18.6 um: `stress` 1.581 V, peak Kvco 269 MHz/V,
+  but the least band overlap fell to 18.5 MHz (ss_cold) and every band rose by about 1%, which
+  would leave the lowest band edge near 30 MHz inside band_low's limit at the crossings.
+  Dropped.
+
+Fix: section 1 becomes inversion-mode (`varactor_pair_vdd`, wells on `vdd`), so a gate never
+rises above its well, and keeps its 22.9 um MIM; `vgh` falls to about 0.44 V (R4 14 um) so that
+gate to well stays within 1.65 V with Vtune at 0. Section 0 keeps its wells on `vtune`, `vgb`
+falls to about 0.14 V (R3 3 um) and its coupling MIM to 18.6 um, so that its gate stays within
+1.65 V of its channel with Vtune at VDD; KG, the kick MIM that gives `vgb` the charge its gates
+draw at enable, follows the smaller couplers (17 um). Section 0's C-V at its DC gate level is
+flat at Vtune 0.2 to 0.3 V, but its gates swing about 0.36 to 0.39 V there, and averaged over
+that swing its capacitance rises by 56 fF/V. Design runs of the fix (extracted core): every
+band falls at every step at tt, least -51.2 MHz/V (band 111); `gate_stress` 1.578 V at
+ss_cold, 1.32 V; each section's capacitance averaged over its running gate swing rises with
+Vtune over 0.2 to 1.0 V in bands 000 and 111, least 10.3 fF/V for section 0 and 8.9 fF/V for
+section 1 (`cv` of runs/datasheet.toml at tt).
 
 ## Model 1.07% above the transistors with a sine describing function
 
