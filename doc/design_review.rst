@@ -92,7 +92,9 @@ of the drawn core; RV-16 from the review of the repaired core.
      - The enable edge and the running swing pull AC-coupled gates below ground; with the
        n-well at ``vdd`` a varactor sees about 1.8 V at ff, 1.32 V, -40 C, Vtune 1.0 V.
      - serious
-     - The varactor well is tied to ``vtune``; bank plates sit at VDD - Vth when off.
+     - Section 0's varactor wells are tied to ``vtune``; section 1's sit on ``vdd`` with its
+       gates near 0.44 V, so that gate to well stays within 1.65 V; bank plates sit at
+       VDD - Vth when off.
      - ``stress`` at every corner and at both supply ends, through the enable edge with Vtune
        at 0 and at VDD (1.568 V worst, ss_cold at 1.32 V, extracted; see RV-1 and RV-9).
    * - L-1
@@ -186,9 +188,10 @@ of the drawn core; RV-16 from the review of the repaired core.
      - The slow bias nodes of RV-3 and the plate clamps of RV-1; the frequency benches read
        from 25 to 37 ns.
      - ``make settle`` (``doc/settling.md``, extracted core): each bench's point within 0.1% of
-       the same point after 150 ns at the four corners (0.078% worst, ss_cold), and the time
-       from enable and from a band change until the frequency stays within 0.1% (18.9 ns
-       from enable, ss_cold, and 42.5 ns from band 111 to 000, ss_hot, worst); see RV-13.
+       the same point after 150 ns at the four corners (0.069% worst, ss_cold), and the time
+       from enable and from a band change until the frequency stays within 0.1% (17.7 ns
+       from enable, ss_cold, band 100 at Vtune 0.6 V, and 41.9 ns from band 111 to 000,
+       ss_hot, worst); see RV-13.
    * - RV-5
      - The start-up factor was taken at the resonance of the tank without the pairs (3.61
        printed, 3.51 at the on-state resonance, ss_hot).
@@ -210,8 +213,8 @@ of the drawn core; RV-16 from the review of the repaired core.
      - None required by the specification.
      - ``make curves`` (bench ``ibias``, band 100 at Vtune 0.6 V, tt and ss_hot, extracted
        core): the amplitude and ``vdd`` current against ``ibias`` in the datasheet. At tt the
-       current goes from 2.56 to 8.62 mA over 25 to 100 uA, while the amplitude rises from
-       861 mV to 1083 mV at 50 uA and falls to 1014 mV at 100 uA.
+       current goes from 2.62 to 8.81 mA over 25 to 100 uA, while the amplitude rises from
+       877 mV to 1071 mV at 50 uA and falls to 963 mV at 100 uA.
    * - RV-8
      - The leaf schematics are typed by a generator as grids of devices, so a ``.sch`` shows
        no circuit.
@@ -273,14 +276,14 @@ of the drawn core; RV-16 from the review of the repaired core.
      - The bias nodes dipped at enable and the frequency took 39 to 54 ns to settle to 0.1%.
      - lesser
      - Kick MIMs from the enable edge give ``vbn``, ``vgb`` and ``vgh`` the charge the step
-       draws (``vgb``'s and ``vgh``'s, KG and KH, rescaled to 20.9 um when the varactor
-       coupling MIMs shrank to 22.9 um, since the old 26 um ones pushed ``vgb`` 41 mV high);
+       draws (``vgb``'s and ``vgh``'s, KG and KH, each 0.83 of its section's coupling MIM in
+       area: 17 and 20.9 um against 18.6 and 22.9 um);
        ``ntail``'s filter resistor is bypassed for 40 ns after enable, and a dummy tail gate
        returns the tail's charge.
-     - ``make settle`` (``doc/settling.md``, extracted core): from enable 14.5 ns at tt,
-       18.9 ns at ss_cold, 16.0 ns at ss_hot and 16.1 ns at ff_cold, within the aim of 20 ns;
-       from band 111 to 000 up to 42.5 ns (ss_hot); every frequency bench's window within
-       0.078% of its point 150 ns on.
+     - ``make settle`` (``doc/settling.md``, extracted core): from enable, band 100 at Vtune
+       0.6 V, 14.5 ns at tt, 17.7 ns at ss_cold, 8.2 ns at ss_hot and 16.5 ns at ff_cold,
+       within the aim of 20 ns; from band 111 to 000 up to 41.9 ns (ss_hot); every frequency
+       bench's window within 0.069% of its point 150 ns on.
    * - RV-12
      - The model's agreement rests on two running frequencies of the judged core.
      - serious
@@ -299,13 +302,13 @@ of the drawn core; RV-16 from the review of the repaired core.
    * - RV-14
      - Electromigration is not stated.
      - lesser
-     - ``make em`` writes the datasheet's electromigration table (73 wires and via arrays on
+     - ``make em`` writes the datasheet's electromigration table (79 wires and via arrays on
        the tail, supply and tank paths), DC and RMS each held to the process specification's
        limits. The seven that missed on RMS were widened: the crossover Via3 arrays over the
        track height, 2 um Metal4 bridges, 1.5 um NMOS gate tracks, a 4 um PMOS ``vdd`` rail
        and link.
      - ``make em`` (``signoff sim runs/em.toml em`` at ff_cold and at ff, 1.32 V, 85 C, bands
-       000 and 111, extracted core with ammeters): every wire within its limit, least 89%
+       000 and 111, extracted core with ammeters): every wire within its limit, least 90%
        (RMS, NMOS gate track), 78% on DC (``vss`` link); ``tests/test_em.py``; the drawn core
        still passes DRC and LVS in ``signoff run signoff/vco_core.toml``.
    * - RV-15
