@@ -338,3 +338,9 @@ of the drawn core; RV-16 from the review of the repaired core.
      - serious
      - Section 1 inversion-mode, wells on ``vdd``; section 0's gates near 0.14 V.
      - ``kvco_falls``, every band, CI: -27.5 MHz/V worst (ss_cold, band 111).
+   * - Datasheet
+     - Six statements misled a PLL designer: divider supply, power-up order, holding a band,
+       pushing, settling from enable, band overlap.
+     - lesser
+     - Each stated or narrowed in the datasheet.
+     - ``pushing`` and ``settling`` rerun at the cases (design runs).

@@ -57,7 +57,7 @@ covers 20 fixed-seed mismatch samples at each slow corner, the divider 10 at ss_
 | model_agreement: model against 24 transistor points | at most 1 % | 0.60 % | ff_cold | `model` | model against core extracted, rest schematic |
 | phase_noise (stretch): Leeson estimate at 1 MHz | at most -110 dBc/Hz | -116.8 dBc/Hz (estimate) | ss_hot | `noise` | core extracted, rest schematic |
 | phase_noise_total (own row): Leeson term plus the bias inputs' FM at 1 MHz | at most -110 dBc/Hz | -112.2 dBc/Hz (estimate) | ff_cold | `noise` | core extracted, rest schematic |
-| pushing (stretch) | at most 100 MHz/V | 37.2 MHz/V | tt | `pushing` | core extracted, rest schematic |
+| pushing (stretch): not met | at most 100 MHz/V | 28.7 MHz/V in band 100 at Vtune 0.6 V with `en` and the band pins held; the higher bands at low Vtune exceed 100 MHz/V at tt (band 010 at 0.2 V, 2.64 GHz: 111 MHz/V, design run with `--at`) | tt | `pushing` | core extracted, rest schematic |
 | gate_stress (own row): largest terminal voltage, Vtune at 0 and VDD, at 1.08 and 1.32 V | at most 1.65 V | 1.568 V | ss_cold, 1.32 V | `stress` | core extracted, rest schematic |
 | kvco_bias_settled (own row): bias nodes' distance from DC in the `kvco` window | at most 5 mV | 3.26 mV | ss_cold | `kvco` | core extracted, rest schematic |
 | divider_mismatch (own row): tank over divider frequency, 10 mismatch samples | 1.99 to 2.01 | 2.0001 | ss_hot, sample 4 | `divider` | core extracted, rest schematic |
@@ -86,8 +86,8 @@ beyond band_high's (ff with wcs passives, 1.32 V, -40 C) against the 30 MHz aim,
 tuning step at -32.6 MHz/V (ss with bcs passives, 1.08 V, -40 C, band 111) and `gate_stress` at
 most 1.588 V (ff with wcs passives, -40 C, 1.32 V); `doc/settling.md` puts every window within
 0.069% of its point 150 ns on, the `tuning` bench's flattest step within 2.3 MHz/V of its
-settled slope, and the frequency within 0.1% at most 17.7 ns after enable (ss_cold) and 41.9 ns
-after a band change (111 to 000, ss_hot).
+settled slope, and the frequency within 0.1% at most 17.7 ns after enable in band 100 at Vtune
+0.6 V (ss_cold) and 41.9 ns after a band change (111 to 000, ss_hot).
 
 ## Model
 

@@ -15,11 +15,11 @@ the PLL and stays biased while the tails are switched off.
 |---|---|---|---|
 | `vdd` | supply | 1.08 to 1.32 V | core, bias and buffer |
 | `vss` | ground | 0 V | ground and substrate |
-| `vdd_div` | supply | 1.08 to 1.32 V | CML divider |
+| `vdd_div` | supply | 1.08 to 1.32 V, at or above `vdd` | CML divider |
 | `vtune` | analog input | 0.2 to 1.0 V in lock; 0 to VDD without harm | tuning inside a band, from the loop filter; carries every varactor's channel, section 0's wells and 2.4 pF of on-chip decoupling; the frequency falls as Vtune rises, at every 0.1 V step from 0.2 to 1.0 V in every band (row `kvco_falls`); a charge pump may rail it during acquisition (the `gate_stress` row runs at Vtune 0 and VDD) |
 | `band[2:0]` | digital input | 0 / VDD, static | band code; 000 is the highest band, 111 the lowest |
-| `en` | digital input | 0 / VDD | high runs the core, buffer and divider tails; low switches them off, the bias stays on |
-| `ibias` | current input | 50 uA into the pin | reference current from the PLL |
+| `en` | digital input | 0 / VDD | high runs the core, buffer and divider tails; low switches them off, the bias stays on; rises only once `ibias` is present and the bias has settled (Power-up) |
+| `ibias` | current input | 50 uA into the pin | reference current from the PLL; present before `en` rises (Power-up) |
 | `divp`, `divn` | differential output | CML from rsil loads to `vdd_div` | f/2, for an AC-coupled PLL input |
 
 ## Operating conditions
@@ -32,8 +32,19 @@ the PLL and stays biased while the tails are switched off.
 | `ibias` | | 50 | | uA |
 | Tank frequency, over the eight bands | 2.35 | | 2.65 | GHz |
 
+`vdd_div` is tied to `vdd` or held above it; with `vdd_div` below `vdd` the divider can stop.
+
 The outputs `divp` and `divn` each drive the PLL's input: one sg13g2_inv_1 through an 8 by 8 um
 cap_cmim, biased at VDD/2 through 20 kohm.
+
+### Power-up
+
+`ibias` must be present, and the bias settled, before `en` rises: the bias low-passes (below
+15 kHz) settle over many time constants after `ibias` arrives, and with `ibias` and `en` rising
+together the core fails to start within the start-up time. The settling times from enable
+below assume a settled bias.
+
+## Curves
 
 The corners of the curves are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives),
 ss_hot (ss, 1.08 V, 85 C, wcs passives) and ff_cold (ff, 1.32 V, -40 C, bcs passives). Every
@@ -42,8 +53,6 @@ core as its extracted netlist and the bias, buffer and divider as schematics, un
 caption says otherwise; `runs/datasheet.py` (`make curves`) runs them and records their figures
 in Datasheet curves, and `runs/plots.py` (`make plots`) draws every image below from the same
 runs.
-
-## Curves
 
 ### Tuning family
 
@@ -75,8 +84,10 @@ Vtune rises. Section 0 sets the slope below about 0.5 V and section 1 above it. 
 
 The frequency falls at every step, in every band and at every corner (row `kvco_falls`). The
 flattest step is band 111's from 0.2 to 0.3 V: -27.5 MHz/V at ss_cold, -31.0 at ss_hot, -51.2
-at tt and -63.0 at ff_cold. The band is to be chosen with Vtune held at 0.6 V. Every point is
-in Datasheet curves, section Tuning family.
+at tt and -63.0 at ff_cold. The band is to be chosen with Vtune held at 0.6 V. A band so chosen
+does not hold lock over every later change of temperature or supply across their ranges; the
+PLL chooses the band again when Vtune nears 0.2 or 1.0 V. Every point is in Datasheet curves,
+section Tuning family.
 
 ### Tail mirror headroom at ss_cold
 
@@ -169,8 +180,11 @@ several tenths of a percent high as the amplitude grows and the AC-coupled varac
 gates recharge, and at the slow corners undershoots by up to about 0.14% before it recovers.
 Switching bank units on (100 to 111) settles within 2.2 ns; switching them off (111 to 000)
 leaves the frequency low by up to about 0.28% for tens of nanoseconds, consistent with the
-released plates rising slowly to their off level, and takes 10 to 42 ns. A PLL should allow
-20 ns from enable and 45 ns from a band change before it trusts the frequency to 0.1%.
+released plates rising slowly to their off level, and takes 10 to 42 ns. The times from enable
+are for band 100 at Vtune 0.6 V; band 000 at Vtune 0.2 V fails the 20 ns: the same bench with
+that band and Vtune gives 32.2 ns at ss_cold and 29.8 ns at ss_hot (design runs, `signoff sim
+runs/datasheet.toml settling --at band2=0 --at vtune_v=0.2`). A PLL should allow 45 ns from a
+band change before it trusts the frequency to 0.1%.
 `make settle` records the same times together with each frequency bench's window
 (`doc/settling.md`).
 
@@ -385,7 +399,7 @@ divider are schematics with estimated wire loads.
 | model_agreement: model against 24 transistor points | at most 1 % | 0.60 % | ff_cold | `model` | model against core extracted, rest schematic |
 | phase_noise (stretch): Leeson estimate at 1 MHz | at most -110 dBc/Hz | -116.8 dBc/Hz (estimate) | ss_hot | `noise` | core extracted, rest schematic |
 | phase_noise_total (own row): Leeson term plus the bias inputs' FM at 1 MHz | at most -110 dBc/Hz | -112.2 dBc/Hz (estimate) | ff_cold | `noise` | core extracted, rest schematic |
-| pushing (stretch) | at most 100 MHz/V | 37.2 MHz/V | tt | `pushing` | core extracted, rest schematic |
+| pushing (stretch): not met | at most 100 MHz/V | 28.7 MHz/V in band 100 at Vtune 0.6 V with `en` and the band pins held; the higher bands at low Vtune exceed 100 MHz/V at tt (band 010 at 0.2 V, 2.64 GHz: 111 MHz/V, design run with `--at`) | tt | `pushing` | core extracted, rest schematic |
 | gate_stress (own row): largest terminal voltage, Vtune at 0 and VDD, at 1.08 and 1.32 V | at most 1.65 V | 1.568 V | ss_cold, 1.32 V | `stress` | core extracted, rest schematic |
 | kvco_bias_settled (own row): bias nodes' distance from DC in the `kvco` window | at most 5 mV | 3.26 mV | ss_cold | `kvco` | core extracted, rest schematic |
 | divider_mismatch (own row): tank over divider frequency, 10 mismatch samples | 1.99 to 2.01 | 2.0001 | ss_hot, sample 4 | `divider` | core extracted, rest schematic |
