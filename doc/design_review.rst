@@ -24,9 +24,9 @@ of the drawn core; RV-16 from the review of the repaired core.
      - serious
      - The NMOS pair's gates are driven through cap_cmim from the opposite tank node and
        biased from the ``vbn`` replica through rppd.
-     - ``bands`` at ss_cold: 990 mV of least amplitude, extracted. The tail leaves
+     - ``bands`` at ss_cold: 993 mV of least amplitude, extracted. The tail leaves
        saturation near the cycle's lowest point, which misses the plan's 50 mV margin above
-       Vdsat (see ``doc/failures.md``); ``bands`` prints the least tail Vds, 29 mV at
+       Vdsat (see ``doc/failures.md``); ``bands`` prints the least tail Vds, 31 mV at
        ss_cold.
    * - DR-2
      - 1.6 mA of tail gives about 0.5 V at band 111, Vtune 1.0 V, slow, 85 C, where Rp falls to
@@ -34,23 +34,23 @@ of the drawn core; RV-16 from the review of the repaired core.
      - serious
      - The tail is now 3.0 mA (the planned 2.2 mA gave a factor of 1.96 there) and the pairs
        are sized for a factor above 3 at that point.
-     - ``factor`` at every corner (least 3.12, ss_hot, extracted); ``bands`` at ss_hot
-       (815 mV).
+     - ``factor`` at every corner (least 3.16, ss_hot, extracted); ``bands`` at ss_hot
+       (821 mV).
    * - DR-3
      - One inversion-mode C-V step peaks above 350 MHz/V in band 000 when the swing is below
        about 0.6 V.
      - serious
      - Two varactor sections with their gates at ``vgb`` and at ``vgh``, their steps staggered.
-     - ``kvco`` at every corner (327 MHz/V worst, ss_hot, extracted; see RV-3).
+     - ``kvco`` at every corner (296 MHz/V worst, ss_cold, extracted; see RV-3).
    * - DR-4
      - A gate-switched tail mirror takes 28 to 54 ns to charge from 50 uA.
      - serious
      - ``en`` opens a switch in each tail's source; ``nbias`` stays charged.
      - ``startup`` prints ``tail_settle_ns`` beside ``t90_ns``; since the core is drawn,
        ``tail_settle_ns`` is read from the ``vdd`` current, of which the tail is about two
-       thirds. In every sample of the CI run of 35e12f4 the tail reached 90% of its running
+       thirds. In every sample of the CI run of b2e4019 the tail reached 90% of its running
        current 0.9 to 1.4 ns before the tank reached t90 (ss_hot: ``tail_settle_ns`` 8.2 to
-       9.7, ``t90_ns`` 9.3 to 11.0; ss_cold: 6.8 to 8.0 and 7.9 to 9.1), so t90 times the
+       9.5, ``t90_ns`` 9.3 to 10.8; ss_cold: 6.9 to 7.7 and 8.0 to 8.8), so t90 times the
        tank's growth and not the tail's settling.
    * - DR-5
      - An oscillator that never starts reads t90 near 0 and a stale frequency.
@@ -88,6 +88,8 @@ of the drawn core; RV-16 from the review of the repaired core.
        fault that moves a figure of the model; it is the bank fault, which the model's binary
        weights cannot follow.
      - ``.ci/run`` prints its wall time and each bench's CPU time; the README records them.
+       The run of b2e4019 took 2575 s, over the aim, 5620 s of its CPU in the 32 runs of
+       ``kvco_falls`` (Design failures).
    * - DR-9
      - The enable edge and the running swing pull AC-coupled gates below ground; with the
        n-well at ``vdd`` a varactor sees about 1.8 V at ff, 1.32 V, -40 C, Vtune 1.0 V.
@@ -96,7 +98,7 @@ of the drawn core; RV-16 from the review of the repaired core.
        gates near 0.44 V, so that gate to well stays within 1.65 V; bank plates sit at
        VDD - Vth when off.
      - ``stress`` at every corner and at both supply ends, through the enable edge with Vtune
-       at 0 and at VDD (1.568 V worst, ss_cold at 1.32 V, extracted; see RV-1 and RV-9).
+       at 0 and at VDD (1.578 V worst, ss_cold at 1.32 V, extracted; see RV-1 and RV-9).
    * - L-1
      - The varactors pump charge into ``vtune`` at 2f.
      - lesser
@@ -161,8 +163,8 @@ of the drawn core; RV-16 from the review of the repaired core.
      - serious
      - Each plate has a small clamp to ``vss`` gated by the bit. ``gate_stress`` runs at 1.08
        and 1.32 V at every corner.
-     - ``stress`` in CI (1.568 V worst, ss_cold at 1.32 V, extracted); ``doc/crossings.md``
-       (17 further corners, all met; 1.518 V worst, ss with bcs passives, -40 C, 1.32 V).
+     - ``stress`` in CI (1.578 V worst, ss_cold at 1.32 V, extracted); ``doc/crossings.md``
+       (17 further corners, all met; 1.588 V worst, ff with wcs passives, -40 C, 1.32 V).
    * - RV-2
      - ``.ci/run`` stopped at ``pip install`` under a distribution's ``python3`` (PEP 668).
      - lesser
@@ -179,8 +181,8 @@ of the drawn core; RV-16 from the review of the repaired core.
        ``bias_shift_mv``, the largest
        period-averaged distance of ``vgb``, ``vbn``, ``nbias`` and ``vtune`` from their DC
        values in its window.
-     - ``kvco`` at every corner: ``kvco`` 327 MHz/V worst (ss_hot); row
-       ``kvco_bias_settled`` at most 5 mV (3.26 mV worst, ss_cold).
+     - ``kvco`` at every corner: ``kvco`` 296 MHz/V worst (ss_cold); row
+       ``kvco_bias_settled`` at most 5 mV (3.20 mV worst, ss_cold).
    * - RV-4
      - After enable the frequency moved 1.2% between 15 and 45 ns; after a band change the
        off plates needed about 20 ns.
@@ -198,7 +200,7 @@ of the drawn core; RV-16 from the review of the repaired core.
      - lesser
      - Both conductances are evaluated where Im(Y) of the tank with the pairs on crosses zero.
      - ``tests/test_measure.py`` (a known-answer admittance whose two resonances differ);
-       ``factor`` in CI (3.12 least, ss_hot, extracted).
+       ``factor`` in CI (3.16 least, ss_hot, extracted).
    * - RV-6
      - ``vco_bias`` M6 and the buffer's MPO ran in triode at ss_cold (43.9 of 50 uA), and the
        documents gave 3.0 mA where the tail runs at 2.6 mA.
@@ -236,13 +238,13 @@ of the drawn core; RV-16 from the review of the repaired core.
        the trim MIM removed and the bank MIM grown to 11.65 um to re-centre the bands (options
        tried in ``doc/failures.md``).
      - ``stress`` in CI with Vtune at 0 and at VDD, bands 000 and 111, at 1.08 and 1.32 V of
-       every corner: 1.568 V worst at ss_cold, 1.32 V (``gate_stress``, extracted core). The
-       bands in CI: band_low 2.216 GHz worst (ff_cold), band_high 2.748 GHz worst (ff_cold).
+       every corner: 1.578 V worst at ss_cold, 1.32 V (``gate_stress``, extracted core). The
+       bands in CI: band_low 2.229 GHz worst (ff_cold), band_high 2.765 GHz worst (ff_cold).
        ``make crossings`` (``doc/crossings.md``, extracted core): every row met at the 17
-       crossings; the band edges keep 50.8 MHz (lowest, ss with bcs passives, 1.32 V, 85 C)
-       and 47.4 MHz (highest, ff with wcs passives, 1.32 V, -40 C) from the band limits, against
+       crossings; the band edges keep 38.7 MHz (lowest, ss with bcs passives, 1.32 V, 85 C)
+       and 64.4 MHz (highest, ff with wcs passives, 1.32 V, -40 C) from the band limits, against
        the aim of 30 MHz; ``stress`` at the nine crossings that CI's corners do not cover reads
-       at most 1.518 V (ss with bcs passives, -40 C, 1.32 V).
+       at most 1.588 V (ff with wcs passives, -40 C, 1.32 V).
    * - RV-10
      - The bias nodes' baseband noise frequency-modulated the tank, about -102 dBc/Hz at
        1 MHz at tt, 17 dB above the printed Leeson term, and the ``noise`` bench could not
@@ -252,7 +254,7 @@ of the drawn core; RV-16 from the review of the repaired core.
        and on ``ntail``, the tail mirror's gate (5.9 Mohm, 10.9 pF, bypassed while ``en`` is
        low and for 40 ns after it rises); the ``noise`` bench adds each bias input's
        ½(K·v_n/fm)² to the Leeson term as ``pn_total_dbc``; the model's jitter uses the total.
-     - ``phase_noise_total`` (own row) in CI at the four corners: -112.2 dBc/Hz worst (ff_cold), the Leeson term -116.8 dBc/Hz worst (ss_hot); each term and
+     - ``phase_noise_total`` (own row) in CI at the four corners: -112.3 dBc/Hz worst (ff_cold), the Leeson term -116.9 dBc/Hz worst (ss_hot); each term and
        df/d(``ibias``) in the datasheet. ``tests/test_measure.py``: K = 100 MHz/V with
        10 nV/√Hz at 1 MHz gives -123.0 dBc/Hz, two equal terms add 3.01 dB, a garbled or
        silent input fails.
@@ -294,8 +296,8 @@ of the drawn core; RV-16 from the review of the repaired core.
        points give only amplitude, harmonics and the gates' swing. The bench prints the
        stopped core's error, ``c_run`` and the describing function's C and G beside
        ``error_pct``.
-     - Row ``model_agreement`` in CI: 0.31% at tt, 0.47% at ss_cold, 0.15% at ss_hot and
-       0.60% at ff_cold, where the stopped core alone is 7.6, 5.7, 4.6 and 10.7% off;
+     - Row ``model_agreement`` in CI: 0.20% at tt, 0.35% at ss_cold, 0.17% at ss_hot and
+       0.46% at ff_cold, where the stopped core alone is 7.7, 5.7, 4.8 and 10.9% off;
        the fault ``bank_not_binary`` fails it with 3.2 to 4.0%. ``tests/test_model.py`` (the
        reduction on synthetic signals of known C and G, and the deck's drive lines on a known
        tank in ngspice). A sine drive missed at ss_hot (1.065%): ``doc/attempts/``.

@@ -33,7 +33,7 @@ below its Vdsat near each cycle's low point, and the datasheet's headroom curve 
 
 ## Results
 
-All figures come from one `.ci/run` on a clean clone of commit 35e12f4 (later commits change
+All figures come from one `.ci/run` on a clean clone of commit b2e4019 (later commits change
 only documents): `signoff run signoff/vco.toml` judges
 every row on `vco_core` on the core's extracted netlist (signoff's own extraction of the drawn
 core, with wiring capacitance, reduced by `layout/merge.py`) and the buffer, divider and bias
@@ -43,25 +43,26 @@ covers 20 fixed-seed mismatch samples at each slow corner, the divider 10 at ss_
 
 | Row | Limit | Worst | Where | Bench | Netlist |
 |---|---|---|---|---|---|
-| band_low: lowest band frequency | at most 2.35 GHz | 2.216 GHz | ff_cold | `bands` | core extracted, rest schematic |
-| band_high: highest band frequency | at least 2.65 GHz | 2.748 GHz | ff_cold | `bands` | core extracted, rest schematic |
-| band_overlap: least overlap of neighbouring bands | at least 0 MHz | 18.7 MHz | ss_hot | `bands` | core extracted, rest schematic |
-| kvco: peak slope in band 000, 0.1 V steps | at most 350 MHz/V | 327 MHz/V | ss_hot | `kvco` | core extracted, rest schematic |
-| startup_factor: Rp over the pairs' negative resistance | at least 3 | 3.12 | ss_hot | `factor` | core extracted, rest schematic |
-| startup: enable to 90% amplitude from a 1 mV kick | at most 40 ns | 11.0 ns | ss_hot, sample 3 | `startup` | core extracted, rest schematic |
-| amplitude: least differential tank amplitude, peak | at least 500 mV | 815 mV | ss_hot | `bands` | core extracted, rest schematic |
-| buffer_swing: least peak differential buffer output | at least 300 mV | 521 mV | ss_hot | `buffer` | core extracted, rest schematic |
-| supply_current: core, bias and buffer | at most 6 mA | 4.69 mA | tt | `supply` | core extracted, rest schematic |
-| main_typical: whole chain, band 100 at Vtune 0.6 V | 2.35 to 2.65 GHz | 2.440 GHz | tt | `whole` | core extracted, rest schematic |
-| main_divides: tank over divider frequency | 1.99 to 2.01 | 2.0000 | ss_cold | `whole` | core extracted, rest schematic |
-| model_agreement: model against 24 transistor points | at most 1 % | 0.60 % | ff_cold | `model` | model against core extracted, rest schematic |
-| phase_noise (stretch): Leeson estimate at 1 MHz | at most -110 dBc/Hz | -116.8 dBc/Hz (estimate) | ss_hot | `noise` | core extracted, rest schematic |
-| phase_noise_total (own row): Leeson term plus the bias inputs' FM at 1 MHz | at most -110 dBc/Hz | -112.2 dBc/Hz (estimate) | ff_cold | `noise` | core extracted, rest schematic |
+| band_low: lowest band frequency | at most 2.35 GHz | 2.229 GHz | ff_cold | `bands` | core extracted, rest schematic |
+| band_high: highest band frequency | at least 2.65 GHz | 2.765 GHz | ff_cold | `bands` | core extracted, rest schematic |
+| band_overlap: least overlap of neighbouring bands | at least 0 MHz | 28.6 MHz | ss_cold | `bands` | core extracted, rest schematic |
+| kvco: peak slope in band 000, 0.1 V steps | at most 350 MHz/V | 296 MHz/V | ss_cold | `kvco` | core extracted, rest schematic |
+| startup_factor: Rp over the pairs' negative resistance | at least 3 | 3.16 | ss_hot | `factor` | core extracted, rest schematic |
+| startup: enable to 90% amplitude from a 1 mV kick | at most 40 ns | 10.8 ns | ss_hot, sample 20 | `startup` | core extracted, rest schematic |
+| amplitude: least differential tank amplitude, peak | at least 500 mV | 821 mV | ss_hot | `bands` | core extracted, rest schematic |
+| buffer_swing: least peak differential buffer output | at least 300 mV | 519 mV | ss_hot | `buffer` | core extracted, rest schematic |
+| supply_current: core, bias and buffer | at most 6 mA | 4.68 mA | tt | `supply` | core extracted, rest schematic |
+| main_typical: whole chain, band 100 at Vtune 0.6 V | 2.35 to 2.65 GHz | 2.441 GHz | tt | `whole` | core extracted, rest schematic |
+| main_divides: tank over divider frequency | 1.99 to 2.01 | 2.0000 | ff_cold | `whole` | core extracted, rest schematic |
+| model_agreement: model against 24 transistor points | at most 1 % | 0.46 % | ff_cold | `model` | model against core extracted, rest schematic |
+| phase_noise (stretch): Leeson estimate at 1 MHz | at most -110 dBc/Hz | -116.9 dBc/Hz (estimate) | ss_hot | `noise` | core extracted, rest schematic |
+| phase_noise_total (own row): Leeson term plus the bias inputs' FM at 1 MHz | at most -110 dBc/Hz | -112.3 dBc/Hz (estimate) | ff_cold | `noise` | core extracted, rest schematic |
 | pushing (stretch): not met | at most 100 MHz/V | 28.7 MHz/V in band 100 at Vtune 0.6 V with `en` and the band pins held; the higher bands at low Vtune exceed 100 MHz/V at tt (band 010 at 0.2 V, 2.64 GHz: 111 MHz/V, design run with `--at`) | tt | `pushing` | core extracted, rest schematic |
-| gate_stress (own row): largest terminal voltage, Vtune at 0 and VDD, at 1.08 and 1.32 V | at most 1.65 V | 1.568 V | ss_cold, 1.32 V | `stress` | core extracted, rest schematic |
-| kvco_bias_settled (own row): bias nodes' distance from DC in the `kvco` window | at most 5 mV | 3.26 mV | ss_cold | `kvco` | core extracted, rest schematic |
-| divider_mismatch (own row): tank over divider frequency, 10 mismatch samples | 1.99 to 2.01 | 2.0001 | ss_hot, sample 4 | `divider` | core extracted, rest schematic |
-| core_startup_factor (`signoff/vco_core.toml`): core alone on its coil | at least 3 | 3.17 | ss_hot | `core` | core extracted, bias schematic |
+| gate_stress (own row): largest terminal voltage, Vtune at 0 and VDD, at 1.08 and 1.32 V | at most 1.65 V | 1.578 V | ss_cold, 1.32 V | `stress` | core extracted, rest schematic |
+| kvco_bias_settled (own row): bias nodes' distance from DC in the `kvco` window | at most 5 mV | 3.20 mV | ss_cold | `kvco` | core extracted, rest schematic |
+| kvco_falls (own row): largest signed df/dVtune over the 0.1 V steps, every band | at most -20 MHz/V | -27.5 MHz/V | ss_cold, band 111 | `tuning` | core extracted, rest schematic |
+| divider_mismatch (own row): tank over divider frequency, 10 mismatch samples | 1.99 to 2.01 | 2.0001 | ss_hot, sample 1 | `divider` | core extracted, rest schematic |
+| core_startup_factor (`signoff/vco_core.toml`): core alone on its coil | at least 3 | 3.21 | ss_hot | `core` | core extracted, bias schematic |
 
 Every bench holds the whole chain, so signoff's table marks each row "on the schematic" (some
 of its cells are); its note names the schematic cells (bias, buffer, latch and the kit
@@ -175,13 +176,13 @@ faults) and `signoff run signoff/vco_core.toml` (the drawn core: DRC, LVS, its s
 on the extracted netlist and the layout fault) both gave SIGNOFF PASS, and `signoff/pending`
 listed nothing open.
 
-That run took 1308 s of wall time on 8 cores, within CI's 30 minutes; earlier clean-clone runs
-of this project took 1421 to 1751 s with the same benches, so the wall time varies by about
-15% from run to run on this machine. The ngspice CPU time of each bench, summed over corners and
-samples, was 2724 s for `model`, 1191 s for `bands`, 1107 s for `startup`, 754 s for `kvco`,
-464 s for `noise`, 458 s for `whole`, 378 s for `stress`, 119 s for `divider`, 36 s for
-`pushing`, 25 s for `factor`, 16 s for `buffer`, 8 s for `supply` and 7 s for `core`; the
-faults' reruns (344 s of wall time, mostly `model` at every corner under the bank fault) are
+That run took 2575 s of wall time on 8 cores, over CI's aim of 30 minutes (see Design
+failures, "CI at 43 minutes with the tuning row"). The ngspice CPU time of each bench, summed
+over corners and samples, was 5620 s for `tuning` (the 32 runs of `kvco_falls`, eight bands at
+four corners), 3847 s for `model`, 1505 s for `bands`, 1376 s for `startup`, 990 s for `kvco`,
+654 s for `whole`, 630 s for `noise`, 543 s for `stress`, 146 s for `divider`, 56 s for
+`pushing`, 36 s for `factor`, 20 s for `buffer`, 12 s for `supply` and 10 s for `core`; the
+faults' reruns (571 s of wall time, mostly `model` at every corner under the bank fault) are
 not in these sums. `.ci/run` prints these times for its own run.
 
 ## Design notes
@@ -208,7 +209,7 @@ The review of the plan and the runs that cover each finding are in `doc/design_r
 
 | Path | Contents |
 |---|---|
-| `xschem/*.sch`, `*.sym` | the eight leaf cells drawn in xschem with each device's sizing reason beside it, and their symbols; netlisted by `make` |
+| `xschem/*.sch`, `*.sym` | the nine leaf cells (two of them the varactor sections) drawn in xschem with each device's sizing reason beside it, and their symbols; netlisted by `make` |
 | `spice/vco_core.spice`, `spice/cml_divider.spice`, `spice/vco.spice` | hand-written higher levels |
 | `model/coil.py`, `spice/coil.spice` | coil pi model and its generated subcircuit |
 | `model/vco.sv`, `model/vco_points_tb.sv` | the real-number model, and its bench over a list of points |

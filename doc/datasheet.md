@@ -343,8 +343,8 @@ and phase) at the model's own frequency, and C is the quadrature part of the fun
 current over the drive, after the coil's winding is taken out exactly. The model's frequency
 for the drive comes from a short first run of band 000, since at ff_cold the driven capacitance
 rises by 1% as the drive's frequency falls by 11%. No frequency of the running core feeds the
-model. C_run is about 87 fF at ss_hot and 202 fF at ff_cold, and without it the stopped core
-alone is 4.7 to 10.8% off (design runs of the `model` bench, extracted core). The harmonics
+model. C_run is about 87 fF at ss_hot and 204 fF at ff_cold, and without it the stopped core
+alone is 4.8 to 10.9% off (the CI run of the results table, extracted core). The harmonics
 matter: with a sine drive the model missed by 1.07% at ss_hot, because the running tank's third
 harmonic (5.7% of the fundamental there, 9.9% at ff_cold) lowers the frequency through its
 reactive power (Design failures, and the attempts in `doc/attempts/`).
@@ -362,22 +362,22 @@ made the results table:
 
 | Corner | Largest error | Period jitter, model | Least amplitude, model |
 |---|---|---|---|
-| tt | 0.31 % | 13.3 fs rms | 1031 mV |
-| ss_cold | 0.47 % | 22.1 fs rms | 979 mV |
-| ss_hot | 0.15 % | 22.7 fs rms | 812 mV |
-| ff_cold | 0.60 % | 23.4 fs rms | 1217 mV |
+| tt | 0.20 % | 12.8 fs rms | 1032 mV |
+| ss_cold | 0.35 % | 20.6 fs rms | 979 mV |
+| ss_hot | 0.17 % | 20.6 fs rms | 813 mV |
+| ff_cold | 0.46 % | 23.0 fs rms | 1220 mV |
 
 The period jitter is the largest over the 24 points and the amplitude the least; both are the
 model's figures, the jitter from the total phase-noise estimate.
 
 `make model-sweep` makes sets at typical process for 1.08, 1.2 and 1.32 V at -40, 27 and
-85 C: the model covers 2.35 to 2.65 GHz at all nine with at least 12 MHz of band overlap (1.32 V,
--40 C), and agrees with the transistors within 0.62% (1.32 V, -40 C; Model sweep, extracted
+85 C: the model covers 2.35 to 2.65 GHz at all nine with at least 21 MHz of band overlap (1.32 V,
+-40 C), and agrees with the transistors within 0.32% (1.32 V, -40 C; Model sweep, extracted
 core).
 
 ## Results
 
-Every row of the specification's table, from one `.ci/run` on a clean clone of commit 35e12f4 (`signoff run
+Every row of the specification's table, from one `.ci/run` on a clean clone of commit b2e4019 (`signoff run
 signoff/vco.toml` and `signoff run signoff/vco_core.toml`). "Worst" is the worst value over the
 corners that the row runs at; start-up covers 20 fixed-seed mismatch samples at each slow
 corner, the divider 10 at ss_hot. The core is its extracted netlist, and the bias, buffer and
@@ -385,32 +385,34 @@ divider are schematics with estimated wire loads.
 
 | Row | Limit | Worst | Where | Bench | Netlist |
 |---|---|---|---|---|---|
-| band_low: lowest band frequency | at most 2.35 GHz | 2.216 GHz | ff_cold | `bands` | core extracted, rest schematic |
-| band_high: highest band frequency | at least 2.65 GHz | 2.748 GHz | ff_cold | `bands` | core extracted, rest schematic |
-| band_overlap: least overlap of neighbouring bands | at least 0 MHz | 18.7 MHz | ss_hot | `bands` | core extracted, rest schematic |
-| kvco: peak slope in band 000, 0.1 V steps | at most 350 MHz/V | 327 MHz/V | ss_hot | `kvco` | core extracted, rest schematic |
-| startup_factor: Rp over the pairs' negative resistance | at least 3 | 3.12 | ss_hot | `factor` | core extracted, rest schematic |
-| startup: enable to 90% amplitude from a 1 mV kick | at most 40 ns | 11.0 ns | ss_hot, sample 3 | `startup` | core extracted, rest schematic |
-| amplitude: least differential tank amplitude, peak | at least 500 mV | 815 mV | ss_hot | `bands` | core extracted, rest schematic |
-| buffer_swing: least peak differential buffer output | at least 300 mV | 521 mV | ss_hot | `buffer` | core extracted, rest schematic |
-| supply_current: core, bias and buffer | at most 6 mA | 4.69 mA | tt | `supply` | core extracted, rest schematic |
-| main_typical: whole chain, band 100 at Vtune 0.6 V | 2.35 to 2.65 GHz | 2.440 GHz | tt | `whole` | core extracted, rest schematic |
-| main_divides: tank over divider frequency | 1.99 to 2.01 | 2.0000 | ss_cold | `whole` | core extracted, rest schematic |
-| model_agreement: model against 24 transistor points | at most 1 % | 0.60 % | ff_cold | `model` | model against core extracted, rest schematic |
-| phase_noise (stretch): Leeson estimate at 1 MHz | at most -110 dBc/Hz | -116.8 dBc/Hz (estimate) | ss_hot | `noise` | core extracted, rest schematic |
-| phase_noise_total (own row): Leeson term plus the bias inputs' FM at 1 MHz | at most -110 dBc/Hz | -112.2 dBc/Hz (estimate) | ff_cold | `noise` | core extracted, rest schematic |
+| band_low: lowest band frequency | at most 2.35 GHz | 2.229 GHz | ff_cold | `bands` | core extracted, rest schematic |
+| band_high: highest band frequency | at least 2.65 GHz | 2.765 GHz | ff_cold | `bands` | core extracted, rest schematic |
+| band_overlap: least overlap of neighbouring bands | at least 0 MHz | 28.6 MHz | ss_cold | `bands` | core extracted, rest schematic |
+| kvco: peak slope in band 000, 0.1 V steps | at most 350 MHz/V | 296 MHz/V | ss_cold | `kvco` | core extracted, rest schematic |
+| startup_factor: Rp over the pairs' negative resistance | at least 3 | 3.16 | ss_hot | `factor` | core extracted, rest schematic |
+| startup: enable to 90% amplitude from a 1 mV kick | at most 40 ns | 10.8 ns | ss_hot, sample 20 | `startup` | core extracted, rest schematic |
+| amplitude: least differential tank amplitude, peak | at least 500 mV | 821 mV | ss_hot | `bands` | core extracted, rest schematic |
+| buffer_swing: least peak differential buffer output | at least 300 mV | 519 mV | ss_hot | `buffer` | core extracted, rest schematic |
+| supply_current: core, bias and buffer | at most 6 mA | 4.68 mA | tt | `supply` | core extracted, rest schematic |
+| main_typical: whole chain, band 100 at Vtune 0.6 V | 2.35 to 2.65 GHz | 2.441 GHz | tt | `whole` | core extracted, rest schematic |
+| main_divides: tank over divider frequency | 1.99 to 2.01 | 2.0000 | ff_cold | `whole` | core extracted, rest schematic |
+| model_agreement: model against 24 transistor points | at most 1 % | 0.46 % | ff_cold | `model` | model against core extracted, rest schematic |
+| phase_noise (stretch): Leeson estimate at 1 MHz | at most -110 dBc/Hz | -116.9 dBc/Hz (estimate) | ss_hot | `noise` | core extracted, rest schematic |
+| phase_noise_total (own row): Leeson term plus the bias inputs' FM at 1 MHz | at most -110 dBc/Hz | -112.3 dBc/Hz (estimate) | ff_cold | `noise` | core extracted, rest schematic |
 | pushing (stretch): not met | at most 100 MHz/V | 28.7 MHz/V in band 100 at Vtune 0.6 V with `en` and the band pins held; the higher bands at low Vtune exceed 100 MHz/V at tt (band 010 at 0.2 V, 2.64 GHz: 111 MHz/V, design run with `--at`) | tt | `pushing` | core extracted, rest schematic |
-| gate_stress (own row): largest terminal voltage, Vtune at 0 and VDD, at 1.08 and 1.32 V | at most 1.65 V | 1.568 V | ss_cold, 1.32 V | `stress` | core extracted, rest schematic |
-| kvco_bias_settled (own row): bias nodes' distance from DC in the `kvco` window | at most 5 mV | 3.26 mV | ss_cold | `kvco` | core extracted, rest schematic |
-| divider_mismatch (own row): tank over divider frequency, 10 mismatch samples | 1.99 to 2.01 | 2.0001 | ss_hot, sample 4 | `divider` | core extracted, rest schematic |
-| core_startup_factor (`signoff/vco_core.toml`): core alone on its coil | at least 3 | 3.17 | ss_hot | `core` | core extracted, bias schematic |
+| gate_stress (own row): largest terminal voltage, Vtune at 0 and VDD, at 1.08 and 1.32 V | at most 1.65 V | 1.578 V | ss_cold, 1.32 V | `stress` | core extracted, rest schematic |
+| kvco_bias_settled (own row): bias nodes' distance from DC in the `kvco` window | at most 5 mV | 3.20 mV | ss_cold | `kvco` | core extracted, rest schematic |
+| kvco_falls (own row): largest signed df/dVtune over the 0.1 V steps, every band | at most -20 MHz/V | -27.5 MHz/V | ss_cold, band 111 | `tuning` | core extracted, rest schematic |
+| divider_mismatch (own row): tank over divider frequency, 10 mismatch samples | 1.99 to 2.01 | 2.0001 | ss_hot, sample 1 | `divider` | core extracted, rest schematic |
+| core_startup_factor (`signoff/vco_core.toml`): core alone on its coil | at least 3 | 3.21 | ss_hot | `core` | core extracted, bias schematic |
 
 Every frequency is read from an ngspice transient with gear integration and a 5 ps step,
 which reads a running tank slightly low: band 000 at Vtune 1.0 V at tt read 2.66687 GHz at
 5 ps, 2.66945 GHz at 2.5 ps and 2.67053 GHz at 1.25 ps (the `bands` deck's point, extracted
-core, design runs), so the benches read about 0.15% (4 MHz) below the step-free value, alike in
-every band. The lowest band edge then sits about 3 MHz higher than printed, inside the 50.8 MHz
-that `make crossings` leaves to band_low's limit.
+core, design runs on the core before its varactor sections took their present arrangement), so
+the benches read about 0.15% (4 MHz) below the step-free value, alike in every band. The lowest
+band edge then sits about 3 MHz higher than printed, inside the 38.7 MHz that `make crossings`
+leaves to band_low's limit.
 
 The phase noise is an estimate. The Leeson term (the locked row `phase_noise`) comes from
 `.noise` of tank, pairs and bias resistors at the balanced operating point, with the simulated
@@ -423,10 +425,10 @@ nV/√Hz, terms in dBc/Hz):
 
 | Corner | Leeson | `ntail` K, v_n, term | `vbn` K, v_n, term | `vgb` K, v_n, term | `vgh` K, v_n, term | Total | df/d`ibias` |
 |---|---|---|---|---|---|---|---|
-| tt | -119.3 | -922, 0.72, -126.6 | -9, 22.2, -137.3 | 99, 8.80, -124.2 | 53, 8.92, -129.5 | -117.2 | -1.39 MHz/uA |
-| ss_cold | -119.7 | -340, 0.48, -138.8 | 174, 15.5, -114.4 | 104, 7.20, -125.5 | 30, 7.27, -136.3 | -113.0 | +0.52 MHz/uA |
-| ss_hot | -116.8 | -403, 0.67, -134.4 | 123, 18.4, -115.9 | 108, 9.98, -122.3 | 31, 10.0, -133.2 | -112.7 | +0.03 MHz/uA |
-| ff_cold | -121.5 | -1242, 0.76, -123.5 | -139, 21.5, -113.5 | 91, 7.27, -126.6 | 72, 7.46, -128.4 | -112.2 | -2.34 MHz/uA |
+| tt | -119.5 | -865, 0.72, -127.1 | -14, 22.2, -132.9 | 90, 7.43, -126.5 | 69, 8.89, -127.3 | -117.5 | -1.53 MHz/uA |
+| ss_cold | -119.7 | -317, 0.48, -139.4 | 160, 15.5, -115.2 | 103, 6.13, -127.0 | 50, 7.26, -131.8 | -113.6 | +0.37 MHz/uA |
+| ss_hot | -116.9 | -373, 0.67, -135.1 | 107, 18.4, -117.2 | 108, 7.92, -124.3 | 46, 10.0, -129.7 | -113.5 | -0.15 MHz/uA |
+| ff_cold | -121.6 | -1158, 0.76, -124.1 | -140, 21.5, -113.4 | 76, 6.53, -129.1 | 81, 7.38, -127.5 | -112.3 | -2.51 MHz/uA |
 
 `vtune`'s sensitivity is Kvco and `ibias`'s is df/d`ibias`: the noise of the loop filter and of
 the PLL's reference current enters there, and is the PLL's to add. `vbn`, the NMOS pair's gate

@@ -405,6 +405,19 @@ ss_cold, 1.32 V; each section's capacitance averaged over its running gate swing
 Vtune over 0.2 to 1.0 V in bands 000 and 111, least 10.3 fF/V for section 0 and 8.9 fF/V for
 section 1 (`cv` of runs/datasheet.toml at tt).
 
+## CI at 43 minutes with the tuning row
+
+`kvco_falls` runs the `tuning` bench in each of the eight bands at the four corners: 32 runs of
+nine points, 288 transients. In the clean-clone CI run of b2e4019 they took 5620 s of ngspice
+CPU, and the whole run 2575 s of wall time on 8 cores, over the 30 minutes that CI aims at; the
+other benches' CPU times rose by 25 to 40% against the run before (`model` 3847 s against
+2724 s), as more runs shared the cores.
+
+The tuning points already end at 27 ns and are read from 16 ns instead of the other frequency
+benches' 25 to 37 ns, which `make settle` allows for a slope (the flattest step within 2.3 MHz/V
+of its settled slope). Not fixed: the aim stays missed. Left untried: a still shorter window,
+which would eat into the row's margin (band 111 reads -27.5 MHz/V at ss_cold against -20).
+
 ## Model 1.07% above the transistors with a sine describing function
 
 The design review asked that no frequency of the running core feed the model. `c_run` and the
