@@ -9,8 +9,9 @@ xtail tail nbias en vss tail_mirror
 
 * varactor sections, their steps staggered across Vtune: section 0 (wells on vtune, gates on
 * vgb near 0.14 V) covers the lower half and section 1 (inversion-mode, wells on vdd, gates on
-* vgh near 0.44 V) the upper half. Neither reaches the accumulation side of its C-V, so the
-* frequency falls at every step from Vtune 0.2 to 1.0 V. Each gate's bias and coupling MIM keep
+* vgh near 0.44 V) the upper half. Section 1 cannot accumulate; section 0's gates sit at the
+* flat bottom of its C-V at Vtune 0.2 V but swing into inversion, so averaged over the swing its
+* capacitance still rises with Vtune (cv bench). Each gate's bias and coupling MIM keep
 * it within 1.65 V of its channel and well with Vtune railed at 0 or VDD (gate_stress)
 xvar0 tankp tankn vtune vgb vdd vss varactor_pair
 xvar1 tankp tankn vtune vgh vdd vss varactor_pair_vdd
